@@ -1,0 +1,26 @@
+* ----------------------------------------------------------------------------
+* pirf_couple.sp    DC blocks and tuning feed of the tank
+* ----------------------------------------------------------------------------
+* The MIM top plate (PLUS) is the plate away from the substrate. Each block's
+* bottom plate is placed on the node that can best carry its parasitic, and
+* those parasitics are booked as estimates in pirf.sp until the core is drawn.
+
+.subckt pirf_couple RFIN TANK LNA VTUNE VSS
+
+* input block, 20 pF as three 66.7 um plates
+* Few large plates keep the bottom-plate parasitic near 120 fF; an array of
+* small units would reach 180 to 200 fF and cost the 2.0 GHz end.
+XCIN1  TANK  RFIN  cap_cmim  w=66.7u l=66.7u
+XCIN2  TANK  RFIN  cap_cmim  w=66.7u l=66.7u
+XCIN3  TANK  RFIN  cap_cmim  w=66.7u l=66.7u
+
+* output block, 2 pF to the LNA gate
+* Bottom plate on LNA, where it adds to the gate's own capacitance.
+XCOUT  RFIN  LNA   cap_cmim  w=36.5u l=36.5u
+
+* tuning feed
+* 67 kohm nominal keeps 50 kohm or more at res_bcs, and holds the feed's
+* loss on TANK near 0.015 mS. TANK settles through it in about 11 us.
+XRFEED VTUNE TANK  VSS  rhigh  w=0.5u l=20.5u b=0
+
+.ends pirf_couple
