@@ -27,6 +27,11 @@ VWANT sig   mid  dc 0 sin(0 {amp} 1.5e9  {t_tone})
 VBLK  mid   0    dc 0 sin(0 {amp} 0.75e9 {t_tone})
 RS    sig   src  50
 
+* Its corners every 10 ps force fine time steps from the tones on, because
+* the quiet wait runs with steps of up to 20 ns.
+VGUIDE guide 0   pwl(0 0 {t_tone} 0 {t_tone+10p} 1 {t_tone+20p} 0) r={t_tone}
+RGUIDE guide 0   1k
+
 * ----------------------------------------------------------------------------
 * Supplies, VTUNE and code pins stepped through their source impedance
 * ----------------------------------------------------------------------------

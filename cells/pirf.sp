@@ -22,31 +22,21 @@ XWRF    RFIN  VSS  cparasitic  c=25f
 XWTANK  TANK  VSS  cparasitic  c=15f
 
 * ----------------------------------------------------------------------------
-* MIM bottom plates over substrate, estimate
+* MIM bottom plates, estimate
 * ----------------------------------------------------------------------------
-* cap_cmim has no bottom-plate parasitic. Each plate gets the oxide, substrate
-* capacitance and substrate resistance of the kit's cap_rfcmim equations for
-* its size, so the substrate loss (about 0.2 mS at 2 GHz for the input block)
-* is in every run. The input block's oxide term is booked at 130 fF in all,
-* above the 122 fF that the equations give for three 66.7 um plates.
-.param pin_w   = 66.7
-.param pout_w  = 36.5
-.param pin_sub_c  = {(50.1021 + 0.277881*2*pin_w  + 1.25023e-5*pin_w*pin_w)*1e-15}
-.param pin_sub_r  = {610.132 - 1.11685*2*pin_w  + 0.00434371*pin_w*pin_w}
+* The input block's plates lie over a grounded Metal1 shield, because the
+* substrate under them would load RFIN with about 0.26 mS at 2 GHz, which
+* alone takes the 2.0 GHz setting past 250 MHz. The shield turns that loss
+* into capacitance: the 130 fF plate booking plus 60%.
+XSHIN   RFIN  VSS      cparasitic  c=208f
+
+* The output block is small and unshielded. Its bottom plate gets the oxide,
+* substrate capacitance and substrate resistance of the kit's cap_rfcmim
+* equations for its size, so its substrate loss is in every run.
+.param pout_w     = 36.5
 .param pout_ox_c  = {(0.48922 + 0.0965145*2*pout_w + 0.00610947*pout_w*pout_w + 0.17)*1e-15}
 .param pout_sub_c = {(50.1021 + 0.277881*2*pout_w + 1.25023e-5*pout_w*pout_w)*1e-15}
 .param pout_sub_r = {610.132 - 1.11685*2*pout_w + 0.00434371*pout_w*pout_w}
-
-XOXIN1  RFIN  SUBIN1   cparasitic  c=43.3f
-XOXIN2  RFIN  SUBIN2   cparasitic  c=43.3f
-XOXIN3  RFIN  SUBIN3   cparasitic  c=43.3f
-CSUBIN1 SUBIN1 VSS     {pin_sub_c}
-CSUBIN2 SUBIN2 VSS     {pin_sub_c}
-CSUBIN3 SUBIN3 VSS     {pin_sub_c}
-RSUBIN1 SUBIN1 VSS     {pin_sub_r}
-RSUBIN2 SUBIN2 VSS     {pin_sub_r}
-RSUBIN3 SUBIN3 VSS     {pin_sub_r}
-
 XOXOUT  LNA   SUBOUT   cparasitic  c={pout_ox_c}
 CSUBOUT SUBOUT VSS     {pout_sub_c}
 RSUBOUT SUBOUT VSS     {pout_sub_r}

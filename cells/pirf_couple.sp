@@ -7,9 +7,9 @@
 
 .subckt pirf_couple RFIN TANK LNA VTUNE VSS
 
-* input block, 20 pF as three 66.7 um plates
-* Few large plates keep the bottom-plate parasitic near 120 fF; an array of
-* small units would reach 180 to 200 fF and cost the 2.0 GHz end.
+* input block, 20 pF as three 66.7 um plates over a grounded Metal1 shield
+* Few large plates keep the bottom-plate parasitic small. An array of small
+* units would reach 180 to 200 fF before the shield and cost the 2.0 GHz end.
 XCIN1  TANK  RFIN  cap_cmim  w=66.7u l=66.7u
 XCIN2  TANK  RFIN  cap_cmim  w=66.7u l=66.7u
 XCIN3  TANK  RFIN  cap_cmim  w=66.7u l=66.7u

@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------------
+# Makefile    Design tables, settings table, tests and sign-off
+# ----------------------------------------------------------------------------
+
+VENV   := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PDK  := ihp-sg13g2
+
+.PHONY: all setup tables table test signoff pending
+
+all: tables table
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+setup: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet numpy scipy pytest matplotlib
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------------
+tables: setup
+	$(PYTHON) design/mos.py
+	$(PYTHON) design/varactor.py
+
+table: setup
+	$(PYTHON) design/table.py
+
+# ----------------------------------------------------------------------------
+# Verification
+# ----------------------------------------------------------------------------
+test: setup
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/pirf.toml
+
+signoff: setup
+	signoff run signoff/pirf.toml
+
+pending:
+	@cat signoff/pending

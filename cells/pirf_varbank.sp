@@ -1,0 +1,143 @@
+* ----------------------------------------------------------------------------
+* pirf_varbank.sp    Binary switched PMOS varactor bank
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Varactor unit
+* ----------------------------------------------------------------------------
+* Sixteen 0.5 um fingers in four rows of four. Every row has an n-well tap
+* strip along both finger ends, one 0.25 um from the active edge and one
+* beyond the gate contacts, 0.50 um away. Short fingers keep the well path
+* short, and 1.55 um of gate length gives a swing of 4.4 over VTUNE.
+*
+* The compact model takes the accumulation charge out through an ideal bulk
+* pin, so RW adds the n-well path that it leaves out. Each finger is a line
+* shorted at both ends (R/12), and the charge then dips under the trench to
+* the tap strips (gap plus an estimated 0.30 um). The n-well sheet resistance
+* is not given by the kit and is taken as 1 kohm/sq. RG is the salicided
+* poly (7 ohm/sq, fed from one end, R/3), the poly contacts (15 ohm each) and
+* 0.25 ohm of Metal1 strap. Both are estimates.
+
+.subckt pirf_varunit G X l=1.55u
+.param wf       = 0.5u
+.param nf       = 16
+.param rows     = 4
+.param z1       = 0.34u
+.param z2       = 0.38u
+.param gap_open = 0.25u
+.param gap_gate = 0.50u
+.param trench   = 0.30u
+.param rsh_well = 1000
+.param rsh_poly = 7
+.param r_cont   = 15
+.param r_strap  = 0.25
+.param n_cont   = {max(1, floor((l - 0.14u + 0.18u)/0.34u))}
+.param row_len  = {2*z1 + nf/rows*l + (nf/rows - 1)*z2}
+.param d_open   = {gap_open + trench}
+.param d_gate   = {gap_gate + trench}
+.param r_well   = {rsh_well*(wf/(12*l*nf) + d_open*d_gate/(d_open + d_gate)/(rows*row_len))}
+.param r_gate   = {(rsh_poly*wf/(3*l) + r_cont/n_cont)/nf + r_strap}
+
+RG   G     GATE  {r_gate}
+XM   X     GATE  X     WELL  sg13_lv_pmos  w={nf*wf}  l={l}  ng={nf}
++    as=2.12p  ad=1.52p  ps=20.48u  pd=14.08u
+RW   WELL  X     {r_well}
+.ends pirf_varunit
+
+* ----------------------------------------------------------------------------
+* Bank
+* ----------------------------------------------------------------------------
+* Each branch k holds 2^k units in one n-well on node Xk, an NMOS switch
+* sized for Ron x Cmax of 4 ps at the typical corner (0.65 kohm um), and a
+* 100 kohm rhigh that holds Xk at VSS while the switch is off. The switches
+* are wider than 5 ps would need because the bank ratio has more margin
+* than the all-on loss at 1 GHz.
+*
+* The hold resistor is drawn as four 25 kohm pieces. A single rhigh of this
+* length is a distributed RC line at 2 GHz, and the kit's model lumps its
+* capacitance at the ends, which understates its loss at 2 GHz by 30%.
+*
+* XP is an estimate of what else loads Xk: the n-well to substrate junction,
+* taken from the kit's isolation-box junction figures (70 aF/um2, and
+* 152 aF/um with a 2 um PWell:block ring round the well), and 2 fF plus
+* 0.2 fF per unit of wiring. Units sit in tiles of 8.5 x 6.2 um.
+
+.subckt pirf_varbank TANK VG0 VG1 VG2 VG3 VG4 VSS
+
+* branch 0, well 8.6 x 7.0 um
+XV0_0   TANK  X0    pirf_varunit
+XS0     X0    VG0   VSS   VSS   sg13_lv_nmos  w=23u     l=0.13u  ng=10
++       as=5.06p    ad=4.37p    ps=32u      pd=26.8u
+XH0A    X0    H0A   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XH0B    H0A   H0B   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XH0C    H0B   H0C   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XH0D    H0C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XP0     X0    VSS   cparasitic  c=11.2f
+
+* branch 1, well 17.2 x 7.0 um
+XV1_0   TANK  X1    pirf_varunit
+XV1_1   TANK  X1    pirf_varunit
+XS1     X1    VG1   VSS   VSS   sg13_lv_nmos  w=46u     l=0.13u  ng=20
++       as=9.43p    ad=8.74p    ps=58.8u    pd=53.6u
+XH1A    X1    H1A   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XH1B    H1A   H1B   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XH1C    H1B   H1C   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XH1D    H1C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XP1     X1    VSS   cparasitic  c=18.1f
+
+* branch 2, well 17.2 x 13.2 um
+XV2_0   TANK  X2    pirf_varunit
+XV2_1   TANK  X2    pirf_varunit
+XV2_2   TANK  X2    pirf_varunit
+XV2_3   TANK  X2    pirf_varunit
+XS2     X2    VG2   VSS   VSS   sg13_lv_nmos  w=92u     l=0.13u  ng=40
++       as=18.17p   ad=17.48p   ps=112.4u   pd=107.2u
+XH2A    X2    H2A   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XH2B    H2A   H2B   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XH2C    H2B   H2C   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XH2D    H2C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XP2     X2    VSS   cparasitic  c=27.9f
+
+* branch 3, well 34.2 x 13.2 um
+XV3_0   TANK  X3    pirf_varunit
+XV3_1   TANK  X3    pirf_varunit
+XV3_2   TANK  X3    pirf_varunit
+XV3_3   TANK  X3    pirf_varunit
+XV3_4   TANK  X3    pirf_varunit
+XV3_5   TANK  X3    pirf_varunit
+XV3_6   TANK  X3    pirf_varunit
+XV3_7   TANK  X3    pirf_varunit
+XS3     X3    VG3   VSS   VSS   sg13_lv_nmos  w=184u    l=0.13u  ng=80
++       as=35.65p   ad=34.96p   ps=219.6u   pd=214.4u
+XH3A    X3    H3A   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XH3B    H3A   H3B   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XH3C    H3B   H3C   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XH3D    H3C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XP3     X3    VSS   cparasitic  c=49.6f
+
+* branch 4, well 34.2 x 25.6 um
+XV4_0   TANK  X4    pirf_varunit
+XV4_1   TANK  X4    pirf_varunit
+XV4_2   TANK  X4    pirf_varunit
+XV4_3   TANK  X4    pirf_varunit
+XV4_4   TANK  X4    pirf_varunit
+XV4_5   TANK  X4    pirf_varunit
+XV4_6   TANK  X4    pirf_varunit
+XV4_7   TANK  X4    pirf_varunit
+XV4_8   TANK  X4    pirf_varunit
+XV4_9   TANK  X4    pirf_varunit
+XV4_10  TANK  X4    pirf_varunit
+XV4_11  TANK  X4    pirf_varunit
+XV4_12  TANK  X4    pirf_varunit
+XV4_13  TANK  X4    pirf_varunit
+XV4_14  TANK  X4    pirf_varunit
+XV4_15  TANK  X4    pirf_varunit
+XS4     X4    VG4   VSS   VSS   sg13_lv_nmos  w=368u    l=0.13u  ng=160
++       as=70.61p   ad=69.92p   ps=434u     pd=428.8u
+XH4A    X4    H4A   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XH4B    H4A   H4B   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XH4C    H4B   H4C   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XH4D    H4C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
+XP4     X4    VSS   cparasitic  c=84.6f
+
+.ends pirf_varbank

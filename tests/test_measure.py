@@ -1,0 +1,211 @@
+# ----------------------------------------------------------------------------
+# test_measure.py    Tests of the bench measurements and post scripts
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def write_wrdata(path, time, value, name="v(lna)"):
+    with open(path, "w") as handle:
+        handle.write(f" time            {name}\n")
+        for t, v in zip(time, value):
+            handle.write(f" {t:.9e} {v:.9e}\n")
+
+
+def run_script(script, *args):
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    return subprocess.run([sys.executable, os.path.join(ROOT, "bench", script), *args],
+                          capture_output=True, text=True, cwd=ROOT, env=env)
+
+
+def figures(stdout):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in stdout.splitlines() if "=" in line)}
+
+
+# ----------------------------------------------------------------------------
+# Reader
+# ----------------------------------------------------------------------------
+
+def test_reader_takes_ngspice_file():
+    wave = measure.read_wrdata(os.path.join(CASES, "tone.dat"), ["v(one)"])
+    assert list(wave) == ["time", "v(one)"]
+    assert len(wave["time"]) == 401
+    assert wave["time"][0] == pytest.approx(1e-9)
+    assert measure.tone_amplitude(wave["time"], wave["v(one)"], 1e9) == pytest.approx(0.25, rel=2e-3)
+
+
+def test_reader_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.read_wrdata(tmp_path / "none.dat")
+
+
+def test_reader_missing_column():
+    with pytest.raises(MeasureError, match="no column 'v\\(lna\\)'"):
+        measure.read_wrdata(os.path.join(CASES, "tone.dat"), ["v(lna)"])
+
+
+@pytest.mark.parametrize("line, message", [
+    (" 1.5e-9 0.1x\n",       "not a number"),
+    (" 1.5e-9\n",            "1 fields, expected 2"),
+    (" 1.5e-9 0.1 0.2\n",    "3 fields, expected 2"),
+    (" 1.5e-9 nan\n",        "NaN"),
+    (" 0.5e-9 0.1\n",        "does not increase"),
+])
+def test_reader_bad_line(tmp_path, line, message):
+    lines = open(os.path.join(CASES, "tone.dat")).readlines()
+    lines[200] = line
+    path = tmp_path / "bad.dat"
+    path.write_text("".join(lines))
+    with pytest.raises(MeasureError, match=message):
+        measure.read_wrdata(path, ["v(one)"])
+
+
+def test_reader_wrong_scale(tmp_path):
+    path = tmp_path / "ac.dat"
+    path.write_text(" frequency  yr\n 1e9 0.1\n 2e9 0.2\n")
+    with pytest.raises(MeasureError, match="expected 'time'"):
+        measure.read_wrdata(path)
+    assert measure.read_wrdata(path, ["yr"], scale="frequency")["yr"][1] == 0.2
+
+
+# ----------------------------------------------------------------------------
+# Tone amplitudes
+# ----------------------------------------------------------------------------
+
+def test_tone_on_uneven_steps():
+    rng = np.random.default_rng(7)
+    time = np.cumsum(rng.uniform(2e-12, 8e-12, 4000))
+    value = 0.3 + 0.123 * np.cos(2 * np.pi * 1e9 * time + 1.1)
+    assert measure.tone_amplitude(time, value, 1e9) == pytest.approx(0.123, rel=1e-3)
+
+
+def test_two_tones_both_orders():
+    time = np.arange(0, 8e-9, 2e-12)
+    value = 0.2 * np.sin(2 * np.pi * 1.5e9 * time) + 0.05 * np.cos(2 * np.pi * 0.75e9 * time + 0.4)
+    wanted, blocker = measure.tone_amplitudes(time, value, [1.5e9, 0.75e9])
+    assert (wanted, blocker) == (pytest.approx(0.2, rel=1e-3), pytest.approx(0.05, rel=1e-3))
+    blocker, wanted = measure.tone_amplitudes(time, value, [0.75e9, 1.5e9])
+    assert (wanted, blocker) == (pytest.approx(0.2, rel=1e-3), pytest.approx(0.05, rel=1e-3))
+
+
+def test_common_period():
+    assert measure.common_period([1.5e9, 0.75e9]) == pytest.approx(1 / 0.75e9)
+    assert measure.common_period([1e9]) == pytest.approx(1e-9)
+    assert measure.common_period([1.5e9, 1e9]) == pytest.approx(2e-9)
+
+
+def test_short_record_fails():
+    time = np.arange(0, 2.5e-9, 5e-12)
+    value = np.sin(2 * np.pi * 0.75e9 * time)
+    with pytest.raises(MeasureError, match="whole periods"):
+        measure.tone_amplitudes(time, value, [1.5e9, 0.75e9])
+
+
+# ----------------------------------------------------------------------------
+# Blocker rejection
+# ----------------------------------------------------------------------------
+
+def test_main_post_both_orders():
+    result = run_script("main_post.py", "--wanted", "1.5e9", "--blocker", "0.75e9", "--dir", CASES)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["rejection_db"] == pytest.approx(20.0, abs=0.02)
+    assert values["wanted_mv"] == pytest.approx(200, rel=1e-3)
+    assert values["blocker_mv"] == pytest.approx(20, rel=1e-3)
+
+    result = run_script("main_post.py", "--wanted", "0.75e9", "--blocker", "1.5e9", "--dir", CASES)
+    assert figures(result.stdout)["rejection_db"] == pytest.approx(-20.0, abs=0.02)
+
+
+def test_main_post_missing_file(tmp_path):
+    result = run_script("main_post.py", "--dir", str(tmp_path))
+    assert result.returncode != 0
+    assert "main.dat" in result.stderr and "cannot read" in result.stderr
+    assert result.stdout == ""
+
+
+# ----------------------------------------------------------------------------
+# Compression
+# ----------------------------------------------------------------------------
+# A cubic y = k (x - c x^3) driven at amplitude a has the fundamental
+# k a (1 - 3/4 c a^2) exactly, so its 1 dB point is known in closed form.
+
+def cubic_for(p1db_dbm):
+    a1 = measure.matched_amplitude(p1db_dbm)
+    return (1 - 10 ** (-1 / 20)) / (0.75 * a1 ** 2)
+
+
+def write_sweep(folder, shape, count=41, first=-30):
+    rng = np.random.default_rng(3)
+    for k in range(count):
+        a = measure.matched_amplitude(first + k)
+        time = 20e-9 + np.cumsum(rng.uniform(3e-12, 7e-12, 2100))
+        x = a * np.cos(2 * np.pi * 1e9 * time + 0.3)
+        write_wrdata(os.path.join(folder, f"p1db_{k}.dat"), time, 0.6 + shape(x))
+
+
+P1DB_ARGS = ["--first", "-30", "--step", "1", "--count", "41", "--freq", "1e9"]
+
+
+@pytest.mark.parametrize("p1db", [-7.3, 8.4])
+def test_p1db_cubic(tmp_path, p1db):
+    c = cubic_for(p1db)
+    write_sweep(tmp_path, lambda x: 2.0 * (x - c * x ** 3))
+    result = run_script("p1db_post.py", *P1DB_ARGS, "--dir", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["p1db_dbm"] == pytest.approx(p1db, abs=0.1)
+    assert values["p1db_gain_db"] == pytest.approx(20 * math.log10(2.0), abs=0.01)
+
+
+def test_p1db_no_crossing(tmp_path):
+    write_sweep(tmp_path, lambda x: 2.0 * (x - cubic_for(14.0) * x ** 3))
+    result = run_script("p1db_post.py", *P1DB_ARGS, "--dir", str(tmp_path))
+    assert result.returncode != 0
+    assert "no level compresses by 1 dB" in result.stderr
+    assert "p1db_dbm" not in result.stdout
+
+
+def test_p1db_expansion_only(tmp_path):
+    write_sweep(tmp_path, lambda x: 2.0 * (x + cubic_for(-10.0) * x ** 3))
+    result = run_script("p1db_post.py", *P1DB_ARGS, "--dir", str(tmp_path))
+    assert result.returncode != 0
+    assert "no level compresses by 1 dB" in result.stderr
+    assert result.stdout == ""
+
+
+def test_p1db_missing_level(tmp_path):
+    write_sweep(tmp_path, lambda x: 2.0 * (x - cubic_for(-7.3) * x ** 3))
+    os.remove(tmp_path / "p1db_20.dat")
+    result = run_script("p1db_post.py", *P1DB_ARGS, "--dir", str(tmp_path))
+    assert result.returncode != 0
+    assert "p1db_20.dat" in result.stderr
+    assert result.stdout == ""
+
+
+def test_expansion_is_no_crossing():
+    levels = np.arange(8.0)
+    gains = [10.0, 10.2, 10.8, 11.3, 11.0, 10.2, 9.4, 8.6]
+    p1db, small = measure.compression_point(levels, gains)
+    assert small == 10.0
+    assert p1db == pytest.approx(6.5)
+
+
+def test_source_amplitude():
+    # 0 dBm into 50 ohm is 0.316 V peak across the matched load
+    assert measure.matched_amplitude(0) == pytest.approx(0.31623, rel=1e-4)
+    assert measure.matched_amplitude(-30) == pytest.approx(0.010, rel=1e-3)

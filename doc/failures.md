@@ -1,0 +1,27 @@
+# Design failures
+
+Each failure met during design, with its cause and fix. Figures name the run that showed them.
+
+## 1. 2.0 GHz setting too wide with every resistor branch off
+
+The ac bench at the 2.0 GHz setting gave 254 MHz at tt and 260 MHz at ss_hot (schematic, first-cut blocks, resistor code 0), against the 250 MHz limit. An AC run of the chip admittance at RFIN at 2 GHz (tt, all codes 0) gave 0.36 mS, of which 0.26 mS was the substrate branch under the input block's plates, 0.03 mS the varactor bank and 0.03 mS the LNA stand-in.
+
+Cause: the substrate loss of the unshielded input block, taken from the kit's cap_rfcmim equations, is more than three times the off-state budget at 2.0 GHz.
+
+Fix: a grounded Metal1 shield under the input block, booked as 208 fF (130 fF plus 60%) of lossless plate capacitance. The same run then gave 0.10 mS, and the tune bench gave 2.14 GHz at tt and 2.07 GHz at ff_hot_cmax for the highest code.
+
+## 2. Gate feeds as a loss
+
+With 20 kohm rhigh feeds, the resistor bank with every switch off loaded RFIN with 42 uS at 2 GHz (block run, tt), about half of the off-state budget. The gate capacitance of an off switch turns its feed into a shunt loss. The feeds are now 200 kohm, which gives 6.5 uS.
+
+## 3. Miller loss of the LNA stand-in
+
+With a 300 ohm drain load the stand-in's input reached 138 fF and 114 uS at 2 GHz (block run, tt), more than the whole off-state budget. A 100 ohm load, which holds the gain near 1.6 as a cascode would, gives 33 uS including its gate feed.
+
+## 4. rsil values 2% low
+
+The first length formula for the branch resistors allowed for 0.01 um of width offset, and the kit's model adds a second 0.01 um, so the 1 kohm branch measured 981 ohm (block run, tt). Lengths now use a 0.52 um effective width, and every branch is within 0.01% at tt.
+
+## 5. PDK taken from the environment
+
+The machine sets PDK to another kit, so a table script that relied on the environment looked for the wrong .spiceinit and failed. The scripts now set PDK from the kit named in the limits file.
