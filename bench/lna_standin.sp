@@ -3,6 +3,8 @@
 * ----------------------------------------------------------------------------
 * VBIAS = 0.657 V gives 2.0 mA at tt, with the drain at 1.00 V. The gate draws
 * no DC current, so LNA sits at VBIAS.
+.param lna_vbias = 0.657
+
 .subckt lna_standin LNA VBIAS VDD VSS
 
 * Input device

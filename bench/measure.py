@@ -92,7 +92,6 @@ def tone_amplitudes(time, value, freqs, min_periods=2, points_per_period=64):
     window = count * period
     samples = int(math.ceil(points_per_period * max(freqs) * window))
     grid = time[-1] - window + np.arange(samples) * (window / samples)
-    grid[0] = max(grid[0], time[0])
     wave = np.interp(grid, time, value)
 
     columns = [np.ones(samples)]

@@ -21,6 +21,11 @@ XCOUT  RFIN  LNA   cap_cmim  w=36.5u l=36.5u
 * tuning feed
 * 67 kohm nominal keeps 50 kohm or more at res_bcs, and holds the feed's
 * loss on TANK near 0.015 mS. TANK settles through it in about 11 us.
-XRFEED VTUNE TANK  VSS  rhigh  w=0.5u l=20.5u b=0
+* Drawn as four pieces: one long rhigh is a distributed line at 2 GHz, and
+* the kit's model lumps its capacitance at the two ends.
+XRF1   VTUNE  FT1   VSS  rhigh  w=0.5u l=5.05u b=0
+XRF2   FT1    FT2   VSS  rhigh  w=0.5u l=5.05u b=0
+XRF3   FT2    FT3   VSS  rhigh  w=0.5u l=5.05u b=0
+XRF4   FT3    TANK  VSS  rhigh  w=0.5u l=5.05u b=0
 
 .ends pirf_couple

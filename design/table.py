@@ -10,7 +10,6 @@ import re
 import shutil
 import subprocess
 import sys
-import textwrap
 from typing import NamedTuple
 
 import numpy as np
@@ -30,7 +29,13 @@ F_LAST       = 2.0e9
 BW_TARGET    = 200e6
 TRIM_INDEX   = 15
 TRIM_MIN     = 0.2e-3
+# The largest branch stays between 5.5 and 6 kohm. Below, the 2.0 GHz end
+# loses its off-state budget. Above, the rsil body is a distributed line in
+# the band (8.6 kohm in pieces conducts 65% more at 2 GHz than one lumped
+# rsil), so a finer step there would not be real.
 BRANCH_MIN   = 5.5e3
+BRANCH_MAX   = 6.0e3
+ERROR_BIN    = 0.5e6
 
 VAR_CODES    = 32
 BRANCHES     = 5
@@ -215,12 +220,15 @@ def solve_setting(freq, chip, f0, bw=BW_TARGET, vtune_range=(0.0, 1.2), board=BO
     return Solution(vtune, g_next, capacitance, band)
 
 
-def pick(solutions):
+def rank(solutions):
     # Most resistor conductance left means least loss in the rest of the filter.
     usable = [(solution.g_extra, code) for code, solution in enumerate(solutions) if solution]
-    if not usable:
-        return None
-    return max(usable)[1]
+    return [code for _, code in sorted(usable, reverse=True)]
+
+
+def pick(solutions):
+    ranked = rank(solutions)
+    return ranked[0] if ranked else None
 
 
 def check_trim(f0, g_extra, minimum=TRIM_MIN):
@@ -253,7 +261,8 @@ def nearest_codes(targets, branch_g):
     return codes, code_g[codes]
 
 
-def search(targets, capacitance, r_grid=R_GRID, a_grid=A_GRID, branch_min=BRANCH_MIN):
+def search(targets, capacitance, r_grid=R_GRID, a_grid=A_GRID,
+           branch_min=BRANCH_MIN, branch_max=BRANCH_MAX):
     # A code's conductance is S(a) / R, so for each a the nearest code to a
     # target t is the nearest sorted S to t R, found for every R at once.
     targets = np.asarray(targets, float)
@@ -267,17 +276,22 @@ def search(targets, capacitance, r_grid=R_GRID, a_grid=A_GRID, branch_min=BRANCH
         gap = np.minimum(np.abs(sums[above] - wanted), np.abs(sums[above - 1] - wanted))
         error = gap / r_grid[:, None] * scale[None, :]
         worst = error.max(axis=1)
-        worst[a ** 4 * r_grid < branch_min] = np.inf
+        largest = a ** 4 * r_grid
+        worst[(largest < branch_min) | (largest > branch_max)] = np.inf
         spread = np.sqrt((error ** 2).mean(axis=1))
 
-        # ties on the worst error go to the smaller spread
-        k = np.lexsort((spread, worst))[0]
-        key = (worst[k], spread[k])
+        # Worst errors within one bin of each other count as equal, so the
+        # smaller spread decides. The worst error alone is flat over a wide
+        # range of banks, set by the gap below the smallest branch.
+        binned = np.round(worst / ERROR_BIN)
+        k = np.lexsort((spread, binned))[0]
+        key = (binned[k], spread[k])
         if best is None or key < best[0]:
-            best = (key, float(r_grid[k]), float(a))
+            best = (key, float(r_grid[k]), float(a), float(worst[k]))
     if not np.isfinite(best[0][0]):
-        raise TableError(f"no R and a on the grid keep a^4 R at {branch_min:g} ohm or more")
-    return best[1], best[2], best[0][0]
+        raise TableError(f"no R and a on the grid keep a^4 R between {branch_min:g} "
+                         f"and {branch_max:g} ohm")
+    return best[1], best[2], best[3]
 
 
 # ----------------------------------------------------------------------------
@@ -386,7 +400,8 @@ def simulate(folder):
     log = open(os.path.join(folder, "blocks.log")).read()
     for sign in ("error", "transient op", "stepping failed"):
         if sign in log.lower():
-            raise TableError(f"ngspice reported '{sign}' in the block runs, see {folder}/blocks.log")
+            raise TableError(f"ngspice reported '{sign}' in the block runs, "
+                             f"see {folder}/blocks.log")
 
 
 def load_blocks(folder):
@@ -457,15 +472,16 @@ def centre_frequencies():
 
 
 def solve_targets(blocks, board=BOARD):
-    picked = []
+    # Every setting keeps its reaching codes, best first, for settle().
+    ranked = []
     for f0 in centre_frequencies():
         solutions = [solve_setting(blocks.freq, chip_model(blocks, code), f0, board=board)
                      for code in range(VAR_CODES)]
-        code = pick(solutions)
-        if code is None:
+        codes = rank(solutions)
+        if not codes:
             raise TableError(f"no varactor code reaches {f0 / 1e9:.4f} GHz with 200 MHz")
-        picked.append((code, solutions[code]))
-    return picked
+        ranked.append([(code, solutions[code]) for code in codes])
+    return ranked
 
 
 def branch_conductance(blocks, f0):
@@ -473,20 +489,29 @@ def branch_conductance(blocks, f0):
     return np.array([np.interp(f0, blocks.freq, branch.real) for branch in blocks.branch])
 
 
-def settle(blocks, picked, board=BOARD):
+def settle(blocks, ranked, board=BOARD):
     # Codes are set on the branches as simulated, so the table holds for the
     # bank that the benches run even before it is redrawn to the search result.
+    # A branch's body capacitance can push a varactor code that only just
+    # reaches f0 out of the VTUNE range, and the next code is then taken.
     settings = []
-    for f0, (var_code, solution) in zip(centre_frequencies(), picked):
-        codes, code_g = nearest_codes([max(solution.g_extra, 0.0)], branch_conductance(blocks, f0))
-        res_code = int(codes[0])
-        chip = chip_model(blocks, var_code, res_code)
-        vtune = solve_vtune(blocks.freq, chip, f0, 0.0, board=board)
-        if vtune is None:
-            raise TableError(f"VTUNE cannot bring code V={var_code} R={res_code} "
-                             f"to {f0 / 1e9:.4f} GHz")
+    for index, (f0, candidates) in enumerate(zip(centre_frequencies(), ranked)):
+        branch_g = branch_conductance(blocks, f0)
+        for var_code, solution in candidates:
+            codes, code_g = nearest_codes([max(solution.g_extra, 0.0)], branch_g)
+            chip = chip_model(blocks, var_code, int(codes[0]))
+            vtune = solve_vtune(blocks.freq, chip, f0, 0.0, board=board)
+            if vtune is not None:
+                break
+            print(f"table.py: setting {index} leaves varactor code {var_code:05b}, whose "
+                  f"VTUNE range misses {f0 / 1e9:.4f} GHz with its resistor code on",
+                  file=sys.stderr)
+        else:
+            raise TableError(f"no varactor code reaches {f0 / 1e9:.4f} GHz "
+                             f"with its resistor code on")
         band = band_at(blocks.freq, chip, vtune, 0.0, board)
-        settings.append(Setting(f0, var_code, res_code, vtune, solution.g_extra, float(code_g[0]), band))
+        settings.append(Setting(f0, var_code, int(codes[0]), vtune, solution.g_extra,
+                                float(code_g[0]), band))
     return settings
 
 
@@ -497,7 +522,7 @@ def fit_bank(blocks):
     return math.exp(offset), math.exp(slope)
 
 
-def write_table(path, settings, r, a, bank_r, bank_a, note=None):
+def write_table(path, settings, r, a, bank_r, bank_a):
     rule = "* " + "-" * 76
     lines = [
         rule,
@@ -510,9 +535,6 @@ def write_table(path, settings, r, a, bank_r, bank_a, note=None):
         f"* Resistor bank, simulated: R = {bank_r:8.1f} ohm  a = {bank_a:.3f}",
         "* Both are branch resistances at RFIN with the switch included.",
     ]
-    if note:
-        lines += ["*", "* Provisional table, written with --allow-low-trim."]
-        lines += ["* " + line for line in textwrap.wrap(note[0].upper() + note[1:] + ".", 74)]
     lines.append("")
     for i, s in enumerate(settings):
         bits = [f"s{i:02d}_v{k}={(s.var_code >> k) & 1}" for k in range(BRANCHES)]
@@ -542,29 +564,22 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", default=os.path.join(ROOT, "build", "table"))
     parser.add_argument("--out", default=os.path.join(ROOT, "design", "table.sp"))
-    parser.add_argument("--reuse", action="store_true", help="read the block runs already in --runs")
-    parser.add_argument("--allow-low-trim", action="store_true",
-                        help="write a provisional table when the 1.5 GHz trim is short")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the block runs already in --runs")
     args = parser.parse_args()
 
     try:
         if not args.reuse:
             simulate(args.runs)
         blocks = load_blocks(args.runs)
-        picked = solve_targets(blocks)
-        note = None
-        try:
-            check_trim(centre_frequencies()[TRIM_INDEX], picked[TRIM_INDEX][1].g_extra)
-        except TableError as error:
-            if not args.allow_low_trim:
-                raise
-            note = str(error)
-            print(f"table.py: provisional table, {note}", file=sys.stderr)
-        targets = [max(solution.g_extra, 0.0) for _, solution in picked]
-        capacitance = [solution.capacitance for _, solution in picked]
+        ranked = solve_targets(blocks)
+        picked = [candidates[0][1] for candidates in ranked]
+        check_trim(centre_frequencies()[TRIM_INDEX], picked[TRIM_INDEX].g_extra)
+        targets = [max(solution.g_extra, 0.0) for solution in picked]
+        capacitance = [solution.capacitance for solution in picked]
         r, a, worst = search(targets, capacitance)
         bank_r, bank_a = fit_bank(blocks)
-        settings = settle(blocks, picked)
+        settings = settle(blocks, ranked)
     except TableError as error:
         print(f"table.py: {error}", file=sys.stderr)
         return 1
@@ -572,7 +587,7 @@ def main():
     print(f"search:     R = {r:7.1f} ohm, a = {a:.3f}, worst bandwidth error {worst / 1e6:.2f} MHz")
     print(f"block runs: R = {bank_r:7.1f} ohm, a = {bank_a:.3f}, codes below are set on this bank")
     print_table(settings)
-    write_table(args.out, settings, r, a, bank_r, bank_a, note)
+    write_table(args.out, settings, r, a, bank_r, bank_a)
     return 0
 
 

@@ -45,7 +45,8 @@ def test_reader_takes_ngspice_file():
     assert list(wave) == ["time", "v(one)"]
     assert len(wave["time"]) == 401
     assert wave["time"][0] == pytest.approx(1e-9)
-    assert measure.tone_amplitude(wave["time"], wave["v(one)"], 1e9) == pytest.approx(0.25, rel=2e-3)
+    amplitude = measure.tone_amplitude(wave["time"], wave["v(one)"], 1e9)
+    assert amplitude == pytest.approx(0.25, rel=2e-3)
 
 
 def test_reader_missing_file(tmp_path):

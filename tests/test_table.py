@@ -28,7 +28,7 @@ A_STEP = table.A_GRID[1] - table.A_GRID[0]
 # Targets are made from the codes of a known bank that lies between grid
 # points, so the search must land on a neighbour of it.
 
-def known_bank(r=1234.0, a=1.87):
+def known_bank(r=3050.0, a=1.17):
     codes = np.random.default_rng(5).permutation(np.arange(1, 32))
     targets = (table.CODE_BITS @ table.bank_conductances(r, a))[codes]
     capacitance = np.linspace(4.0e-12, 0.9e-12, 31)
@@ -38,8 +38,8 @@ def known_bank(r=1234.0, a=1.87):
 def test_search_known_optimum():
     targets, capacitance = known_bank()
     r, a, worst = table.search(targets, capacitance)
-    assert abs(math.log(r / 1234.0)) <= R_STEP
-    assert abs(a - 1.87) <= A_STEP + 1e-9
+    assert abs(math.log(r / 3050.0)) <= R_STEP
+    assert abs(a - 1.17) <= A_STEP + 1e-9
     assert worst < 2e6
 
 
@@ -54,6 +54,12 @@ def test_search_keeps_smallest_branch():
     targets, capacitance = known_bank(r=300.0, a=2.0)
     r, a, _ = table.search(targets, capacitance)
     assert a ** 4 * r >= table.BRANCH_MIN
+
+
+def test_search_keeps_largest_branch():
+    targets, capacitance = known_bank(r=1234.0, a=1.87)
+    r, a, _ = table.search(targets, capacitance)
+    assert a ** 4 * r <= table.BRANCH_MAX
 
 
 def test_nearest_codes():
@@ -190,7 +196,8 @@ def test_block_deck():
 
 def test_lna_bias(tmp_path):
     path = tmp_path / "lna.sp"
-    path.write_text("* LNA stand-in\n* VBIAS = 0.62 V gives 2 mA\n.subckt lna_standin A B C D\n.ends\n")
+    path.write_text("* LNA stand-in\n* VBIAS = 0.62 V gives 2 mA\n"
+                    ".subckt lna_standin A B C D\n.ends\n")
     assert table.lna_bias(path) == "0.62"
     path.write_text(".param lna_vbias = 0.6\n")
     assert table.lna_bias(path) == "{lna_vbias}"
@@ -225,8 +232,9 @@ def test_write_table(tmp_path):
 
 def test_command_fails_on_missing_runs(tmp_path):
     out = tmp_path / "table.sp"
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "design", "table.py"), "--reuse",
-                             "--runs", str(tmp_path), "--out", str(out)], capture_output=True, text=True)
+    command = [sys.executable, os.path.join(ROOT, "design", "table.py"), "--reuse",
+               "--runs", str(tmp_path), "--out", str(out)]
+    result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 1
     assert "block run unusable" in result.stderr and "c00_v00.dat" in result.stderr
     assert not out.exists()
