@@ -18,7 +18,7 @@ setup: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install --no-cache-dir --quiet numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest matplotlib
 	touch $@
 
 # ----------------------------------------------------------------------------
@@ -30,6 +30,7 @@ tables: setup
 
 table: setup
 	$(PYTHON) design/table.py
+	$(PYTHON) doc/plot_passband.py
 
 # ----------------------------------------------------------------------------
 # Verification

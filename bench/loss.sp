@@ -32,8 +32,7 @@ RV4   cv4   0    1k
 .control
 set num_threads=1
 ac lin 1 2e9 2e9
-let g = real(-i(VIN)) * 1e3
-let goff = g[0]
+let goff = real(-i(VIN)) * 1e3
 echo "g_off_2g0_ms = $&goff"
 .endc
 .end
