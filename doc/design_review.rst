@@ -111,11 +111,19 @@ the shortest simulation that shows it.
        shield, booked as 208 fF of lossless plate capacitance, and the
        output block keeps its cap_rfcmim substrate branch in every run.
      - ac bench, bw_2g0 at every corner; tune bench, f_high_ghz at
-       ff_hot_cmax
+       ff_hot_cmax; project row offstate_2g0 (loss bench), which holds the
+       whole off-state loss at 2.0 GHz to 0.08 mS and is not met yet
    * - S2
      - The varactor's RF current leaves through the n-well, whose
        resistance the compact model leaves out.
-     - Held. Each varactor unit carries a series well and gate resistance
-       calculated from its drawn geometry, in the tables, the schematic
-       and the model.
-     - design/varactor.py (C(V) and Q with the well resistance), ac bench
+     - Held. Each varactor unit now carries a series well resistance
+       (11.8 ohm, from its sixteen 0.5 um fingers with tap strips along
+       both finger ends, at an estimated 1 kohm/sq, since the kit gives no
+       n-well figure) and a gate resistance (0.53 ohm). The unit's Q is 95
+       at 1 GHz and 47 at 2 GHz at VTUNE 1.2 V. The switches were widened
+       to Ron x Cmax of 4 ps to hold the all-on loss at 1 GHz to 1.01 mS
+       (tt). The resistances are in the tables, the schematic and every
+       bench, and the model will take them from the same block runs.
+     - design/varactor.py (C(V) and Q with the well resistance); ac bench,
+       bw_1g0 and bw_1g5 at every corner; design/table.py stops when the
+       1.5 GHz trim is under 0.2 mS

@@ -25,3 +25,19 @@ The first length formula for the branch resistors allowed for 0.01 um of width o
 ## 5. PDK taken from the environment
 
 The machine sets PDK to another kit, so a table script that relied on the environment looked for the wrong .spiceinit and failed. The scripts now set PDK from the kit named in the limits file.
+
+## 6. Hold resistors and long rhigh as lumped elements
+
+A 100 kohm rhigh holding an Xk node, simulated as one device, showed 9.1 uS of loss at 2 GHz against 12.8 uS when split into pieces (block run, tt). At that length the body is a distributed line, and the kit's model lumps its capacitance at the two ends. The hold resistors are drawn and simulated as four 25 kohm pieces, and the tuning feed as four pieces of about 17 kohm.
+
+## 7. Resistor branches as distributed lines
+
+The first settings search, bounded only below by a^4 R of 5.5 kohm, chose R = 2.66 kohm and a = 1.95, which puts a 38.5 kohm branch in rsil (about 2.7 mm at minimum width). A block run of an 8.6 kohm rsil split into twelve pieces conducted 65% more at 2 GHz than the same rsil as one device, and a 5.8 kohm one 17% more. The search now also keeps a^4 R at 6 kohm or less, breaks near-ties of the worst error by the RMS error, and every branch is drawn and simulated as pieces of about 850 ohm. The bank was redrawn to the result, R = 3.09 kohm and a = 1.18.
+
+## 8. Removing the hold resistors
+
+In a transient with a VTUNE step from 0 to 1.2 V, an Xk node with no hold resistor was driven to 0.79 V and was still at 0.68 V after 20 us (scratch run, tt). With 100 kohm it peaks at 50 mV and is back to 0.1 mV by 10 us. The hold resistors stay.
+
+## 9. 1.5 GHz resistor trim short before the shield
+
+The first settings table, with the unshielded input block, left -0.038 mS of resistor trim at the 1.5 GHz setting (design/table.py, tt block runs), against the 0.2 mS that the loss budget needs. The substrate loss there was about 0.16 mS. With the shield (failure 1) and the varactor code that leaves the most trim (every branch on at low VTUNE), the trim is 0.206 mS.
