@@ -74,7 +74,7 @@ The following table gives each row of the specification as the last whole sign-o
 | tune_low_stretch | 0.9 GHz or below | 0.946 GHz, missed | ss_cold_cmin | -0.046 GHz |
 | p1db_1g0_stretch | -6 dBm or more | -6.57 dBm, missed | ss_cold_cmin | -0.57 dB |
 
-The project adds one row of its own, `offstate_2g0`, which holds the loss at RFIN at 2.0 GHz with every code at 0 to the plan's budget of 0.08 mS. It is not met (0.095 mS at tt and 0.082 to 0.123 mS over the corners, schematic, in the same whole run) and stands in `signoff/pending`. Everything not yet met or built is listed there with its reason.
+The project adds one row of its own, `offstate_2g0`, which holds the loss at RFIN at 2.0 GHz with every code at 0 to the off-state loss budget of 0.08 mS. It is not met (0.095 mS at tt and 0.082 to 0.123 mS over the corners, schematic, in the same whole run) and stands in `signoff/pending`. Everything not yet met or built is listed there with its reason.
 
 ## 5. Use
 
