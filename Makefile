@@ -25,8 +25,7 @@ $(VENV)/.done:
 # Design
 # ----------------------------------------------------------------------------
 tables: setup
-	$(PYTHON) design/mos.py
-	$(PYTHON) design/varactor.py
+	$(PYTHON) design/tables.py
 
 table: setup
 	$(PYTHON) design/table.py

@@ -110,4 +110,4 @@ The benches are plain ngspice decks in `bench/`. Each includes `cells/pirf.sp`, 
 |---|---|
 | doc/design_review.rst | review findings, their fixes and the runs that cover them |
 | doc/failures.md | design failures met, with cause and fix |
-| design/mos.txt, design/varactor.txt | MOS and varactor tables made by ngspice |
+| design/mos.txt, design/varactor.txt | MOS and varactor tables made by ngspice through design/tables.py |
