@@ -226,11 +226,6 @@ def rank(solutions):
     return [code for _, code in sorted(usable, reverse=True)]
 
 
-def pick(solutions):
-    ranked = rank(solutions)
-    return ranked[0] if ranked else None
-
-
 def check_trim(f0, g_extra, minimum=TRIM_MIN):
     if g_extra < minimum:
         raise TableError(

@@ -11,7 +11,6 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 import measure  # noqa: E402
@@ -23,6 +22,25 @@ def write_wrdata(path, time, value, name="v(lna)"):
         handle.write(f" time            {name}\n")
         for t, v in zip(time, value):
             handle.write(f" {t:.9e} {v:.9e}\n")
+
+
+@pytest.fixture
+def tone_file(tmp_path):
+    # 0.25 V at 1.0 GHz on a 0.1 V offset, 1 to 5 ns in 10 ps steps
+    time = 1e-9 + np.arange(401) * 10e-12
+    path = tmp_path / "tone.dat"
+    write_wrdata(path, time, 0.1 + 0.25 * np.sin(2 * np.pi * 1e9 * time + np.pi / 4), "v(one)")
+    return path
+
+
+@pytest.fixture
+def main_dir(tmp_path):
+    # 0.2 V at 1.5 GHz and 0.02 V at 0.75 GHz, 20 dB apart, 2 to 6 ns
+    time = 2e-9 + np.arange(801) * 5e-12
+    value = (0.2 * np.sin(2 * np.pi * 1.5e9 * time + np.pi / 6)
+             + 0.02 * np.sin(2 * np.pi * 0.75e9 * time - 7 * np.pi / 18))
+    write_wrdata(tmp_path / "main.dat", time, value)
+    return tmp_path
 
 
 def run_script(script, *args):
@@ -40,8 +58,8 @@ def figures(stdout):
 # Reader
 # ----------------------------------------------------------------------------
 
-def test_reader_takes_ngspice_file():
-    wave = measure.read_wrdata(os.path.join(CASES, "tone.dat"), ["v(one)"])
+def test_reader_takes_wrdata_file(tone_file):
+    wave = measure.read_wrdata(tone_file, ["v(one)"])
     assert list(wave) == ["time", "v(one)"]
     assert len(wave["time"]) == 401
     assert wave["time"][0] == pytest.approx(1e-9)
@@ -54,9 +72,9 @@ def test_reader_missing_file(tmp_path):
         measure.read_wrdata(tmp_path / "none.dat")
 
 
-def test_reader_missing_column():
+def test_reader_missing_column(tone_file):
     with pytest.raises(MeasureError, match="no column 'v\\(lna\\)'"):
-        measure.read_wrdata(os.path.join(CASES, "tone.dat"), ["v(lna)"])
+        measure.read_wrdata(tone_file, ["v(lna)"])
 
 
 @pytest.mark.parametrize("line, message", [
@@ -66,8 +84,8 @@ def test_reader_missing_column():
     (" 1.5e-9 nan\n",        "NaN"),
     (" 0.5e-9 0.1\n",        "does not increase"),
 ])
-def test_reader_bad_line(tmp_path, line, message):
-    lines = open(os.path.join(CASES, "tone.dat")).readlines()
+def test_reader_bad_line(tmp_path, tone_file, line, message):
+    lines = open(tone_file).readlines()
     lines[200] = line
     path = tmp_path / "bad.dat"
     path.write_text("".join(lines))
@@ -120,15 +138,15 @@ def test_short_record_fails():
 # Blocker rejection
 # ----------------------------------------------------------------------------
 
-def test_main_post_both_orders():
-    result = run_script("main_post.py", "--wanted", "1.5e9", "--blocker", "0.75e9", "--dir", CASES)
+def test_main_post_both_orders(main_dir):
+    result = run_script("main_post.py", "--wanted", "1.5e9", "--blocker", "0.75e9", "--dir", str(main_dir))
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["rejection_db"] == pytest.approx(20.0, abs=0.02)
     assert values["wanted_mv"] == pytest.approx(200, rel=1e-3)
     assert values["blocker_mv"] == pytest.approx(20, rel=1e-3)
 
-    result = run_script("main_post.py", "--wanted", "0.75e9", "--blocker", "1.5e9", "--dir", CASES)
+    result = run_script("main_post.py", "--wanted", "0.75e9", "--blocker", "1.5e9", "--dir", str(main_dir))
     assert figures(result.stdout)["rejection_db"] == pytest.approx(-20.0, abs=0.02)
 
 

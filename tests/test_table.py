@@ -104,12 +104,12 @@ def test_solve_out_of_reach():
     assert table.solve_setting(FREQ, ideal_chip, 1.7e9, board=IDEAL) is None
 
 
-def test_pick_least_loss():
+def test_rank_least_loss_first():
     lossy = [lambda v, loss=loss: ideal_chip(v, loss) for loss in (0.6e-3, 0.1e-3, 0.3e-3)]
     solutions = [table.solve_setting(FREQ, chip, 1.2e9, board=IDEAL) for chip in lossy]
     solutions.append(None)
-    assert table.pick(solutions) == 1
-    assert table.pick([None, None]) is None
+    assert table.rank(solutions) == [1, 2, 0]
+    assert table.rank([None, None]) == []
 
 
 def test_trim_check():
