@@ -104,9 +104,10 @@ the shortest simulation that shows it.
    * - S1
      - cap_cmim carries no substrate loss, so the 2.0 GHz bandwidth could
        pass in every run and fail in silicon.
-     - Held. An AC run at 2 GHz of three 66.7 um plates gave 0.243 mS with
+     - Held. A block AC run at 2 GHz (tt) of three 66.7 um plates gave 0.243 mS with
        the kit's cap_rfcmim against 0.0004 mS with cap_cmim. With that loss
-       in the top cell the 2.0 GHz setting reached 254 MHz at tt with every
+       in the top cell the ac bench (schematic) gave 254 MHz at tt for the
+       2.0 GHz setting with every
        resistor branch off. The input block now lies over a grounded Metal1
        shield, booked as 208 fF of lossless plate capacitance, and the
        output block keeps its cap_rfcmim substrate branch in every run.
@@ -120,9 +121,9 @@ the shortest simulation that shows it.
        (11.8 ohm, from its sixteen 0.5 um fingers with tap strips along
        both finger ends, at an estimated 1 kohm/sq, since the kit gives no
        n-well figure) and a gate resistance (0.53 ohm). The unit's Q is 95
-       at 1 GHz and 47 at 2 GHz at VTUNE 1.2 V. The switches were widened
+       at 1 GHz and 47 at 2 GHz at VTUNE 1.2 V (design/varactor.py, tt). The switches were widened
        to Ron x Cmax of 4 ps to hold the all-on loss at 1 GHz to 1.01 mS
-       (tt). The resistances are in the tables, the schematic and every
+       (design/varactor.py, tt). The resistances are in the tables, the schematic and every
        bench, and the model will take them from the same block runs.
      - design/varactor.py (C(V) and Q with the well resistance); ac bench,
        bw_1g0 and bw_1g5 at every corner; design/table.py stops when the

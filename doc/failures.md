@@ -41,3 +41,7 @@ In a transient with a VTUNE step from 0 to 1.2 V, an Xk node with no hold resist
 ## 9. 1.5 GHz resistor trim short before the shield
 
 The first settings table, with the unshielded input block, left -0.038 mS of resistor trim at the 1.5 GHz setting (design/table.py, tt block runs), against the 0.2 mS that the loss budget needs. The substrate loss there was about 0.16 mS. With the shield (failure 1) and the varactor code that leaves the most trim (every branch on at low VTUNE), the trim is 0.206 mS.
+
+## 10. Two-tone record under-sampled in the main bench
+
+The first main bench ran the whole transient with steps of up to 20 ns, and the time step never shrank when the tones started, so the 16 ns window held 193 points (stub run, tt). A repeating PWL source whose corners fall every 10 ps from the tone start, driving only a resistor, now forces fine steps there while the quiet wait keeps its coarse steps.
