@@ -18,7 +18,7 @@ setup: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest matplotlib
+	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest matplotlib gdstk
 	touch $@
 
 # ----------------------------------------------------------------------------

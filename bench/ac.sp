@@ -28,7 +28,10 @@ RS    sig   src  50
 
 .control
 set num_threads=1
-save v(lna) v(src)
+save v(lna) v(src) i(v.xlna.vmeas)
+op
+let ilna = i(v.xlna.vmeas) * 1e3
+echo "lna_ma = $&ilna"
 
 foreach setting 0 15 30
   if $setting = 0

@@ -1,22 +1,33 @@
 * ----------------------------------------------------------------------------
 * lna_standin.sp    Common-source LNA input device for testbenches
 * ----------------------------------------------------------------------------
-* VBIAS = 0.657 V gives 2.0 mA at tt, with the drain at 1.00 V. The gate draws
-* no DC current, so LNA sits at VBIAS.
-.param lna_vbias = 0.657
+.subckt lna_standin LNA VDD VSS
 
-.subckt lna_standin LNA VBIAS VDD VSS
-
-* Input device
-XM1 D LNA VSS VSS sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
+* Input device, 2 mA
+* VMEAS carries the drain current alone, for the benches to print.
+XM1   D     LNA   VSS   VSS   sg13_lv_nmos  w=48u  l=0.13u  ng=24
++     as=9.72p  ad=9.12p  ps=61.72u  pd=57.12u
+VMEAS VDD   DT    0
 
 * Load
 * 100 ohm holds the gain near 1.6, as under a cascode. At 300 ohm the Miller
 * term lifts the device input to 138 fF and 114 uS at 2.0 GHz.
-XRL VDD D VSS rppd w=10u l=3.58u b=0
+XRL   DT    D     VSS   rppd  w=10u  l=3.58u  b=0
+
+* Bias mirror, fixture
+* The replica is an eighth of the input device at 250 uA. EREG holds its
+* drain at the input device's mean drain voltage through the replica's own
+* gate, so the ratio holds at every corner despite the short channel. The
+* 1 us filter keeps the drain's RF out of the loop.
+IREF  VDD   DR    250u
+XMR   DR    GR    VSS   VSS   sg13_lv_nmos  w=6u   l=0.13u  ng=3
++     as=1.32p  ad=1.02p  ps=8.88u   pd=6.68u
+RLP   D     DF    100k
+CLP   DF    VSS   10p
+EREG  GR    VSS   DR    DF    50
 
 * Gate feed
 * 100 kohm, 10 uS at the LNA node
-XRB VBIAS LNA VSS rppd w=0.5u l=48.615u b=3
+XRB   GR    LNA   VSS   rppd  w=0.5u  l=48.615u  b=3
 
 .ends lna_standin

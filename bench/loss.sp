@@ -9,14 +9,12 @@
 .include bench/lna_standin.sp
 
 XDUT  rfin lna vtune cr0 cr1 cr2 cr3 cr4 cv0 cv1 cv2 cv3 cv4 vdd 0  pirf
-XLNA  lna vbias vddl 0                                               lna_standin
+XLNA  lna vddl 0                                                     lna_standin
 
 VIN   rfin  0    dc 0 ac 1
 VDDS  vdds  0    {vdd}
 RVDD  vdds  vdd  0.5
 VDDL  vddl  0    {vdd}
-VBS   vbs   0    {lna_vbias}
-RVB   vbs   vbias  1k
 RVT   vtune 0    1k
 RR0   cr0   0    1k
 RR1   cr1   0    1k
@@ -31,6 +29,9 @@ RV4   cv4   0    1k
 
 .control
 set num_threads=1
+op
+let ilna = i(v.xlna.vmeas) * 1e3
+echo "lna_ma = $&ilna"
 ac lin 1 2e9 2e9
 let goff = real(-i(VIN)) * 1e3
 echo "g_off_2g0_ms = $&goff"

@@ -2,9 +2,11 @@
 * ----------------------------------------------------------------------------
 * The code pins and VTUNE step at 100 ns from the 2.0 GHz to the 1.5 GHz
 * setting, through the drivers and the tuning feed. After 10 us of quiet
-* settling, a 1.5 GHz wanted tone and a 0.75 GHz blocker, -30 dBm available
-* each, arrive together. main_post.py reads the last 16 ns of V(LNA), whole
-* periods of both tones.
+* settling, a 1.5 GHz wanted tone at -30 dBm and a 0.75 GHz blocker at
+* -15 dBm, both available power, arrive together. The blocker level is the
+* out-of-band blocking level of the LTE user-equipment specification (3GPP
+* TS 36.101, section 7.6.2, range 3). main_post.py reads the last 16 ns of
+* V(LNA), whole periods of both tones.
 
 .include cells/pirf.sp
 .include bench/board.sp
@@ -14,17 +16,20 @@
 .param t_step = 100n
 .param t_edge = 1n
 .param t_tone = 10.1u
-.param amp    = {2*sqrt(2*50*pow(10, (-30 - 30)/10))}
+.param p_want  = -30
+.param p_block = -15
+.param a_want  = {2*sqrt(2*50*pow(10, (p_want - 30)/10))}
+.param a_block = {2*sqrt(2*50*pow(10, (p_block - 30)/10))}
 
 * ----------------------------------------------------------------------------
 * Filter, board and LNA stand-in
 * ----------------------------------------------------------------------------
 XDUT  rfin lna vtune cr0 cr1 cr2 cr3 cr4 cv0 cv1 cv2 cv3 cv4 vdd 0  pirf
 XBRD  src rfin 0                                                     board
-XLNA  lna vbias vddl 0                                               lna_standin
+XLNA  lna vddl 0                                                     lna_standin
 
-VWANT sig   mid  dc 0 sin(0 {amp} 1.5e9  {t_tone})
-VBLK  mid   0    dc 0 sin(0 {amp} 0.75e9 {t_tone})
+VWANT sig   mid  dc 0 sin(0 {a_want}  1.5e9  {t_tone})
+VBLK  mid   0    dc 0 sin(0 {a_block} 0.75e9 {t_tone})
 RS    sig   src  50
 
 * Its corners every 10 ps force fine time steps from the tones on, because
@@ -38,8 +43,6 @@ RGUIDE guide 0   1k
 VDDS  vdds  0  {vdd}
 RVDD  vdds  vdd  0.5
 VDDL  vddl  0  {vdd}
-VBS   vbs   0  {lna_vbias}
-RVB   vbs   vbias  1k
 VTS   vts   0  pwl(0 {s30_vtune} {t_step} {s30_vtune} {t_step+t_edge} {s15_vtune})
 RVT   vts   vtune  1k
 VR0   pr0   0  pwl(0 {s30_r0*vdd} {t_step} {s30_r0*vdd} {t_step+t_edge} {s15_r0*vdd})
@@ -67,14 +70,17 @@ RV4   pv4   cv4  1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(lna) v(vtune) v(xdut.tank)
+save v(lna) v(vtune) v(xdut.tank) i(v.xlna.vmeas)
 
 * the quiet wait alone, to see how far TANK still is from VTUNE
 tran 10p 10.1u 0 20n
 meas tran tank_at find v(xdut.tank) at = 10.1u
 meas tran vt_at   find v(vtune)     at = 10.1u
+meas tran ilna avg i(v.xlna.vmeas) from = 9u to = 10u
 let settle = (tank_at - vt_at) * 1e3
+let ilna_ma = ilna * 1e3
 echo "tank_settle_mv = $&settle"
+echo "lna_ma = $&ilna_ma"
 
 * again, keeping only the last 16 ns once the tones have settled
 tran 10p 10.124u 10.108u 20n

@@ -1,7 +1,9 @@
 * p1db.sp    input compression at the 1.0 GHz table setting
 * ----------------------------------------------------------------------------
-* One transient per available source power, -30 to +10 dBm in 1 dB steps.
-* Each writes its last ten periods of V(LNA), resampled, for p1db_post.py.
+* One transient per available source power, -30 to +10 dBm, in 1 dB steps
+* from -12 to +4 dBm where the 1 dB point lies and coarser elsewhere. Each
+* writes its last five periods of V(LNA) and of the open-circuit source,
+* resampled, for p1db_post.py, which takes each level from the source.
 
 .include design/table.sp
 
@@ -21,7 +23,9 @@
 * Source
 * ----------------------------------------------------------------------------
 * Open-circuit amplitude for P dBm available from 50 ohm.
-.param pin_dbm = -30
+.param level   = 0
+.param pin_dbm = {level == 0 ? -30 : level == 1 ? -20 : level == 2 ? -16 : level == 3 ? -14
++                 : level < 21 ? level - 16 : 2*level - 36}
 .param amp = {2*sqrt(2*50*pow(10, (pin_dbm - 30)/10))}
 
 .include bench/rig.sp
@@ -32,17 +36,16 @@ RS    sig   src  50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(lna)
+save v(lna) v(sig)
 
 let level = 0
-while level < 41
-  let dbm = -30 + level
-  alterparam pin_dbm = $&dbm
+while level < 24
+  alterparam level = $&level
   reset
-  * 20 ns is over ten envelope time constants of a 200 MHz tank
-  tran 5p 30n 20n 5p
-  linearize v(lna)
-  wrdata p1db_{$&level}.dat v(lna)
+  * 12 ns is over seven envelope time constants of a 200 MHz tank
+  tran 10p 17n 12n 10p
+  linearize v(lna) v(sig)
+  wrdata p1db_{$&level}.dat v(lna) v(sig)
   destroy all
   let level = level + 1
 end

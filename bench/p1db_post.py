@@ -10,14 +10,20 @@ import sys
 from measure import MeasureError, compression_point, matched_amplitude, read_wrdata, tone_amplitude
 
 
-def sweep_gains(folder, first, step, count, freq):
+def available_dbm(source_amplitude, impedance=50.0):
+    # The open-circuit amplitude is twice the matched-load amplitude.
+    return 10 * math.log10((source_amplitude / 2) ** 2 / (2 * impedance)) + 30
+
+
+def sweep_gains(folder, count, freq):
     levels, gains = [], []
     for k in range(count):
-        level = first + k * step
-        wave = read_wrdata(os.path.join(folder, f"p1db_{k}.dat"), ["v(lna)"])
+        wave = read_wrdata(os.path.join(folder, f"p1db_{k}.dat"), ["v(lna)", "v(sig)"])
+        source = tone_amplitude(wave["time"], wave["v(sig)"], freq)
         amplitude = tone_amplitude(wave["time"], wave["v(lna)"], freq)
-        if amplitude <= 0:
+        if source <= 0 or amplitude <= 0:
             raise MeasureError(f"p1db_{k}.dat: no tone at {freq:g} Hz")
+        level = available_dbm(source)
         levels.append(level)
         gains.append(20 * math.log10(amplitude / matched_amplitude(level)))
     return levels, gains
@@ -25,15 +31,13 @@ def sweep_gains(folder, first, step, count, freq):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--first", type=float, default=-30)
-    parser.add_argument("--step", type=float, default=1)
-    parser.add_argument("--count", type=int, default=41)
+    parser.add_argument("--count", type=int, required=True)
     parser.add_argument("--freq", type=float, default=1e9)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args()
 
     try:
-        levels, gains = sweep_gains(args.dir, args.first, args.step, args.count, args.freq)
+        levels, gains = sweep_gains(args.dir, args.count, args.freq)
         p1db, small = compression_point(levels, gains)
     except MeasureError as error:
         print(f"p1db_post: {error}", file=sys.stderr)

@@ -14,7 +14,7 @@
 * ----------------------------------------------------------------------------
 XDUT  rfin lna vtune cr0 cr1 cr2 cr3 cr4 cv0 cv1 cv2 cv3 cv4 vdd 0  pirf
 XBRD  src rfin 0                                                     board
-XLNA  lna vbias vddl 0                                               lna_standin
+XLNA  lna vddl 0                                                     lna_standin
 
 * ----------------------------------------------------------------------------
 * Supplies and code pins through their source impedance
@@ -23,8 +23,6 @@ VDDS  vdds  0  {vdd}
 RVDD  vdds  vdd  0.5
 * The LNA stand-in has a supply of its own, out of the filter's current.
 VDDL  vddl  0  {vdd}
-VBS   vbs   0  {lna_vbias}
-RVB   vbs   vbias  1k
 VTS   vts   0  {vtune}
 RVT   vts   vtune  1k
 VR0   pr0   0  {r0*vdd}

@@ -1,6 +1,7 @@
 * tune.sp    tuning range at the lowest and highest codes
 * ----------------------------------------------------------------------------
-* Lowest code: every varactor on, VTUNE at 1.2 V (largest capacitance).
+* Lowest code: every varactor on, VTUNE at the lower of 1.2 V and VDD
+* (largest capacitance), because a tuning DAC on VDD reaches no higher.
 * Highest code: every varactor off, VTUNE at 0 V. Each keeps the resistor
 * code of its end of the table. The sweep is checked so that the peak never
 * sits on its edge.
@@ -8,7 +9,7 @@
 .include design/table.sp
 
 .param high = 0
-.param vtune = {high ? 0 : 1.2}
+.param vtune = {high ? 0 : min(1.2, vdd)}
 .param r0 = {high ? s30_r0 : s00_r0}
 .param r1 = {high ? s30_r1 : s00_r1}
 .param r2 = {high ? s30_r2 : s00_r2}
@@ -29,7 +30,10 @@ RS    sig   src  50
 
 .control
 set num_threads=1
-save v(lna)
+save v(lna) i(v.xlna.vmeas)
+op
+let ilna = i(v.xlna.vmeas) * 1e3
+echo "lna_ma = $&ilna"
 
 foreach end 0 1
   alterparam high = $end

@@ -30,15 +30,4 @@ XWTANK  TANK  VSS  cparasitic  c=15f
 * into capacitance: the 130 fF plate booking plus 60%.
 XSHIN   RFIN  VSS      cparasitic  c=208f
 
-* The output block is small and unshielded. Its bottom plate gets the oxide,
-* substrate capacitance and substrate resistance of the kit's cap_rfcmim
-* equations for its size, so its substrate loss is in every run.
-.param pout_w     = 36.5
-.param pout_ox_c  = {(0.48922 + 0.0965145*2*pout_w + 0.00610947*pout_w*pout_w + 0.17)*1e-15}
-.param pout_sub_c = {(50.1021 + 0.277881*2*pout_w + 1.25023e-5*pout_w*pout_w)*1e-15}
-.param pout_sub_r = {610.132 - 1.11685*2*pout_w + 0.00434371*pout_w*pout_w}
-XOXOUT  LNA   SUBOUT   cparasitic  c={pout_ox_c}
-CSUBOUT SUBOUT VSS     {pout_sub_c}
-RSUBOUT SUBOUT VSS     {pout_sub_r}
-
 .ends pirf

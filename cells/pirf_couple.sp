@@ -15,8 +15,10 @@ XCIN2  TANK  RFIN  cap_cmim  w=66.7u l=66.7u
 XCIN3  TANK  RFIN  cap_cmim  w=66.7u l=66.7u
 
 * output block, 2 pF to the LNA gate
-* Bottom plate on LNA, where it adds to the gate's own capacitance.
-XCOUT  RFIN  LNA   cap_cmim  w=36.5u l=36.5u
+* Bottom plate on LNA, where it adds to the gate's own capacitance. Drawn
+* with its guard ring as the kit's cap_rfcmim, whose model carries the
+* substrate under the plate.
+XCOUT  RFIN  LNA   VSS  cap_rfcmim  w=36.5u l=36.5u
 
 * tuning feed
 * 67 kohm nominal keeps 50 kohm or more at res_bcs, and holds the feed's

@@ -11,12 +11,15 @@
 * short, and 1.55 um of gate length gives a swing of 4.4 over VTUNE.
 *
 * The compact model takes the accumulation charge out through an ideal bulk
-* pin, so RW adds the n-well path that it leaves out. Each finger is a line
-* shorted at both ends (R/12), and the charge then dips under the trench to
-* the tap strips (gap plus an estimated 0.30 um). The n-well sheet resistance
-* is not given by the kit and is taken as 1 kohm/sq. RG is the salicided
-* poly (7 ohm/sq, fed from one end, R/3), the poly contacts (15 ohm each) and
-* 0.25 ohm of Metal1 strap. Both are estimates.
+* pin, so the well tap carries the n-well path that it leaves out. Each
+* finger is a line shorted at both ends (R/12), and the charge then dips
+* under the trench to the tap strips (gap plus an estimated 0.30 um). The
+* n-well sheet resistance is not given by the kit and is taken as 1 kohm/sq.
+* The gate resistance is the salicided poly (7 ohm/sq, fed from one end,
+* R/3), the poly contacts (15 ohm each) and 0.25 ohm of Metal1 strap. It is
+* in series with the same capacitance, so the tap carries both. The tap is
+* an ntap1, a resistor in simulation and a wire in LVS, and the extracted
+* netlist writes the same resistance from the drawn geometry.
 
 .subckt pirf_varunit G X l=1.55u
 .param wf       = 0.5u
@@ -38,10 +41,9 @@
 .param r_well   = {rsh_well*(wf/(12*l*nf) + d_open*d_gate/(d_open + d_gate)/(rows*row_len))}
 .param r_gate   = {(rsh_poly*wf/(3*l) + r_cont/n_cont)/nf + r_strap}
 
-RG   G     GATE  {r_gate}
-XM   X     GATE  X     WELL  sg13_lv_pmos  w={nf*wf}  l={l}  ng={nf}
+XM   X     G     X     WELL  sg13_lv_pmos  w={nf*wf}  l={l}  ng={nf}
 +    as=2.12p  ad=1.52p  ps=20.48u  pd=14.08u
-RW   WELL  X     {r_well}
+XT   WELL  X     ntap1  R={r_well + r_gate}
 .ends pirf_varunit
 
 * ----------------------------------------------------------------------------
@@ -57,10 +59,25 @@ RW   WELL  X     {r_well}
 * length is a distributed RC line at 2 GHz, and the kit's model lumps its
 * capacitance at the ends, which understates its loss at 2 GHz by 30%.
 *
-* XP is an estimate of what else loads Xk: the n-well to substrate junction,
-* taken from the kit's isolation-box junction figures (70 aF/um2, and
-* 152 aF/um with a 2 um PWell:block ring round the well), and 2 fF plus
-* 0.2 fF per unit of wiring. Units sit in tiles of 8.5 x 6.2 um.
+* The loads on Xk that no kit device carries are booked in the last
+* section until the bank is drawn: the n-well to substrate junction, taken
+* from the kit's isolation-box junction figures (70 aF/um2, and 152 aF/um
+* with a 2 um PWell:block ring round the well), its path through the
+* substrate to the tap ring, and 2 fF plus 0.2 fF per unit of wiring. The
+* substrate path takes the kit's cap_rfcmim substrate equations for the
+* well's footprint, the nearest data the kit has. Units sit in tiles of
+* 8.5 x 6.2 um.
+
+.subckt pirf_wellsub X VSS w=10 l=10 units=1
+.param c_junc = {(0.070*w*l + 0.152*2*(w + l))*1e-15}
+.param c_wire = {(2 + 0.2*units)*1e-15}
+.param c_sub  = {(50.1021 + 0.277881*(w + l) + 1.25023e-5*w*l)*1e-15}
+.param r_sub  = {610.132 - 1.11685*(w + l) + 0.00434371*w*l}
+CJ   X    SUB  {c_junc}
+CS   SUB  VSS  {c_sub}
+RS   SUB  VSS  {r_sub}
+XW   X    VSS  cparasitic  c={c_wire}
+.ends pirf_wellsub
 
 .subckt pirf_varbank TANK VG0 VG1 VG2 VG3 VG4 VSS
 
@@ -72,7 +89,6 @@ XH0A    X0    H0A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH0B    H0A   H0B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH0C    H0B   H0C   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH0D    H0C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
-XP0     X0    VSS   cparasitic  c=11.2f
 
 * branch 1, well 17.2 x 7.0 um
 XV1_0   TANK  X1    pirf_varunit
@@ -83,7 +99,6 @@ XH1A    X1    H1A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH1B    H1A   H1B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH1C    H1B   H1C   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH1D    H1C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
-XP1     X1    VSS   cparasitic  c=18.1f
 
 * branch 2, well 17.2 x 13.2 um
 XV2_0   TANK  X2    pirf_varunit
@@ -96,7 +111,6 @@ XH2A    X2    H2A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH2B    H2A   H2B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH2C    H2B   H2C   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH2D    H2C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
-XP2     X2    VSS   cparasitic  c=27.9f
 
 * branch 3, well 34.2 x 13.2 um
 XV3_0   TANK  X3    pirf_varunit
@@ -113,7 +127,6 @@ XH3A    X3    H3A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH3B    H3A   H3B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH3C    H3B   H3C   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH3D    H3C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
-XP3     X3    VSS   cparasitic  c=49.6f
 
 * branch 4, well 34.2 x 25.6 um
 XV4_0   TANK  X4    pirf_varunit
@@ -138,6 +151,14 @@ XH4A    X4    H4A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH4B    H4A   H4B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH4C    H4B   H4C   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH4D    H4C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
-XP4     X4    VSS   cparasitic  c=84.6f
+
+* ----------------------------------------------------------------------------
+* Xk loads, estimate
+* ----------------------------------------------------------------------------
+XP0     X0    VSS   pirf_wellsub  w=8.6   l=7.0   units=1
+XP1     X1    VSS   pirf_wellsub  w=17.2  l=7.0   units=2
+XP2     X2    VSS   pirf_wellsub  w=17.2  l=13.2  units=4
+XP3     X3    VSS   pirf_wellsub  w=34.2  l=13.2  units=8
+XP4     X4    VSS   pirf_wellsub  w=34.2  l=25.6  units=16
 
 .ends pirf_varbank

@@ -310,21 +310,7 @@ def run_name(code, index):
     return f"c{code:02d}_v{index:02d}.dat"
 
 
-def lna_bias(path):
-    try:
-        text = open(path).read()
-    except OSError:
-        raise TableError(f"{path}: cannot read the LNA stand-in") from None
-    if re.search(r"^\s*\.param\s+lna_vbias\b", text, re.M | re.I):
-        return "{lna_vbias}"
-    for line in text.splitlines():
-        found = re.match(r"\s*\*.*\bVBIAS\b\D*?(\d+(?:\.\d*)?)\s*(m?)V\b", line, re.I)
-        if found:
-            return f"{float(found.group(1)) * (1e-3 if found.group(2) else 1):g}"
-    raise TableError(f"{path}: no VBIAS value in the LNA stand-in")
-
-
-def block_deck(vbias):
+def block_deck():
     cells = sorted(glob.glob(os.path.join(ROOT, "cells", "*.sp")))
     lines = [
         "* blocks.sp    block runs for design/table.py",
@@ -337,11 +323,10 @@ def block_deck(vbias):
         f".include {os.path.join(ROOT, 'bench', 'lna_standin.sp')}",
         "",
         "XDUT  rfin lna vtune r0 r1 r2 r3 r4 v0 v1 v2 v3 v4 vdd 0  pirf",
-        "XLNA  lna vbias vdd 0                                     lna_standin",
+        "XLNA  lna vdd 0                                           lna_standin",
         f"XPAD  rfin 0 cparasitic c={PAD_C:g}",
         "VIN   rfin  0  dc 0 ac 1",
         "VDD   vdd   0  {vdd}",
-        f"VB    vbias 0  {vbias}",
         "VT    vtune 0  0",
         *[f"VR{k}   r{k}    0  0" for k in range(BRANCHES)],
         *[f"VV{k}   v{k}    0  0" for k in range(BRANCHES)],
@@ -375,7 +360,6 @@ def block_deck(vbias):
 def simulate(folder):
     if not os.path.exists(os.path.join(ROOT, "cells", "pirf.sp")):
         raise TableError("cells/pirf.sp is missing")
-    vbias = lna_bias(os.path.join(ROOT, "bench", "lna_standin.sp"))
     os.makedirs(folder, exist_ok=True)
     for pattern in ("c??_v??.dat", "branch_?.dat", "blocks.*"):
         for path in glob.glob(os.path.join(folder, pattern)):
@@ -383,7 +367,7 @@ def simulate(folder):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     shutil.copy(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
     with open(os.path.join(folder, "blocks.sp"), "w") as handle:
-        handle.write(block_deck(vbias))
+        handle.write(block_deck())
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk)
     with open(os.path.join(folder, "blocks.log"), "w") as log:
         done = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, env=env,

@@ -139,19 +139,48 @@ def test_short_record_fails():
 # ----------------------------------------------------------------------------
 
 def test_main_post_both_orders(main_dir):
-    result = run_script("main_post.py", "--wanted", "1.5e9", "--blocker", "0.75e9", "--dir", str(main_dir))
+    result = run_script("main_post.py", "--wanted", "1.5e9", "--blocker", "0.75e9",
+                        "--wanted-dbm", "-30", "--blocker-dbm", "-30", "--dir", str(main_dir))
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["rejection_db"] == pytest.approx(20.0, abs=0.02)
     assert values["wanted_mv"] == pytest.approx(200, rel=1e-3)
     assert values["blocker_mv"] == pytest.approx(20, rel=1e-3)
 
-    result = run_script("main_post.py", "--wanted", "0.75e9", "--blocker", "1.5e9", "--dir", str(main_dir))
+    result = run_script("main_post.py", "--wanted", "0.75e9", "--blocker", "1.5e9",
+                        "--wanted-dbm", "-30", "--blocker-dbm", "-30", "--dir", str(main_dir))
     assert figures(result.stdout)["rejection_db"] == pytest.approx(-20.0, abs=0.02)
 
 
+@pytest.mark.parametrize("wanted_dbm, blocker_dbm, expected", [
+    (-30, -15, 35.0),
+    (-15, -30, 5.0),
+])
+def test_main_post_unequal_sources(main_dir, wanted_dbm, blocker_dbm, expected):
+    # 20 dB apart at the gate; the source ratio is taken back out
+    result = run_script("main_post.py", "--wanted", "1.5e9", "--blocker", "0.75e9",
+                        "--wanted-dbm", str(wanted_dbm), "--blocker-dbm", str(blocker_dbm),
+                        "--dir", str(main_dir))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["rejection_db"] == pytest.approx(expected, abs=0.02)
+
+
+def test_main_post_unequal_sources_roles_swapped(main_dir):
+    result = run_script("main_post.py", "--wanted", "0.75e9", "--blocker", "1.5e9",
+                        "--wanted-dbm", "-30", "--blocker-dbm", "-15", "--dir", str(main_dir))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["rejection_db"] == pytest.approx(-5.0, abs=0.02)
+
+
+def test_main_post_needs_source_levels(main_dir):
+    result = run_script("main_post.py", "--dir", str(main_dir))
+    assert result.returncode != 0
+    assert "rejection_db" not in result.stdout
+
+
 def test_main_post_missing_file(tmp_path):
-    result = run_script("main_post.py", "--dir", str(tmp_path))
+    result = run_script("main_post.py", "--wanted-dbm", "-30", "--blocker-dbm", "-15",
+                        "--dir", str(tmp_path))
     assert result.returncode != 0
     assert "main.dat" in result.stderr and "cannot read" in result.stderr
     assert result.stdout == ""
@@ -168,23 +197,32 @@ def cubic_for(p1db_dbm):
     return (1 - 10 ** (-1 / 20)) / (0.75 * a1 ** 2)
 
 
-def write_sweep(folder, shape, count=41, first=-30):
+BENCH_LEVELS = [-30, -20, -16, -14] + list(range(-12, 5)) + [6, 8, 10]
+
+
+def write_sweep(folder, shape, levels=BENCH_LEVELS):
     rng = np.random.default_rng(3)
-    for k in range(count):
-        a = measure.matched_amplitude(first + k)
-        time = 20e-9 + np.cumsum(rng.uniform(3e-12, 7e-12, 2100))
+    for k, level in enumerate(levels):
+        a = measure.matched_amplitude(level)
+        time = 12e-9 + np.cumsum(rng.uniform(3e-12, 7e-12, 1100))
         x = a * np.cos(2 * np.pi * 1e9 * time + 0.3)
-        write_wrdata(os.path.join(folder, f"p1db_{k}.dat"), time, 0.6 + shape(x))
+        with open(os.path.join(folder, f"p1db_{k}.dat"), "w") as handle:
+            handle.write(" time            v(lna)          v(sig)\n")
+            for t, y, v in zip(time, 0.6 + shape(x), 2 * x):
+                handle.write(f" {t:.9e} {y:.9e} {v:.9e}\n")
+    return len(levels)
 
 
-P1DB_ARGS = ["--first", "-30", "--step", "1", "--count", "41", "--freq", "1e9"]
+def p1db_args(count):
+    return ["--count", str(count), "--freq", "1e9"]
 
 
 @pytest.mark.parametrize("p1db", [-7.3, 8.4])
-def test_p1db_cubic(tmp_path, p1db):
+@pytest.mark.parametrize("levels", [BENCH_LEVELS, list(range(-30, 11))])
+def test_p1db_cubic(tmp_path, p1db, levels):
     c = cubic_for(p1db)
-    write_sweep(tmp_path, lambda x: 2.0 * (x - c * x ** 3))
-    result = run_script("p1db_post.py", *P1DB_ARGS, "--dir", str(tmp_path))
+    count = write_sweep(tmp_path, lambda x: 2.0 * (x - c * x ** 3), levels)
+    result = run_script("p1db_post.py", *p1db_args(count), "--dir", str(tmp_path))
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["p1db_dbm"] == pytest.approx(p1db, abs=0.1)
@@ -192,28 +230,46 @@ def test_p1db_cubic(tmp_path, p1db):
 
 
 def test_p1db_no_crossing(tmp_path):
-    write_sweep(tmp_path, lambda x: 2.0 * (x - cubic_for(14.0) * x ** 3))
-    result = run_script("p1db_post.py", *P1DB_ARGS, "--dir", str(tmp_path))
+    count = write_sweep(tmp_path, lambda x: 2.0 * (x - cubic_for(14.0) * x ** 3))
+    result = run_script("p1db_post.py", *p1db_args(count), "--dir", str(tmp_path))
     assert result.returncode != 0
     assert "no level compresses by 1 dB" in result.stderr
     assert "p1db_dbm" not in result.stdout
 
 
 def test_p1db_expansion_only(tmp_path):
-    write_sweep(tmp_path, lambda x: 2.0 * (x + cubic_for(-10.0) * x ** 3))
-    result = run_script("p1db_post.py", *P1DB_ARGS, "--dir", str(tmp_path))
+    count = write_sweep(tmp_path, lambda x: 2.0 * (x + cubic_for(-10.0) * x ** 3))
+    result = run_script("p1db_post.py", *p1db_args(count), "--dir", str(tmp_path))
     assert result.returncode != 0
     assert "no level compresses by 1 dB" in result.stderr
     assert result.stdout == ""
 
 
 def test_p1db_missing_level(tmp_path):
-    write_sweep(tmp_path, lambda x: 2.0 * (x - cubic_for(-7.3) * x ** 3))
+    count = write_sweep(tmp_path, lambda x: 2.0 * (x - cubic_for(-7.3) * x ** 3))
     os.remove(tmp_path / "p1db_20.dat")
-    result = run_script("p1db_post.py", *P1DB_ARGS, "--dir", str(tmp_path))
+    result = run_script("p1db_post.py", *p1db_args(count), "--dir", str(tmp_path))
     assert result.returncode != 0
     assert "p1db_20.dat" in result.stderr
     assert result.stdout == ""
+
+
+def test_p1db_source_column_missing(tmp_path):
+    count = write_sweep(tmp_path, lambda x: 2.0 * x)
+    path = tmp_path / "p1db_3.dat"
+    rows = [line.split()[:2] for line in path.read_text().splitlines()]
+    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    result = run_script("p1db_post.py", *p1db_args(count), "--dir", str(tmp_path))
+    assert result.returncode != 0
+    assert "p1db_3.dat" in result.stderr and "v(sig)" in result.stderr
+
+
+def test_available_power_from_source():
+    sys.path.insert(0, os.path.join(ROOT, "bench"))
+    import p1db_post
+    # 0.632 V open circuit behind 50 ohm is 0 dBm available
+    assert p1db_post.available_dbm(2 * 0.316228) == pytest.approx(0.0, abs=1e-3)
+    assert p1db_post.available_dbm(2 * 0.0316228) == pytest.approx(-20.0, abs=1e-3)
 
 
 def test_expansion_is_no_crossing():

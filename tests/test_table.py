@@ -187,23 +187,11 @@ def test_blocks_other_sweep(tmp_path):
 
 
 def test_block_deck():
-    deck = table.block_deck("0.55")
+    deck = table.block_deck()
     assert "set num_threads=1" in deck
     assert ".lib cornerMOSlv.lib mos_tt" in deck and ".lib cornerCAP.lib cap_typ" in deck
     assert deck.count("\nwrdata ") == 32 * 13 + 5
-    assert "VB    vbias 0  0.55" in deck
-
-
-def test_lna_bias(tmp_path):
-    path = tmp_path / "lna.sp"
-    path.write_text("* LNA stand-in\n* VBIAS = 0.62 V gives 2 mA\n"
-                    ".subckt lna_standin A B C D\n.ends\n")
-    assert table.lna_bias(path) == "0.62"
-    path.write_text(".param lna_vbias = 0.6\n")
-    assert table.lna_bias(path) == "{lna_vbias}"
-    path.write_text("* no bias here\n")
-    with pytest.raises(TableError, match="no VBIAS"):
-        table.lna_bias(path)
+    assert "XLNA  lna vdd 0" in deck
 
 
 # ----------------------------------------------------------------------------
