@@ -2,8 +2,7 @@
 * pirf_couple.sp    DC blocks and tuning feed of the tank
 * ----------------------------------------------------------------------------
 * The MIM top plate (PLUS) is the plate away from the substrate. Each block's
-* bottom plate is placed on the node that can best carry its parasitic, and
-* those parasitics are booked as estimates in pirf.sp until the core is drawn.
+* bottom plate is placed on the node that can best carry its parasitic.
 
 .subckt pirf_couple RFIN TANK LNA VTUNE VSS
 

@@ -6,7 +6,7 @@
 * Varactor unit
 * ----------------------------------------------------------------------------
 * Sixteen 0.5 um fingers in four rows of four. Every row has an n-well tap
-* strip along both finger ends, one 0.25 um from the active edge and one
+* strip along both finger ends, one 0.33 um from the active edge and one
 * beyond the gate contacts, 0.50 um away. Short fingers keep the well path
 * short, and 1.55 um of gate length gives a swing of 4.4 over VTUNE.
 *
@@ -27,7 +27,7 @@
 .param rows     = 4
 .param z1       = 0.34u
 .param z2       = 0.38u
-.param gap_open = 0.25u
+.param gap_open = 0.33u
 .param gap_gate = 0.50u
 .param trench   = 0.30u
 .param rsh_well = 1000
@@ -59,25 +59,9 @@ XT   WELL  X     ntap1  R={r_well + r_gate}
 * length is a distributed RC line at 2 GHz, and the kit's model lumps its
 * capacitance at the ends, which understates its loss at 2 GHz by 30%.
 *
-* The loads on Xk that no kit device carries are booked in the last
-* section until the bank is drawn: the n-well to substrate junction, taken
-* from the kit's isolation-box junction figures (70 aF/um2, and 152 aF/um
-* with a 2 um PWell:block ring round the well), its path through the
-* substrate to the tap ring, and 2 fF plus 0.2 fF per unit of wiring. The
-* substrate path takes the kit's cap_rfcmim substrate equations for the
-* well's footprint, the nearest data the kit has. Units sit in tiles of
-* 8.5 x 6.2 um.
-
-.subckt pirf_wellsub X VSS w=10 l=10 units=1
-.param c_junc = {(0.070*w*l + 0.152*2*(w + l))*1e-15}
-.param c_wire = {(2 + 0.2*units)*1e-15}
-.param c_sub  = {(50.1021 + 0.277881*(w + l) + 1.25023e-5*w*l)*1e-15}
-.param r_sub  = {610.132 - 1.11685*(w + l) + 0.00434371*w*l}
-CJ   X    SUB  {c_junc}
-CS   SUB  VSS  {c_sub}
-RS   SUB  VSS  {r_sub}
-XW   X    VSS  cparasitic  c={c_wire}
-.ends pirf_wellsub
+* The n-well to substrate junction of each Xk and its path through the
+* substrate are no kit device. They are computed from the drawn wells and
+* written into the extracted netlist.
 
 .subckt pirf_varbank TANK VG0 VG1 VG2 VG3 VG4 VSS
 
@@ -152,13 +136,5 @@ XH4B    H4A   H4B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH4C    H4B   H4C   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH4D    H4C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
 
-* ----------------------------------------------------------------------------
-* Xk loads, estimate
-* ----------------------------------------------------------------------------
-XP0     X0    VSS   pirf_wellsub  w=8.6   l=7.0   units=1
-XP1     X1    VSS   pirf_wellsub  w=17.2  l=7.0   units=2
-XP2     X2    VSS   pirf_wellsub  w=17.2  l=13.2  units=4
-XP3     X3    VSS   pirf_wellsub  w=34.2  l=13.2  units=8
-XP4     X4    VSS   pirf_wellsub  w=34.2  l=25.6  units=16
 
 .ends pirf_varbank
