@@ -23,10 +23,13 @@ RS    src   0    50
 
 .control
 set num_threads=1
-save i(VDDS)
+save i(VDDS) i(v.xlna.vmeas)
 tran 1n 4u 0 10n
 meas tran iavg avg i(VDDS) from = 2u to = 4u
+meas tran ilna avg i(v.xlna.vmeas) from = 2u to = 4u
 let idd = -iavg * 1e6
+let ilna_ma = ilna * 1e3
 echo "idd_ua = $&idd"
+echo "lna_ma = $&ilna_ma"
 .endc
 .end

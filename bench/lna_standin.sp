@@ -18,13 +18,15 @@ XRL   DT    D     VSS   rppd  w=10u  l=3.58u  b=0
 * The replica is an eighth of the input device at 250 uA. EREG holds its
 * drain at the input device's mean drain voltage through the replica's own
 * gate, so the ratio holds at every corner despite the short channel. The
-* 1 us filter keeps the drain's RF out of the loop.
+* 1 us filter keeps the drain's RF out of the loop, and CDR slows the loop
+* to near 1 GHz, because a faster one stalls the transient time step.
 IREF  VDD   DR    250u
+CDR   DR    VSS   10p
 XMR   DR    GR    VSS   VSS   sg13_lv_nmos  w=6u   l=0.13u  ng=3
 +     as=1.32p  ad=1.02p  ps=8.88u   pd=6.68u
 RLP   D     DF    100k
 CLP   DF    VSS   10p
-EREG  GR    VSS   DR    DF    50
+EREG  GR    VSS   DR    DF    20
 
 * Gate feed
 * 100 kohm, 10 uS at the LNA node

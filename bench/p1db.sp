@@ -36,14 +36,17 @@ RS    sig   src  50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(lna) v(sig)
+save v(lna) v(sig) i(v.xlna.vmeas)
+op
+let ilna = i(v.xlna.vmeas) * 1e3
+echo "lna_ma = $&ilna"
 
 let level = 0
 while level < 24
   alterparam level = $&level
   reset
   * 12 ns is over seven envelope time constants of a 200 MHz tank
-  tran 10p 17n 12n 10p
+  tran 10p 17n 12n 20p
   linearize v(lna) v(sig)
   wrdata p1db_{$&level}.dat v(lna) v(sig)
   destroy all

@@ -153,12 +153,18 @@ def read_wells(path):
     return wells
 
 
+def junction(well):
+    # Isolation-box figures: 70 aF/um2 and 152 aF/um of perimeter
+    w, l = well["w"], well["l"]
+    return (0.070 * w * l + 0.152 * 2 * (w + l)) * 1e-15
+
+
 def well_branch(node, well, vss):
-    # Junction from the isolation-box figures, substrate path from the kit's
-    # cap_rfcmim substrate equations for the well's footprint.
+    # Substrate path from the kit's cap_rfcmim substrate equations for the
+    # well's footprint, the nearest data the kit has.
     w, l = well["w"], well["l"]
     k = well["branch"]
-    c_junc = (0.070 * w * l + 0.152 * 2 * (w + l)) * 1e-15
+    c_junc = junction(well)
     c_sub = (50.1021 + 0.277881 * (w + l) + 1.25023e-5 * w * l) * 1e-15
     r_sub = 610.132 - 1.11685 * (w + l) + 0.00434371 * w * l
     return [f"CJ{k} {node} SUB{k} {c_junc:.6g}",
@@ -177,6 +183,9 @@ def build(magic_path, wells_path, vss="VSS"):
 
     seen = set()
     for index, device in enumerate(merged):
+        # Dummies with every terminal on one net carry nothing, as in LVS
+        if len({device["drain"], device["gate"], device["source"], device["bulk"]}) == 1:
+            continue
         if not is_unit(device):
             out.append(mos_line(f"XM{index}", device, device["drain"], device["gate"],
                                 device["source"], device["bulk"]))
@@ -198,6 +207,16 @@ def build(magic_path, wells_path, vss="VSS"):
             out.append(mos_line(f"XV{well['branch']}_{j}", device, node, device["gate"], node,
                                 bulk, share=1.0 / units, w=UNIT_W, ng=UNIT_FINGERS))
             out.append(f"RW{well['branch']}_{j} {bulk} {node} {well['r_unit']:.6g}")
+        # Magic books the n-well's area capacitance straight to VSS. The
+        # junction from the drawn well, which is larger, takes its place in
+        # series with the substrate path.
+        to_vss = [c for c in capacitors if {c[1], c[2]} == {node, vss}]
+        magic = sum(c[3] for c in to_vss)
+        if magic > junction(well):
+            raise NetlistError(f"{node}: Magic's {magic * 1e15:.1f} fF to {vss} exceeds the "
+                               f"drawn well's junction of {junction(well) * 1e15:.1f} fF")
+        capacitors = [c for c in capacitors if c not in to_vss]
+        out.append(f"* {node}: {magic * 1e15:.2f} fF of Magic's well capacitance replaced")
         out += well_branch(node, well, vss)
 
     missing = sorted(set(wells) - seen)
@@ -231,7 +250,7 @@ def main():
         return 1
     with open(args.out, "w") as handle:
         handle.write(text)
-    for node, value in wiring(capacitors, ("RFIN", "TANK")).items():
+    for node, value in wiring(capacitors, ("RFIN", "tank")).items():
         print(f"wiring_{node.lower()}_ff = {value * 1e15:.2f}")
     return 0
 

@@ -118,3 +118,26 @@ def test_missing_files(tmp_path):
         extracted.build(str(tmp_path / "none.spice"), wells)
     with pytest.raises(NetlistError, match="cannot read the well geometry"):
         extracted.build(magic, str(tmp_path / "none.txt"))
+
+
+def test_magic_well_capacitance_replaced(tmp_path):
+    magic, wells = write(tmp_path, SWITCH + unit_fingers("X1", 32) + ["Cw5 VSS X1 9e-15"])
+    text, capacitors = extracted.build(magic, wells)
+    assert "Cw5" not in text
+    assert all({a, b} != {"X1", "VSS"} for _, a, b, _ in capacitors)
+    assert "9.00 fF of Magic's well capacitance replaced" in text
+
+
+def test_magic_well_capacitance_too_large(tmp_path):
+    magic, wells = write(tmp_path, SWITCH + unit_fingers("X1", 32) + ["Cw5 X1 VSS 2e-14"])
+    with pytest.raises(NetlistError, match="exceeds the drawn well's junction of 15.8 fF"):
+        extracted.build(magic, wells)
+
+
+def test_shorted_dummies_dropped(tmp_path):
+    dummies = [f"X{50 + k} VSS VSS VSS VSS sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u "
+               f"w=0.5u l=1.55u pre_layout=0" for k in range(16)]
+    magic, wells = write(tmp_path, SWITCH + unit_fingers("X1", 32) + dummies)
+    text, _ = extracted.build(magic, wells)
+    assert " VSS VSS VSS VSS " not in text
+    assert len(lines_of(text, "XV1_")) == 2
