@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK  := ihp-sg13g2
 
-.PHONY: all setup tables table gds extract test signoff pending
+.PHONY: all setup tables table gds extract unitq test signoff pending
 
 all: tables table
 
@@ -27,7 +27,7 @@ $(VENV)/.done:
 tables: setup
 	$(PYTHON) design/tables.py
 
-table: setup
+table: extract
 	$(PYTHON) design/table.py
 	$(PYTHON) doc/plot_passband.py
 
@@ -49,12 +49,23 @@ extract: gds
 	  echo 'name = "pirf_magic"'; grep -v '^extracted' signoff/pirf_core.toml; } > $(EXTRACTED)/pirf_magic.toml
 	signoff extract $(EXTRACTED)/pirf_magic.toml pirf
 	$(PYTHON) layout/extracted.py --magic $(EXTRACTED)/pirf.spice \
-	    --wells build/gds/pirf.wells --out $(EXTRACTED)/pirf_own.spice
+	    --wells build/gds/pirf.wells --out $(EXTRACTED)/pirf_own.spice \
+	    --units $(EXTRACTED)/pirf_units.spice
+
+# The varactor unit's Q at 1 and 2 GHz, schematic against extracted, at the
+# typical corner.
+unitq: extract
+	mkdir -p build/unitq
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/unitq/
+	cd build/unitq && ngspice -b ../../bench/unitq.sp > unitq.log 2>&1
+	@grep "^vtune" build/unitq/unitq.log
+	@test $$(grep -c "^vtune" build/unitq/unitq.log) -eq 9 || \
+	    { echo "unitq: the run printed no figures, see build/unitq/unitq.log"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Verification
 # ----------------------------------------------------------------------------
-test: extract
+test: extract unitq
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/pirf_core.toml
 	signoff run signoff/pirf.toml

@@ -33,8 +33,10 @@ VBLK  mid   0    dc 0 sin(0 {a_block} 0.75e9 {t_tone})
 RS    sig   src  50
 
 * Its corners every 10 ps force fine time steps from the tones on, because
-* the quiet wait runs with steps of up to 20 ns.
-VGUIDE guide 0   pwl(0 0 {t_tone} 0 {t_tone+10p} 1 {t_tone+20p} 0) r={t_tone}
+* the quiet wait runs with steps of up to 20 ns. They sit 5 ps off the
+* whole-ns grid, so none falls on the record's end: one that did left a
+* step of 4e-21 s there and stopped the run on the extracted core.
+VGUIDE guide 0   pwl(0 0 {t_tone+5p} 0 {t_tone+15p} 1 {t_tone+25p} 0) r={t_tone+5p}
 RGUIDE guide 0   1k
 
 * ----------------------------------------------------------------------------

@@ -37,10 +37,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(lna) v(sig) i(v.xlna.vmeas)
-op
-let ilna = i(v.xlna.vmeas) * 1e3
-echo "lna_ma = $&ilna"
 
+* The counter lives in the const plot, which "destroy all" leaves alone
+setplot const
 let level = 0
 while level < 24
   alterparam level = $&level
@@ -52,5 +51,12 @@ while level < 24
   destroy all
   let level = level + 1
 end
+
+* LNA stand-in current at the operating point, source at rest
+alterparam level = 0
+reset
+op
+let ilna = i(v.xlna.vmeas) * 1e3
+echo "lna_ma = $&ilna"
 .endc
 .end

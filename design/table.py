@@ -310,8 +310,7 @@ def run_name(code, index):
     return f"c{code:02d}_v{index:02d}.dat"
 
 
-def block_deck():
-    cells = sorted(glob.glob(os.path.join(ROOT, "cells", "*.sp")))
+def block_deck(netlist):
     lines = [
         "* blocks.sp    block runs for design/table.py",
         ".lib cornerMOSlv.lib mos_tt",
@@ -319,7 +318,7 @@ def block_deck():
         ".lib cornerCAP.lib cap_typ",
         ".temp 27",
         f".param vdd={VDD}",
-        *[f".include {path}" for path in cells],
+        f".include {netlist}",
         f".include {os.path.join(ROOT, 'bench', 'lna_standin.sp')}",
         "",
         "XDUT  rfin lna vtune r0 r1 r2 r3 r4 v0 v1 v2 v3 v4 vdd 0  pirf",
@@ -357,9 +356,9 @@ def block_deck():
     return "\n".join(lines)
 
 
-def simulate(folder):
-    if not os.path.exists(os.path.join(ROOT, "cells", "pirf.sp")):
-        raise TableError("cells/pirf.sp is missing")
+def simulate(folder, netlist):
+    if not os.path.exists(netlist):
+        raise TableError(f"{netlist} is missing, run make extract")
     os.makedirs(folder, exist_ok=True)
     for pattern in ("c??_v??.dat", "branch_?.dat", "blocks.*"):
         for path in glob.glob(os.path.join(folder, pattern)):
@@ -367,7 +366,7 @@ def simulate(folder):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     shutil.copy(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
     with open(os.path.join(folder, "blocks.sp"), "w") as handle:
-        handle.write(block_deck())
+        handle.write(block_deck(os.path.abspath(netlist)))
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk)
     with open(os.path.join(folder, "blocks.log"), "w") as log:
         done = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, env=env,
@@ -542,6 +541,9 @@ def print_table(settings):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", default=os.path.join(ROOT, "build", "table"))
+    parser.add_argument("--netlist", default=os.path.join(ROOT, "build", "extracted",
+                                                          "pirf_own.spice"),
+                        help="netlist of the cell pirf; the extracted core by default")
     parser.add_argument("--out", default=os.path.join(ROOT, "design", "table.sp"))
     parser.add_argument("--reuse", action="store_true",
                         help="read the block runs already in --runs")
@@ -549,7 +551,7 @@ def main():
 
     try:
         if not args.reuse:
-            simulate(args.runs)
+            simulate(args.runs, args.netlist)
         blocks = load_blocks(args.runs)
         ranked = solve_targets(blocks)
         picked = [candidates[0][1] for candidates in ranked]

@@ -172,7 +172,19 @@ def well_branch(node, well, vss):
             f"RS{k} SUB{k} {vss} {r_sub:.6g}"]
 
 
-def build(magic_path, wells_path, vss="VSS"):
+def unit_cell(device, well, units):
+    # One unit of a branch as the core holds it, for the unit's Q run
+    k = well["branch"]
+    return "\n".join([
+        f"* one varactor unit of branch {k}, as written into the extracted core",
+        f".subckt pirf_varunit_b{k} G X",
+        mos_line("XM", device, "X", "G", "X", "WELL", share=1.0 / units, w=UNIT_W,
+                 ng=UNIT_FINGERS),
+        f"RW WELL X {well['r_unit']:.6g}",
+        f".ends pirf_varunit_b{k}", ""])
+
+
+def build(magic_path, wells_path, vss="VSS", unit_cells=None):
     name, ports, devices, capacitors, others = read_magic(magic_path)
     wells = read_wells(wells_path)
     merged, rest = merge_fingers(devices)
@@ -202,6 +214,8 @@ def build(magic_path, wells_path, vss="VSS"):
             raise NetlistError(f"two varactor groups of {units} units")
         seen.add(units)
         node = device["drain"]
+        if unit_cells is not None:
+            unit_cells.append(unit_cell(device, well, units))
         for j in range(units):
             bulk = f"W{well['branch']}_{j}"
             out.append(mos_line(f"XV{well['branch']}_{j}", device, node, device["gate"], node,
@@ -242,14 +256,20 @@ def main():
     parser.add_argument("--magic", required=True)
     parser.add_argument("--wells", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--units", help="file for one unit of each branch, as extracted")
     args = parser.parse_args()
+    unit_cells = []
     try:
-        text, capacitors = build(args.magic, args.wells)
+        text, capacitors = build(args.magic, args.wells, unit_cells=unit_cells)
     except NetlistError as error:
         print(f"extracted.py: {error}", file=sys.stderr)
         return 1
     with open(args.out, "w") as handle:
         handle.write(text)
+    if args.units:
+        with open(args.units, "w") as handle:
+            handle.write("* varactor units written by layout/extracted.py from Magic's extraction\n")
+            handle.write("\n".join(unit_cells))
     for node, value in wiring(capacitors, ("RFIN", "tank")).items():
         print(f"wiring_{node.lower()}_ff = {value * 1e15:.2f}")
     return 0

@@ -187,8 +187,9 @@ def test_blocks_other_sweep(tmp_path):
 
 
 def test_block_deck():
-    deck = table.block_deck()
+    deck = table.block_deck("/x/pirf_own.spice")
     assert "set num_threads=1" in deck
+    assert ".include /x/pirf_own.spice" in deck
     assert ".lib cornerMOSlv.lib mos_tt" in deck and ".lib cornerCAP.lib cap_typ" in deck
     assert deck.count("\nwrdata ") == 32 * 13 + 5
     assert "XLNA  lna vdd 0" in deck
