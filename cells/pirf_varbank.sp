@@ -50,10 +50,13 @@ XT   WELL  X     ntap1  R={r_well + r_gate}
 * Bank
 * ----------------------------------------------------------------------------
 * Each branch k holds 2^k units in one n-well on node Xk, an NMOS switch
-* sized for Ron x Cmax of 4 ps at the typical corner (0.65 kohm um), and a
+* sized for Ron x Cmax of 3.6 ps at the typical corner (0.65 kohm um), and a
 * 100 kohm rhigh that holds Xk at VSS while the switch is off. The switches
 * are wider than 5 ps would need because the bank ratio has more margin
-* than the all-on loss at 1 GHz.
+* than the on-state loss. The extracted core left 0.188 mS of resistor trim
+* at 1.5 GHz with 4 ps, under the 0.2 mS that bw_1g5 needs at ss_hot, so
+* each switch row has eleven 2.3 um fingers, not ten: 0.015 mS less loss
+* at 1.5 GHz, for 16 fF more at RFIN with every branch off (block run, tt).
 *
 * The hold resistor is drawn as four 25 kohm pieces. A single rhigh of this
 * length is a distributed RC line at 2 GHz, and the kit's model lumps its
@@ -65,38 +68,38 @@ XT   WELL  X     ntap1  R={r_well + r_gate}
 
 .subckt pirf_varbank TANK VG0 VG1 VG2 VG3 VG4 VSS
 
-* branch 0, well 8.6 x 7.0 um
+* branch 0, well 18.76 x 4.04 um as drawn
 XV0_0   TANK  X0    pirf_varunit
-XS0     X0    VG0   VSS   VSS   sg13_lv_nmos  w=23u     l=0.13u  ng=10
-+       as=5.06p    ad=4.37p    ps=32u      pd=26.8u
+XS0     X0    VG0   VSS   VSS   sg13_lv_nmos  w=25.3u   l=0.13u  ng=11
++       as=5.152p   ad=5.152p   ps=32.08u   pd=32.08u
 XH0A    X0    H0A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH0B    H0A   H0B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH0C    H0B   H0C   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH0D    H0C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
 
-* branch 1, well 17.2 x 7.0 um
+* branch 1, well 18.76 x 7.30 um as drawn
 XV1_0   TANK  X1    pirf_varunit
 XV1_1   TANK  X1    pirf_varunit
-XS1     X1    VG1   VSS   VSS   sg13_lv_nmos  w=46u     l=0.13u  ng=20
-+       as=9.43p    ad=8.74p    ps=58.8u    pd=53.6u
+XS1     X1    VG1   VSS   VSS   sg13_lv_nmos  w=50.6u   l=0.13u  ng=22
++       as=10.304p  ad=9.614p   ps=64.16u   pd=58.96u
 XH1A    X1    H1A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH1B    H1A   H1B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH1C    H1B   H1C   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH1D    H1C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
 
-* branch 2, well 17.2 x 13.2 um
+* branch 2, well 18.76 x 13.82 um as drawn
 XV2_0   TANK  X2    pirf_varunit
 XV2_1   TANK  X2    pirf_varunit
 XV2_2   TANK  X2    pirf_varunit
 XV2_3   TANK  X2    pirf_varunit
-XS2     X2    VG2   VSS   VSS   sg13_lv_nmos  w=92u     l=0.13u  ng=40
-+       as=18.17p   ad=17.48p   ps=112.4u   pd=107.2u
+XS2     X2    VG2   VSS   VSS   sg13_lv_nmos  w=101.2u  l=0.13u  ng=44
++       as=19.918p  ad=19.228p  ps=123.12u  pd=117.92u
 XH2A    X2    H2A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH2B    H2A   H2B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH2C    H2B   H2C   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH2D    H2C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
 
-* branch 3, well 34.2 x 13.2 um
+* branch 3, well 18.76 x 26.86 um as drawn
 XV3_0   TANK  X3    pirf_varunit
 XV3_1   TANK  X3    pirf_varunit
 XV3_2   TANK  X3    pirf_varunit
@@ -105,14 +108,14 @@ XV3_4   TANK  X3    pirf_varunit
 XV3_5   TANK  X3    pirf_varunit
 XV3_6   TANK  X3    pirf_varunit
 XV3_7   TANK  X3    pirf_varunit
-XS3     X3    VG3   VSS   VSS   sg13_lv_nmos  w=184u    l=0.13u  ng=80
-+       as=35.65p   ad=34.96p   ps=219.6u   pd=214.4u
+XS3     X3    VG3   VSS   VSS   sg13_lv_nmos  w=202.4u  l=0.13u  ng=88
++       as=39.146p  ad=38.456p  ps=241.04u  pd=235.84u
 XH3A    X3    H3A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH3B    H3A   H3B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH3C    H3B   H3C   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH3D    H3C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
 
-* branch 4, well 34.2 x 25.6 um
+* branch 4, well 18.76 x 52.94 um as drawn
 XV4_0   TANK  X4    pirf_varunit
 XV4_1   TANK  X4    pirf_varunit
 XV4_2   TANK  X4    pirf_varunit
@@ -129,8 +132,8 @@ XV4_12  TANK  X4    pirf_varunit
 XV4_13  TANK  X4    pirf_varunit
 XV4_14  TANK  X4    pirf_varunit
 XV4_15  TANK  X4    pirf_varunit
-XS4     X4    VG4   VSS   VSS   sg13_lv_nmos  w=368u    l=0.13u  ng=160
-+       as=70.61p   ad=69.92p   ps=434u     pd=428.8u
+XS4     X4    VG4   VSS   VSS   sg13_lv_nmos  w=404.8u  l=0.13u  ng=176
++       as=77.602p  ad=76.912p  ps=476.88u  pd=471.68u
 XH4A    X4    H4A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH4B    H4A   H4B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH4C    H4B   H4C   VSS   rhigh  w=0.5u  l=7.62u  b=0

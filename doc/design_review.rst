@@ -128,3 +128,149 @@ the shortest simulation that shows it.
      - design/varactor.py (C(V) and Q with the well resistance); ac bench,
        bw_1g0 and bw_1g5 at every corner; design/table.py stops when the
        1.5 GHz trim is under 0.2 mS
+
+3. Review of the first cut
+--------------------------
+
+The first cut of the circuit was reviewed against the plan. The findings
+below are the review's; the fix column says what the project did, and the
+last column whether the covering test or run exists now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 20 5
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - C1
+     - The varactor unit's well and gate resistance, the Xk junctions and
+       the output block's substrate branch were ideal elements in the
+       schematic. LVS refuses them in a drawn block and a
+       capacitance-only extraction drops them, so the extracted rows would
+       read better than the silicon.
+     - extracted rows optimistic
+     - The drawn cell's schematic holds kit devices only: the unit's series
+       resistance on an ntap1 with an explicit R, the output block as
+       cap_rfcmim. layout/extracted.py adds the series resistance, each
+       well's junction and substrate branch from the drawn geometry.
+     - ac bench on the extracted core at every corner; ``make unitq``
+       prints the unit's Q, schematic against extracted, at 1 and 2 GHz
+     - yes
+   * - C2
+     - With RFIN at 0 V DC, junctions on RFIN and on off Xk nodes are
+       forward biased at -12 dBm, and P1dB at the 2.0 GHz setting is well
+       below that at 1.0 GHz.
+     - linearity away from 1.0 GHz
+     - Oxide 1.65 V is the hard limit; forward bias and off-switch
+       gate-source voltage are printed, and P1dB at the 1.5 and 2.0 GHz
+       settings is recorded.
+     - ``make stress`` (bench/stress.sp, bench/stress_post.py, its tests in
+       tests/test_stress.py), recorded in doc/stress.md
+     - yes
+   * - C3
+     - The main bench's blocker was at -30 dBm, so the filter was never
+       shown under a large blocker.
+     - main function untested at its level
+     - Wanted tone at -30 dBm, 0.75 GHz blocker at -15 dBm (3GPP TS 36.101,
+       section 7.6.2, range 3); rejection_db is the wanted-to-blocker ratio
+       at the LNA gate less the same ratio at the source.
+     - main and main_tt at every corner; tests of main_post.py with
+       unequal source levels in both orders
+     - yes
+   * - C4
+     - The LNA stand-in was biased by a fixed gate voltage, so its current
+       ran 1.05 to 3.55 mA over the corners.
+     - fixture error in every row
+     - Mirror bias at 2 mA through its rppd gate feed (bench fixture, not
+       IP); the benches print lna_ma.
+     - every bench prints lna_ma
+     - yes
+   * - C5
+     - The drivers' 200 kohm gate feeds were single rhigh devices,
+       distributed lines at 2 GHz.
+     - off-state loss understated
+     - Split into pieces, as the hold resistors are.
+     - loss bench (offstate_2g0)
+     - yes
+   * - C6
+     - tune_low took VTUNE at 1.2 V while VDD is 1.08 V at the slow
+       corners.
+     - tuning range overstated
+     - The lowest code takes VTUNE at the lower of 1.2 V and VDD; the pin
+       table says that VTUNE tops out at VDD.
+     - tune bench at ss_hot and ss_cold_cmin
+     - yes
+
+4. Review of the amended plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 20 5
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - D1
+     - With only the four leaf blocks listed, the top cell's wiring lay in
+       no extracted netlist and in no LVS, and a swapped gate line would
+       pass.
+     - extracted rows optimistic, LVS blind
+     - The whole filter is one drawn cell, pirf, listed with its layout;
+       its schematic is cells/pirf.sp with the four leaf blocks.
+     - LVS of the drawn core (signoff/pirf_core.toml); tune at ff_hot_cmax
+       on the extracted core; the planted layout fault
+       (tests/cases/fault_hold_open.patch) is caught by LVS
+     - yes
+   * - D2
+     - Magic leaves ntap1 out of the netlist for simulation, so the unit's
+       series resistance would be lost again, and an ntap1 without R
+       simulates as 262.8 ohm.
+     - extracted rows optimistic
+     - The series resistance is written from the drawn geometry as a plain
+       resistor per unit in the project's own netlist; every schematic
+       ntap1 has an explicit R.
+     - ``make unitq``: Q of the schematic unit against branches 0 and 4 of
+       the extracted core at 1 and 2 GHz; tests/test_extracted.py
+     - yes
+   * - D3
+     - Interleaving the units of all branches forces a well per unit, which
+       adds junction at TANK, and Magic's wiring capacitors do not follow
+       the cap corner.
+     - tune_high margin
+     - One n-well per branch, dummies round the bank. The wiring stays
+       fixed in the extracted netlist (signoff reads no expressions
+       there), so the project row tune_high_wiring holds f_high at
+       ff_hot_cmax 3.7% above 2.0 GHz, the effect of 10% more wiring.
+     - tune at ff_hot_cmax on the extracted core (tune_high,
+       tune_high_wiring)
+     - yes
+   * - D4
+     - The off Xk wells couple to the substrate through their junctions,
+       and no netlist held the substrate path; bw_2g0 rises by about
+       20 MHz.
+     - bw_2g0 margin, offstate_2g0
+     - Each well's junction in series with a substrate branch from the
+       kit's cap_rfcmim substrate equations for the well's footprint, in
+       the schematic estimate and in the extracted netlist (where it
+       replaces Magic's well capacitance to VSS); a substrate tap ring
+       beside each well.
+     - loss bench and ac bw_2g0 on the extracted core at every corner
+     - yes
+   * - D5
+     - Magic writes one device per finger, and the p1db bench would pass
+       its time-out on the extracted core.
+     - CI time
+     - Fingers merged into one instance per drawn device in the own
+       netlist; p1db sweep shortened to 24 levels, coarser away from the
+       crossing. One extracted corner of each bench was timed with
+       ``signoff sim`` before the whole run.
+     - CI run time printed by .ci/run
+     - yes

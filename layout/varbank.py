@@ -37,7 +37,7 @@ WELL_X      = 0.54      # NWell to the first row Activ
 WELL_Y      = 0.87
 XK_MARGIN   = 1.60      # last row Activ to NWell, holds the Xk spine
 SWITCH_ROW  = 3.20
-FINGERS     = 10        # switch fingers per row, 2.3 um each
+FINGERS     = 11        # switch fingers per row, 2.3 um each
 RES_PITCH   = 1.40
 RING        = 0.50      # substrate tap strip width
 RING_GAP    = 0.95      # tap strip to NWell, Activ or resistor
@@ -247,7 +247,7 @@ def draw_hold(cell, device, x, y, ring_top):
 # ----------------------------------------------------------------------------
 # Switch
 # ----------------------------------------------------------------------------
-# Rows of ten 2.3 um fingers. The drains carry Xk on a Metal2 bus along the
+# Rows of eleven 2.3 um fingers. The drains carry Xk on a Metal2 bus along the
 # lower half of each row, the sources VSS along the upper half. Metal3 takes
 # Xk from the left part of the rows and VSS from the right part. The gate
 # straps meet a Metal2 line on the left, which leaves over the top row.

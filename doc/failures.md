@@ -45,3 +45,23 @@ The first settings table, with the unshielded input block, left -0.038 mS of res
 ## 10. Two-tone record under-sampled in the main bench
 
 The first main bench ran the whole transient with steps of up to 20 ns, and the time step never shrank when the tones started, so the 16 ns window held 193 points (stub run, tt). A repeating PWL source whose corners fall every 10 ps from the tone start, driving only a resistor, now forces fine steps there while the quiet wait keeps its coarse steps.
+
+## 11. LNA stand-in loop stalled the p1db transient
+
+With the mirror bias of the LNA stand-in regulated by an ideal gain of 50 and no capacitance on the replica's drain, the p1db bench stopped with "timestep too small" at the replica's drain node (signoff sim, p1db, tt, schematic). The loop was faster than the RF it had to ignore. A 10 pF capacitor on the replica's drain and a gain of 20 slow the loop to near 1 GHz, and the stand-in still holds 1.98 mA (p1db and idle benches, tt, extracted core).
+
+## 12. PCell names clashing in the top cell
+
+The four block scripts each made their kit devices from the kit's PCells under the PCell's own cell names, so two blocks made different cells under one name in the top GDS. Every device cell is now named after its block and its index (pirf_<block>_<n>).
+
+## 13. Magic's well capacitance counted twice
+
+Magic books each n-well's area capacitance straight from Xk to VSS, and the own netlist added the drawn junction with its substrate branch as well. The own netlist now removes Magic's well capacitance on each Xk, writes the junction from the drawn well in series with the substrate path in its place, and stops if Magic's figure ever exceeds the drawn junction (tests/test_extracted.py).
+
+## 14. Main bench stopped at the end of its record
+
+On the extracted core the main bench's second transient stopped at its last point with a time step of 4e-21 s (signoff sim, main, tt). The guide source that forces 10 ps steps during the tones had a corner on the record's last instant. Its corners now sit 5 ps off that grid, and the run completes (main bench, tt, extracted core).
+
+## 15. p1db level counter lost
+
+After an operating point was added ahead of the p1db sweep to print the stand-in's current, the level counter was created in the operating point's plot, which the sweep's "destroy all" removes, and the run failed on its first level (signoff sim, p1db, tt). The counter now lives in the const plot, and the operating point runs after the sweep.
