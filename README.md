@@ -25,7 +25,7 @@ The blocks are listed in the following table.
 | pirf_varbank | cells/pirf_varbank.sp | five binary branches of one PMOS varactor unit (L = 1.55 um), each Xk switched to VSS and held there by rhigh |
 | pirf_couple | cells/pirf_couple.sp | 20 pF input block over a grounded shield, 2 pF block to the LNA, 67 kohm tuning feed |
 | pirf_drive | cells/pirf_drive.sp | ten two-inverter buffers, 200 kohm rhigh gate feeds, 4.8 pF of VDD decoupling |
-| pirf | cells/pirf.sp | the whole on-chip filter with its estimated wire and plate loads |
+| pirf | cells/pirf.sp | the whole on-chip filter, drawn as one cell by layout/pirf.py |
 
 ## 2. Pins
 
@@ -35,79 +35,81 @@ The pins of the IP are listed in the following table.
 |---|---|---|
 | RFIN | analog | junction of both off-chip coils, 0 V DC |
 | LNA | analog | to the LNA gate, DC isolated |
-| VTUNE | analog | tuning voltage, 0 to 1.2 V, draws no DC current |
+| VTUNE | analog | tuning voltage, 0 V to the lower of 1.2 V and VDD, draws no DC current |
 | R0..R4 | digital | resistor code, 1 turns a branch on |
 | V0..V4 | digital | varactor code, 1 turns a branch on, V4 is the largest |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## 3. Operation
 
-A setting is a varactor code, a VTUNE voltage and a resistor code. The 31 settings from 1.0 to 2.0 GHz come from one table made at the typical corner by `design/table.py` and committed as `design/table.sp`. No corner has its own table. A retune settles through the tuning feed in about 11 us to 1 mV.
+A setting is a varactor code, a VTUNE voltage and a resistor code. The 31 settings from 1.0 to 2.0 GHz come from one table made at the typical corner by `design/table.py` from block runs of the extracted core, and committed as `design/table.sp`. No corner has its own table. A retune settles through the tuning feed in about 11 us to 1 mV.
 
-The passband of every setting, computed from the typical-corner block runs of the schematic that `design/table.py` makes, is shown in the following plot (settings at 1.0, 1.5 and 2.0 GHz in blue).
+The passband of every setting, computed from the typical-corner block runs of the extracted core that `design/table.py` makes, is shown in the following plot (settings at 1.0, 1.5 and 2.0 GHz in blue).
 
 ![passband](doc/passband.png)
 
-## 4. Results
+## 4. Layout
 
-The following table gives each row of the specification as the last whole sign-off run gave it (`signoff run signoff/pirf.toml`, 2026-12-22). Every figure comes from the schematic with estimated wire loads, because the core is not drawn yet. The worst value over the five corners (tt, ss_hot, ff_cold, ss_cold_cmin, ff_hot_cmax) is given with the corner where it occurred, and the margin is its distance from the nearest limit.
+The whole on-chip filter is one drawn cell, `pirf`, 387.1 by 192.2 um (0.0744 mm2 of bounding box). `layout/pirf.py` draws the top cell and its wiring, and places the four blocks that `layout/rbank.py`, `layout/couple.py`, `layout/varbank.py` and `layout/drive.py` draw, each device made from the kit's KLayout PCells. The drivers lie along the bottom edge with their code and supply pads. A 16 um channel above them carries the ten gate lines up to the row of the resistor bank, the coupling block and the varactor bank. RFIN and LNA leave on Metal5 at the left edge, and VTUNE on Metal3 at the bottom edge.
 
-| Row | Limit | Worst (schematic) | Corner | Margin |
-|---|---|---|---|---|
-| tune_low, lowest code | 1.0 GHz or below | 0.946 GHz | ss_cold_cmin | 0.054 GHz |
-| tune_high, highest code | 2.0 GHz or above | 2.083 GHz | ff_hot_cmax | 0.083 GHz |
-| bw_1g0 | 150 to 250 MHz | 196.5 to 207.5 MHz | ff_cold | 42.5 MHz |
-| bw_1g5 | 150 to 250 MHz | 197.1 to 206.0 MHz | ff_cold | 44.0 MHz |
-| bw_2g0 | 150 to 250 MHz | 201.2 to 207.1 MHz | ss_cold_cmin | 42.9 MHz |
-| gain_1g0 | 5 dB or more | 9.07 dB | ff_cold | 4.07 dB |
-| gain_1g5 | 5 dB or more | 12.72 dB | ff_cold | 7.72 dB |
-| gain_2g0 | 5 dB or more | 15.07 dB | ff_hot_cmax | 10.07 dB |
-| rl_1g0 | 10 dB or more | 18.97 dB | ss_hot | 8.97 dB |
-| rl_1g5 | 10 dB or more | 17.49 dB | ss_hot | 7.49 dB |
-| rl_2g0 | 10 dB or more | 17.97 dB | ss_hot | 7.97 dB |
-| p1db_1g0 | -12 dBm or more | -6.57 dBm | ss_cold_cmin | 5.43 dB |
-| bw_sigma_1g0, 30 samples | 12 MHz or less | 0.089 MHz | tt | 11.9 MHz |
-| idd_static | 2 uA or less | 0.025 uA | tt | 1.98 uA |
-| main_tt, blocker rejection | 10 dB or more | 15.40 dB | tt | 5.40 dB |
-| main, blocker rejection | 10 dB or more | 13.90 dB | ff_hot_cmax | 3.90 dB |
-| model_bw_1g0 | 10% or less | not measured | | model not built |
-| tune_low_stretch | 0.9 GHz or below | 0.946 GHz, missed | ss_cold_cmin | -0.046 GHz |
-| p1db_1g0_stretch | -6 dBm or more | -6.57 dBm, missed | ss_cold_cmin | -0.57 dB |
+![layout](doc/layout.png)
 
-The project adds one row of its own, `offstate_2g0`, which holds the loss at RFIN at 2.0 GHz with every code at 0 to the off-state loss budget of 0.08 mS. It is not met (0.095 mS at tt and 0.082 to 0.123 mS over the corners, schematic, in the same whole run) and stands in `signoff/pending`. Everything not yet met or built is listed there with its reason.
+The extracted netlist that every row is judged on is the project's own, written by `layout/extracted.py` from Magic's extraction (`signoff extract`). The parasitics are carried as follows.
 
-## 5. Use
+| Parasitic | Source |
+|---|---|
+| wiring capacitance of every net, plate and shield | extracted by Magic |
+| fingers of a drawn transistor | merged into one device, as drawn |
+| varactor unit's well and gate resistance (13.2 ohm) | computed from the drawn unit by layout/varbank.py |
+| Xk well junction and its substrate branch | computed from the drawn well (junction from the isolation-box figures, substrate path from the kit's cap_rfcmim equations), in place of Magic's well capacitance |
+| output block's substrate branch | the kit's cap_rfcmim model |
+| wiring resistance | not extracted |
 
-The set-up needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv, make, and `signoff`, the sign-off tool that the project needs. Only a run whose last line is SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict is SIGNOFF OPEN at best.
+The extracted wiring (216 fF at RFIN, 412 fF at TANK) is written as fixed capacitors and does not follow the cap corner, so the project row `tune_high_wiring` holds f_high at ff_hot_cmax 3.7% above 2.0 GHz, the effect of 10% more wiring. `make unitq` prints the varactor unit's Q at 1 and 2 GHz on the schematic and on the extracted netlist. Both carry the same computed series resistance, so they agree to 0.01% (Q of 89 at 1 GHz and 45 at 2 GHz at VTUNE 1.2 V, tt).
+
+## 5. Results
+
+RESULTS
+
+## 6. Use
+
+The set-up needs ngspice, Magic, Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv, make, patch, and `signoff`, the sign-off tool that the project needs. Only a run whose last line is SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict is SIGNOFF OPEN at best.
 
 Two commands do everything on a fresh machine, each making the Python environment in `build/venv` first:
 
 ```
-make all     # design tables, settings table and passband plot from ngspice runs
-make test    # pytest, then signoff run signoff/pirf.toml, whole
+make all     # design tables, settings table from the extracted core, passband plot
+make test    # GDS, extraction, unit Q, pytest, then both sign-off runs, whole
 ```
 
-`make all` rewrites `design/mos.txt`, `design/varactor.txt`, `design/table.sp` and `doc/passband.png`, which are committed. `.ci/run` runs `make test` and prints `signoff/pending` and its own run time. While designing, `signoff sim signoff/pirf.toml BENCH --corner tt` runs one bench at one corner.
+`make all` draws and extracts the core first, and rewrites `design/mos.txt`, `design/varactor.txt`, `design/table.sp` and `doc/passband.png`, which are committed. `make test` writes `build/gds/pirf.gds` and `build/extracted/pirf_own.spice` from source, then runs `signoff run signoff/pirf_core.toml` (DRC, LVS and extraction of the drawn core, its own row and the two planted faults) and `signoff run signoff/pirf.toml` (every row of the specification on the extracted core at all five corners). `.ci/run` runs `make test` and prints `signoff/pending` and its own run time. While designing, `signoff sim signoff/pirf.toml BENCH --corner tt` runs one bench at one corner, and `make gds`, `make extract` and `make unitq` run those steps alone. `make stress` and `make crossings` run outside CI and are recorded in `doc/stress.md` and `doc/crossings.md`. `doc/plot_layout.py`, run with the Python that has the klayout module, redraws `doc/layout.png`.
 
-The packages come from PyPI: numpy, pytest and matplotlib. scipy and scikit-rf are not installed, because nothing in the project imports them yet.
+The packages come from PyPI: numpy, pytest, matplotlib and gdstk. scipy and scikit-rf are not installed, because nothing in the project imports them yet.
 
-## 6. Benches
+## 7. Benches
 
-The benches are plain ngspice decks in `bench/`. Each includes `cells/pirf.sp`, the board model (`bench/board.sp`: R-L-R coils with a Q of 30 at 1.41 GHz, 80 fF pad), the LNA stand-in (`bench/lna_standin.sp`: 48 um by 0.13 um sg13_lv NMOS at 2 mA) and the settings table. Code pins, VTUNE and VDD come through source resistances, and stepped pins have 1 ns edges. The benches are listed in the following table.
+The benches are plain ngspice decks in `bench/`. Each includes the filter cell `pirf` (the extracted core in every sign-off run), the board model (`bench/board.sp`: R-L-R coils with a Q of 30 at 1.41 GHz, 80 fF pad), the LNA stand-in (`bench/lna_standin.sp`: 48 um by 0.13 um sg13_lv NMOS held at 2 mA by a current mirror, which every bench prints as lna_ma) and the settings table. Code pins, VTUNE and VDD come through source resistances, and stepped pins have 1 ns edges. The benches are listed in the following table.
 
 | Bench | Kind | Figures |
 |---|---|---|
 | tune | AC, lowest and highest code | f_low_ghz, f_high_ghz |
 | ac | AC at the 1.0, 1.5 and 2.0 GHz settings | bw_*_mhz, gain_*_db, rl_*_db |
-| p1db | 41 transients, -30 to +10 dBm, 1.0 GHz setting | p1db_dbm (bench/p1db_post.py) |
+| p1db | 24 transients, -30 to +10 dBm, 1 dB steps near the crossing, 1.0 GHz setting | p1db_dbm (bench/p1db_post.py) |
 | idle | transient, codes held | idd_ua |
-| main | transient, retune 2.0 to 1.5 GHz through the drivers, 10 us wait, two tones | rejection_db (bench/main_post.py), tank_settle_mv |
+| main | transient, retune 2.0 to 1.5 GHz through the drivers, 10 us wait, wanted tone at -30 dBm and 0.75 GHz blocker at -15 dBm | rejection_db (bench/main_post.py), tank_settle_mv |
 | loss | AC at RFIN, every code 0 | g_off_2g0_ms |
+| unitq | AC of one varactor unit, schematic and extracted (`make unitq`) | Q at 1 and 2 GHz |
+| stress | transient at three settings, 1.32 V, 85 C, -12 dBm (`make stress`) | peak oxide, junction and off-switch voltages (bench/stress_post.py) |
+| mismatch | one of each kit device, sampled (`make crossings`) | spread of each device |
 
-## 7. Documents
+## 8. Documents
+
+The documents are listed in the following table.
 
 | Document | Contents |
 |---|---|
 | doc/design_review.rst | review findings, their fixes and the runs that cover them |
 | doc/failures.md | design failures met, with cause and fix |
+| doc/stress.md | oxide and junction stress at three settings, P1dB at 1.5 and 2.0 GHz |
+| doc/crossings.md | the shortest benches at the crossings of the ranges, and device mismatch |
 | design/mos.txt, design/varactor.txt | MOS and varactor tables made by ngspice through design/tables.py |

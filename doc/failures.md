@@ -65,3 +65,15 @@ On the extracted core the main bench's second transient stopped at its last poin
 ## 15. p1db level counter lost
 
 After an operating point was added ahead of the p1db sweep to print the stand-in's current, the level counter was created in the operating point's plot, which the sweep's "destroy all" removes, and the run failed on its first level (signoff sim, p1db, tt). The counter now lives in the const plot, and the operating point runs after the sweep.
+
+## 16. Loss of the off Xk wells at 2.0 GHz
+
+On the extracted core, with every code at 0, RFIN was loaded with 0.388 mS at 2 GHz (signoff sim, loss, tt), against the off-state budget of 0.08 mS, and the settings table made from the extracted core puts the 2.0 GHz setting at 254 MHz (design/table.py, tt; signoff sim, ac, tt, 254.4 MHz). A block run of the extracted netlist (tt) with each well's substrate resistance set to 1 mohm gave 0.112 mS, so the junction and substrate branches of the off wells carry about 0.26 mS. Their resistance from the kit's cap_rfcmim equations, 534 to 585 ohm, lies near 1/(wCj) at 2 GHz, where such a branch loses most. The output block's substrate branch carries 0.015 mS (same block run with cap_cmim in its place).
+
+Attempts:
+
+1. Hold resistors of 200 kohm in place of 100 kohm changed the loss by about 2 uS (loss bench, tt, schematic with the well branches). Reverted.
+2. Varactor switch rows of eleven fingers in place of ten lower the swing of each off Xk node. Loss 0.373 mS (signoff sim, loss, tt, extracted core), 1.5 GHz trim back over 0.2 mS, f_high 2.078 GHz at ff_hot_cmax. Kept.
+3. Twelve and fourteen fingers, with the switches scaled in the extracted netlist (block run, tt): 0.368 and 0.349 mS at 2 GHz, but 31 and 59 fF more at RFIN with every branch off, which would take f_high at ff_hot_cmax under the 2.075 GHz of tune_high_wiring. Rejected.
+
+The plan's first lever, Xk held at VDD when off, was ruled out by analysis. With source, drain and well tied to Xk, the varactor's gate-to-well voltage would run from -1.2 to 0 V, into inversion, where its capacitance approaches the maximum, and the off branches would lose the low capacitance that sets f_high. The estimate gives the substrate tap ring beside each well no credit, because the kit has no data that ties such a ring to the path under the well. bw_2g0 and offstate_2g0 stay in signoff/pending with these figures.
