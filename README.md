@@ -65,7 +65,7 @@ The extracted netlist that every row is judged on is the project's own, written 
 | output block's substrate branch | the kit's cap_rfcmim model |
 | wiring resistance | not extracted |
 
-The extracted wiring (216 fF at RFIN, 412 fF at TANK) is written as fixed capacitors and does not follow the cap corner, so the project row `tune_high_wiring` holds f_high at ff_hot_cmax 3.7% above 2.0 GHz, the effect of 10% more wiring. `make unitq` prints the varactor unit's Q at 1 and 2 GHz on the schematic and on the extracted netlist. Both carry the same computed series resistance, so they agree to 0.01% (Q of 89 at 1 GHz and 45 at 2 GHz at VTUNE 1.2 V, tt).
+The extracted wiring (216 fF at RFIN and 412 fF at TANK, as `make extract` prints them) is written as fixed capacitors and does not follow the cap corner, so the project row `tune_high_wiring` holds f_high at ff_hot_cmax 3.7% above 2.0 GHz, the effect of 10% more wiring. `make unitq` prints the varactor unit's Q at 1 and 2 GHz on the schematic and on the extracted netlist. Both carry the same computed series resistance, so they agree to 0.01% (Q of 89 at 1 GHz and 45 at 2 GHz at VTUNE 1.2 V, tt).
 
 ## 5. Results
 
