@@ -5,24 +5,9 @@ import math
 
 import gdstk
 
-# ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-ACTIV     = (1, 0)
-CONT      = (6, 0)
-METAL1    = (8, 0)
-PSD       = (14, 0)
-METAL2    = (10, 0)
-VIA1      = (19, 0)
-METAL3    = (30, 0)
-VIA2      = (29, 0)
-METAL4    = (50, 0)
-VIA3      = (49, 0)
-METAL5    = (67, 0)
-VIA4      = (66, 0)
-TOPVIA1   = (125, 0)
-TOPMETAL1 = (126, 0)
-M3_PIN    = (30, 2)
+import kit
+from kit import (ACTIV, CONT, M3_PIN, METAL1, METAL2, METAL3, METAL4, METAL5, PSD, TOPMETAL1,
+                 TOPVIA1, VIA1, VIA2, VIA3, VIA4)
 
 
 def draw_couple(pcell):
@@ -62,15 +47,7 @@ def draw_couple(pcell):
         top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
     def cuts(layer, x0, y0, x1, y1, size, space, margin):
-        pitch = size + space
-        nx = max(1, math.floor((x1 - x0 - 2 * margin + space) / pitch + 1e-6))
-        ny = max(1, math.floor((y1 - y0 - 2 * margin + space) / pitch + 1e-6))
-        left = (x0 + x1 - nx * pitch + space) / 2
-        bottom = (y0 + y1 - ny * pitch + space) / 2
-        for i in range(nx):
-            for j in range(ny):
-                x, y = round((left + i * pitch) * 200) / 200, round((bottom + j * pitch) * 200) / 200
-                box(layer, x, y, x + size, y + size)
+        kit.cuts(top, layer, x0, y0, x1, y1, size, space, margin)
 
     def stack(x0, y0, x1, y1, low, high):
         for level in range(low, high + 1):

@@ -1,23 +1,10 @@
 # ============================================================================
 # rbank.py    Shunt resistor bank at the RFIN pad
 # ============================================================================
-import math
-
 import gdstk
 
-# ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-ACTIV   = (1, 0)
-GATPOLY = (5, 0)
-CONT    = (6, 0)
-METAL1  = (8, 0)
-PSD     = (14, 0)
-METAL2  = (10, 0)
-VIA1    = (19, 0)
-METAL3  = (30, 0)
-VIA2    = (29, 0)
-M3_PIN  = (30, 2)
+import kit
+from kit import ACTIV, CONT, GATPOLY, M3_PIN, METAL1, METAL2, METAL3, PSD, VIA1, VIA2
 
 
 def draw_rbank(pcell):
@@ -37,29 +24,13 @@ def draw_rbank(pcell):
     block_height = 77.0
 
     top = gdstk.Cell("pirf_rbank")
-    made = {}
-
-    def device(name, params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in made:
-            cell = pcell(name, params)
-            cell.name = f"pirf_rbank_{name}_{len(made)}"
-            made[key] = cell
-        return made[key]
+    device = kit.devices(pcell, "pirf_rbank")
 
     def box(layer, x0, y0, x1, y1):
         top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
     def cuts(layer, x0, y0, x1, y1, size, space, margin):
-        pitch = size + space
-        nx = max(1, math.floor((x1 - x0 - 2 * margin + space) / pitch + 1e-6))
-        ny = max(1, math.floor((y1 - y0 - 2 * margin + space) / pitch + 1e-6))
-        left = (x0 + x1 - nx * pitch + space) / 2
-        bottom = (y0 + y1 - ny * pitch + space) / 2
-        for i in range(nx):
-            for j in range(ny):
-                x, y = round((left + i * pitch) * 200) / 200, round((bottom + j * pitch) * 200) / 200
-                box(layer, x, y, x + size, y + size)
+        kit.cuts(top, layer, x0, y0, x1, y1, size, space, margin)
 
     def stack(x0, y0, x1, y1, metals):
         layers = {1: METAL1, 2: METAL2, 3: METAL3}

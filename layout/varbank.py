@@ -4,22 +4,11 @@
 
 import gdstk
 
-# ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-
-ACTIV  = (1, 0)
-POLY   = (5, 0)
-CONT   = (6, 0)
-PSD    = (14, 0)
-NWELL  = (31, 0)
-METAL1 = (8, 0)
-VIA1   = (19, 0)
-METAL2 = (10, 0)
-VIA2   = (29, 0)
-METAL3 = (30, 0)
-M3PIN  = (30, 2)
-M3TEXT = (30, 25)
+import kit
+from kit import ACTIV, CONT, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2
+from kit import GATPOLY as POLY
+from kit import M3_PIN as M3PIN
+from kit import M3_TEXT as M3TEXT
 
 # ----------------------------------------------------------------------------
 # Dimensions (um)
@@ -294,15 +283,7 @@ def draw_switch(cell, device, xs, ys, count, vss_end, gate_end):
 
 def draw_varbank(pcell):
     cell = gdstk.Cell("pirf_varbank")
-    made = {}
-
-    def device(name, params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in made:
-            part = pcell(name, params)
-            part.name = f"pirf_varbank_{name}{len(made)}"
-            made[key] = part
-        return made[key]
+    device = kit.devices(pcell, "pirf_varbank")
 
     varactor = device("pmos", {"w": "2u", "l": "1.55u", "ng": 4})
     hold = device("rhigh", {"w": "0.5u", "l": "7.62u", "b": 0})
