@@ -98,7 +98,9 @@ stress: setup
 
 crossings: setup
 	$(PYTHON) design/configs.py crossings $(CROSSINGS)
+	status=0; \
 	signoff sim $(CROSSINGS)/pirf_crossings.toml tune ac loss -j 1 \
-	    --corner $(CROSSED) --samples 0 --out $(CROSSINGS)/benches
+	    --corner $(CROSSED) --samples 0 --out $(CROSSINGS)/benches || status=$$?; \
 	signoff sim $(CROSSINGS)/pirf_crossings.toml mismatch -j 1 \
-	    --corner mismatch_tt --samples 30 --out $(CROSSINGS)/mismatch
+	    --corner mismatch_tt --samples 30 --out $(CROSSINGS)/mismatch || status=$$?; \
+	exit $$status
