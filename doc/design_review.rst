@@ -247,10 +247,12 @@ last column whether the covering test or run exists now.
      - tune_high margin
      - One n-well per branch, dummies round the bank. The wiring stays
        fixed in the extracted netlist (signoff reads no expressions
-       there), so the project row tune_high_wiring holds f_high at
-       ff_hot_cmax 3.7% above 2.0 GHz, the effect of 10% more wiring.
-     - tune at ff_hot_cmax on the extracted core (tune_high,
-       tune_high_wiring)
+       there), so the project row tune_high_wiring holds f_high at the two
+       corners with cap wcs (ss_hot, ff_hot_cmax) 3.7% above 2.0 GHz, the
+       effect of 10% more wiring.
+     - tune at ss_hot and ff_hot_cmax on the extracted core (tune_high,
+       tune_high_wiring, which misses at ss_hot and is listed in
+       signoff/pending)
      - yes
    * - D4
      - The off Xk wells couple to the substrate through their junctions,

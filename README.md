@@ -65,11 +65,35 @@ The extracted netlist that every row is judged on is the project's own, written 
 | output block's substrate branch | the kit's cap_rfcmim model |
 | wiring resistance | not extracted |
 
-The extracted wiring (216 fF at RFIN and 412 fF at TANK, as `make extract` prints them) is written as fixed capacitors and does not follow the cap corner, so the project row `tune_high_wiring` holds f_high at ff_hot_cmax 3.7% above 2.0 GHz, the effect of 10% more wiring. `make unitq` prints the varactor unit's Q at 1 and 2 GHz on the schematic and on the extracted netlist. Both carry the same computed series resistance, so they agree to 0.01% (Q of 89 at 1 GHz and 45 at 2 GHz at VTUNE 1.2 V, tt).
+The extracted wiring (216 fF at RFIN and 412 fF at TANK, as `make extract` prints them) is written as fixed capacitors and does not follow the cap corner, so the project row `tune_high_wiring` holds f_high at the two corners with cap wcs (ss_hot and ff_hot_cmax) 3.7% above 2.0 GHz, the effect of 10% more wiring. `make unitq` prints the varactor unit's Q at 1 and 2 GHz on the schematic and on the extracted netlist. Both carry the same computed series resistance, so they agree to 0.01% (Q of 89 at 1 GHz and 45 at 2 GHz at VTUNE 1.2 V, tt).
 
 ## 5. Results
 
-RESULTS
+The following table gives each row of the specification as the whole sign-off run in `.ci/run` gave it on 2026-12-23 (`signoff run signoff/pirf.toml`, on a clean clone). Every figure comes from the extracted core, the project's own netlist of the drawn cell. The worst value over the five corners (tt, ss_hot, ff_cold, ss_cold_cmin, ff_hot_cmax) is given with the corner where it occurred, and the margin is its distance from the nearest limit. bw_sigma_1g0 and idd_static are judged at tt, as the specification sets them, and main_tt at tt alone.
+
+| Row | Limit | Worst (extracted core) | Corner | Margin |
+|---|---|---|---|---|
+| tune_low, lowest code | 1.0 GHz or below | 0.949 GHz | ss_cold_cmin | 0.051 GHz |
+| tune_high, highest code | 2.0 GHz or above | 2.067 GHz | ss_hot | 0.067 GHz |
+| bw_1g0 | 150 to 250 MHz | 196.0 to 208.1 MHz | ff_cold | 41.9 MHz |
+| bw_1g5 | 150 to 250 MHz | 199.3 to 203.4 MHz | ff_cold | 46.6 MHz |
+| bw_2g0 | 150 to 250 MHz | 252.2 to 258.0 MHz, missed | ff_cold | -8.0 MHz |
+| gain_1g0 | 5 dB or more | 9.00 dB | ff_cold | 4.00 dB |
+| gain_1g5 | 5 dB or more | 12.71 dB | ff_cold | 7.71 dB |
+| gain_2g0 | 5 dB or more | 13.30 dB | ff_hot_cmax | 8.30 dB |
+| rl_1g0 | 10 dB or more | 18.90 dB | ss_hot | 8.90 dB |
+| rl_1g5 | 10 dB or more | 18.02 dB | ss_hot | 8.02 dB |
+| rl_2g0 | 10 dB or more | 17.00 dB | ff_cold | 7.00 dB |
+| p1db_1g0 | -12 dBm or more | -3.87 dBm | ss_cold_cmin | 8.13 dB |
+| bw_sigma_1g0, 30 samples | 12 MHz or less | 0.082 MHz | tt | 11.9 MHz |
+| idd_static | 2 uA or less | 0.023 uA | tt | 1.98 uA |
+| main_tt, blocker rejection | 10 dB or more | 15.47 dB | tt | 5.47 dB |
+| main, blocker rejection | 10 dB or more | 15.10 dB | ff_hot_cmax | 5.10 dB |
+| model_bw_1g0 | 10% or less | not measured | | model not built |
+| tune_low_stretch | 0.9 GHz or below | 0.949 GHz, missed | ss_cold_cmin | -0.049 GHz |
+| p1db_1g0_stretch | -6 dBm or more | -3.87 dBm | ss_cold_cmin | 2.13 dB |
+
+The project adds two rows of its own. `offstate_2g0` holds the loss at RFIN at 2.0 GHz with every code at 0 to the off-state budget of 0.08 mS; the same run gives 0.360 to 0.401 mS (worst at ff_hot_cmax), so it is not met. `tune_high_wiring` gives 2.078 GHz at ff_hot_cmax and 2.067 GHz at ss_hot against 2.075 GHz, missed at ss_hot. The loss of the off varactor wells through the substrate sets both bw_2g0 and offstate_2g0 (doc/failures.md, sections 16 and 17). The drawn core alone passes DRC, LVS, extraction, its own row (tune_high_core, f_high of 2.0 GHz or more at tt, ss_cold_cmin and ff_hot_cmax) and both planted faults in `signoff run signoff/pirf_core.toml` (SIGNOFF PASS in the same CI run). The whole CI run took 607 s on 8 cores. Everything not yet met or built is listed in `signoff/pending` with its reason.
 
 ## 6. Use
 

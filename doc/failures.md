@@ -77,3 +77,7 @@ Attempts:
 3. Twelve and fourteen fingers, with the switches scaled in the extracted netlist (block run, tt): 0.368 and 0.349 mS at 2 GHz, but 31 and 59 fF more at RFIN with every branch off, which would take f_high at ff_hot_cmax under the 2.075 GHz of tune_high_wiring. Rejected.
 
 The plan's first lever, Xk held at VDD when off, was ruled out by analysis. With source, drain and well tied to Xk, the varactor's gate-to-well voltage would run from -1.2 to 0 V, into inversion, where its capacitance approaches the maximum, and the off branches would lose the low capacitance that sets f_high. The estimate gives the substrate tap ring beside each well no credit, because the kit has no data that ties such a ring to the path under the well. The next lever is the wiring between TANK and the Xk nodes inside the varactor bank, 345 fF in Magic's extraction, which lies in parallel with the varactors and raises the swing of each off Xk node. A block run of the extracted netlist (tt) with it halved gave 0.350 mS at 2 GHz and 16 fF less at RFIN, which would also pay for wider switches. It needs the unit rows redrawn and was not tried. bw_2g0 and offstate_2g0 stay in signoff/pending with these figures.
+
+## 17. No room for the wiring's cap corner at ss_hot
+
+The project row tune_high_wiring first held f_high at ff_hot_cmax alone, taken as the corner of largest capacitance. The whole run (.ci/run, 2026-12-23, extracted core) put the lowest f_high at ss_hot instead, 2.067 GHz, where the capacitors are also at wcs and the slow switches carry more drain capacitance. The row now covers both corners with cap wcs and misses at ss_hot by 8 MHz. The room was taken by the switch rows of eleven fingers (section 16, attempt 2), which restored the 1.5 GHz trim and cost about 1.4% of f_high. The TANK to Xk wiring inside the varactor bank (section 16) is the lever for both. The row stays in signoff/pending.
