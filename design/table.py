@@ -6,7 +6,6 @@ import argparse
 import glob
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys

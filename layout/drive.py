@@ -2,25 +2,18 @@
 # drive.py    Code drivers, gate feeds and supply decoupling
 # ============================================================================
 
-import math
-
 import gdstk
+
+import kit
+from kit import (ACTIV, CONT, GATPOLY, M3_PIN, M3_TEXT, METAL1, METAL2, METAL3, METAL4, METAL5,
+                 NWELL, PSD, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4)
 
 # ============================================================================
 # Layers
 # ============================================================================
 
-ACTIV     = (1, 0)
-GATPOLY   = (5, 0)
-CONT      = (6, 0)
-PSD       = (14, 0)
-NWELL     = (31, 0)
-TOPVIA1   = (125, 0)
-TOPMETAL1 = (126, 0)
-METAL     = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-VIA       = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-M3_PIN    = (30, 2)
-M3_TEXT   = (30, 25)
+METAL = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5}
+VIA   = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
 
 # ============================================================================
 # Floorplan (um)
@@ -59,16 +52,7 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 
 def cuts(cell, layer, x0, y0, x1, y1, size, space):
-    pitch = size + space
-    nx = max(1, math.floor((x1 - x0 + space) / pitch + 1e-6))
-    ny = max(1, math.floor((y1 - y0 + space) / pitch + 1e-6))
-    sx = snap(x0 + (x1 - x0 - nx * pitch + space) / 2)
-    sy = snap(y0 + (y1 - y0 - ny * pitch + space) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            x = sx + i * pitch
-            y = sy + j * pitch
-            rect(cell, layer, x, y, x + size, y + size)
+    kit.cuts(cell, layer, x0, y0, x1, y1, size, space, 0.0)
 
 
 def stack(cell, x0, y0, x1, y1, low, high):

@@ -2,7 +2,6 @@
 # pirf.py    Layout of the whole on-chip filter
 # ============================================================================
 
-import math
 import os
 import sys
 import tempfile
@@ -18,14 +17,13 @@ from drive import draw_drive      # noqa: E402
 from rbank import draw_rbank      # noqa: E402
 import varbank                    # noqa: E402
 
+import kit                        # noqa: E402
+from kit import METAL3, METAL4, METAL5, VIA3  # noqa: E402
+
 # ============================================================================
 # Layers
 # ============================================================================
 
-METAL3 = (30, 0)
-VIA3   = (49, 0)
-METAL4 = (50, 0)
-METAL5 = (67, 0)
 PIN    = {3: (30, 2), 4: (50, 2), 5: (67, 2)}
 TEXT   = {3: (30, 25), 4: (50, 25), 5: (67, 25)}
 
@@ -60,14 +58,7 @@ def box(cell, layer, x0, y0, x1, y1):
 def cuts(cell, layer, x0, y0, x1, y1, size=0.19, space=0.22, margin=0.06):
     x0, x1 = sorted((x0, x1))
     y0, y1 = sorted((y0, y1))
-    pitch = size + space
-    nx = max(1, int((x1 - x0 - 2 * margin + space) / pitch + 1e-6))
-    ny = max(1, int((y1 - y0 - 2 * margin + space) / pitch + 1e-6))
-    sx = x0 + (x1 - x0 - nx * pitch + space) / 2
-    sy = y0 + (y1 - y0 - ny * pitch + space) / 2
-    for i in range(nx):
-        for j in range(ny):
-            box(cell, layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+    kit.cuts(cell, layer, x0, y0, x1, y1, size, space, margin)
 
 
 def via34(cell, x, y, half=0.4):

@@ -93,7 +93,7 @@ The following table gives each row of the specification as the whole sign-off ru
 | tune_low_stretch | 0.9 GHz or below | 0.949 GHz, missed | ss_cold_cmin | -0.049 GHz |
 | p1db_1g0_stretch | -6 dBm or more | -3.87 dBm | ss_cold_cmin | 2.13 dB |
 
-The project adds two rows of its own. `offstate_2g0` holds the loss at RFIN at 2.0 GHz with every code at 0 to the off-state budget of 0.08 mS; the same run gives 0.360 to 0.401 mS (worst at ff_hot_cmax), so it is not met. `tune_high_wiring` gives 2.078 GHz at ff_hot_cmax and 2.067 GHz at ss_hot against 2.075 GHz, missed at ss_hot. The loss of the off varactor wells through the substrate sets both bw_2g0 and offstate_2g0 (doc/failures.md, sections 16 and 17). The drawn core alone passes DRC, LVS, extraction, its own row (tune_high_core, f_high of 2.0 GHz or more at tt, ss_cold_cmin and ff_hot_cmax) and both planted faults in `signoff run signoff/pirf_core.toml` (SIGNOFF PASS in the same CI run). The whole CI run took about 10 minutes on 8 cores (607 and 624 s in two runs). Everything not yet met or built is listed in `signoff/pending` with its reason.
+The project adds two rows of its own. `offstate_2g0` holds the loss at RFIN at 2.0 GHz with every code at 0 to the off-state budget of 0.08 mS; the same run gives 0.360 to 0.401 mS (worst at ff_hot_cmax), so it is not met. `tune_high_wiring` gives 2.078 GHz at ff_hot_cmax and 2.067 GHz at ss_hot against 2.075 GHz, missed at ss_hot. The loss of the off varactor wells through the substrate sets both bw_2g0 and offstate_2g0 (doc/failures.md, sections 16 and 17). The drawn core alone passes DRC, LVS, extraction, its own row (tune_high_core, f_high of 2.0 GHz or more at tt, ss_hot, ss_cold_cmin and ff_hot_cmax) and both planted faults in `signoff run signoff/pirf_core.toml` (SIGNOFF PASS in the same CI run). The whole CI run took about 10 minutes on 8 cores (607 and 624 s in two runs). Everything not yet met or built is listed in `signoff/pending` with its reason.
 
 ## 6. Use
 
