@@ -6,17 +6,17 @@ import argparse
 import glob
 import math
 import os
-import shutil
-import subprocess
 import sys
 from typing import NamedTuple
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 from measure import MeasureError, read_wrdata  # noqa: E402
+from model.spice import SpiceError, run_deck  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings, sweep and board
@@ -42,6 +42,9 @@ VTUNE_GRID   = np.round(np.arange(13) * 0.1, 3)
 SWEEP        = (801, 0.8e9, 2.4e9)
 PAD_C        = 80e-15
 VDD          = 1.2
+# The block runs take about 9 minutes on an idle machine, so they are
+# allowed an hour rather than the runner's default of 15 minutes.
+RUN_TIMEOUT  = 3600
 
 R_GRID       = np.geomspace(100.0, 10e3, 464)
 A_GRID       = np.round(np.arange(1.10, 3.0001, 0.01), 3)
@@ -362,23 +365,10 @@ def simulate(folder, netlist):
     for pattern in ("c??_v??.dat", "branch_?.dat", "blocks.*"):
         for path in glob.glob(os.path.join(folder, pattern)):
             os.remove(path)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    shutil.copy(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
-    with open(os.path.join(folder, "blocks.sp"), "w") as handle:
-        handle.write(block_deck(os.path.abspath(netlist)))
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk)
-    with open(os.path.join(folder, "blocks.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, env=env,
-                              stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise TableError(f"ngspice failed on the block runs, see {folder}/blocks.log")
-
-    # A failed operating point silently falls back to a transient one.
-    log = open(os.path.join(folder, "blocks.log")).read()
-    for sign in ("error", "transient op", "stepping failed"):
-        if sign in log.lower():
-            raise TableError(f"ngspice reported '{sign}' in the block runs, "
-                             f"see {folder}/blocks.log")
+    try:
+        run_deck(block_deck(os.path.abspath(netlist)), folder, "blocks", timeout=RUN_TIMEOUT)
+    except SpiceError as error:
+        raise TableError(f"block runs failed: {error}") from None
 
 
 def load_blocks(folder):

@@ -6,15 +6,17 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.spice import SpiceError, run_deck  # noqa: E402
+
 CELL = ROOT / "cells" / "pirf_varbank.sp"
 REPORT = ROOT / "design" / "varactor.txt"
 SPICEINIT = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -56,19 +58,19 @@ class Failure(Exception):
 # ngspice
 # ----------------------------------------------------------------------------
 
-def run_deck(folder, name, deck, vectors, steps):
+def run_sweep(folder, name, deck, vectors, steps):
     """Run one deck and return {vector: complex array [step, frequency]}."""
-    (folder / f"{name}.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                         capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines()
-              if re.match(r"\s*(Error|.*fatal)", line, re.IGNORECASE)]
-    if run.returncode != 0 or errors:
-        raise Failure(f"ngspice failed on {name}: "
-                      f"{errors[:3] or log.splitlines()[-5:]}")
+    try:
+        run_deck(deck, folder, name)
+    except SpiceError as error:
+        # The folder is removed on exit, so the log's error lines are put in
+        # the message.
+        log = folder / f"{name}.log"
+        lines = log.read_text().splitlines() if log.exists() else []
+        errors = [line for line in lines
+                  if re.match(r"\s*(Error|.*fatal)", line, re.IGNORECASE)]
+        raise Failure(f"ngspice failed on {name}: {error} "
+                      f"{errors[:3] or lines[-5:]}") from None
 
     data = folder / f"{name}.txt"
     if not data.exists():
@@ -380,12 +382,9 @@ def main():
         raise Failure(f"{SPICEINIT} not found")
     with tempfile.TemporaryDirectory(prefix="varactor_") as name:
         folder = Path(name)
-        shutil.copy(SPICEINIT, folder / ".spiceinit")
         jobs = [length_deck()] + [bank_deck(c) for c in CORNERS]
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            results = list(pool.map(
-                lambda job: run_deck(folder, job[0], job[1], job[2],
-                                     len(VTUNE)), jobs))
+        results = [run_sweep(folder, deck_name, deck, vectors, len(VTUNE))
+                   for deck_name, deck, vectors in jobs]
     units = results[0]
     corners = {}
     for corner, data in zip(CORNERS, results[1:]):

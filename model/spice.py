@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# spice.py    ngspice runner for block runs and searches
+# ----------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+
+KIT_INIT = os.path.join("ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+
+# A failed operating point silently falls back to a transient one, which
+# leaves a bias that no AC run should be taken from.
+FAILURES = ("error:", "fatal", "transient op", "stepping failed", "singular matrix",
+            "timestep too small")
+
+
+class SpiceError(Exception):
+    pass
+
+
+def run_deck(text, folder, name="deck", timeout=900):
+    os.makedirs(folder, exist_ok=True)
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    init = os.path.join(folder, ".spiceinit")
+    if not os.path.exists(init):
+        shutil.copy(os.path.join(pdk_root, KIT_INIT), init)
+
+    deck = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    # The kit's .spiceinit finds its OSDI models through both variables.
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root)
+    try:
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, env=env,
+                                  stdout=output, stderr=subprocess.STDOUT, timeout=timeout)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran past {timeout} s on {deck}") from None
+
+    with open(log) as handle:
+        text = handle.read()
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice exited with {done.returncode} on {deck}, see {log}")
+    for line in text.lower().splitlines():
+        line = line.strip()
+        sign = "error" if line.startswith("error") else next(
+            (sign for sign in FAILURES if sign in line), None)
+        if sign:
+            raise SpiceError(f"ngspice reported '{sign}' on {deck}, see {log}")
+    return text
