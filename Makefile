@@ -18,7 +18,7 @@ setup: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest matplotlib gdstk
+	$(PYTHON) -m pip install --no-cache-dir --quiet numpy scipy scikit-rf pytest matplotlib gdstk
 	touch $@
 
 # ----------------------------------------------------------------------------
@@ -87,7 +87,7 @@ STRESS    := build/stress
 CROSSINGS := build/crossings
 CROSSED   := ss_cold_1v32,ff_hot_1v08,ss_pass_bcs,ff_pass_wcs
 
-.PHONY: stress crossings
+.PHONY: stress crossings model touchstone datasheet
 
 stress: setup
 	$(PYTHON) design/configs.py stress $(STRESS)
@@ -104,3 +104,20 @@ crossings: setup
 	signoff sim $(CROSSINGS)/pirf_crossings.toml mismatch -j 1 \
 	    --corner mismatch_tt --samples 30 --out $(CROSSINGS)/mismatch || status=$$?; \
 	exit $$status
+
+# The model at every corner, for the datasheet plots and the Touchstone
+# files. One folder a corner under $(MODEL)/spec/model.
+
+MODEL   := build/model
+CORNERS := tt,ss_hot,ff_cold,ss_cold_cmin,ff_hot_cmax
+
+model: extract
+	signoff sim signoff/pirf.toml model -j 1 --corner $(CORNERS) --samples 0 --out $(MODEL)
+
+touchstone: model
+	mkdir -p build/touchstone
+	cp $(MODEL)/spec/model/*/touchstone/*.s2p build/touchstone/
+	@ls build/touchstone | wc -l | xargs echo "Touchstone files in build/touchstone:"
+
+datasheet: model
+	$(PYTHON) doc/plot_model.py $(MODEL)/spec/model doc

@@ -1,0 +1,183 @@
+# ----------------------------------------------------------------------------
+# fit.py    Model parameters from the block runs
+# ----------------------------------------------------------------------------
+
+from typing import NamedTuple
+
+import numpy as np
+
+from scipy.optimize import least_squares
+
+from .blocks import BRANCHES, Runs
+from .elements import Admittance, Branch, FitError, constant, fit_admittance
+
+# Loss and capacitance are fitted over the band and one octave round it.
+FIT_BAND = (0.4e9, 4.5e9)
+
+
+class Parameters(NamedTuple):
+    rbank_off:    Admittance
+    rbank:        list          # branch k on, less the bank all off
+    branches:     list          # varactor branches with the drawn wiring and wells
+    couple:       list          # 3 x 3 Admittance: RFIN, TANK, LNA
+    lna:          Admittance    # LNA stand-in input
+    rfin_fixed:   Admittance    # drawn core at RFIN, pad included
+    lna_fixed:    Admittance    # drawn core at the LNA pin
+    tank_fixed:   Admittance    # drawn core on TANK
+    misses:       dict          # worst miss of each fit, as a share
+
+
+# ----------------------------------------------------------------------------
+# Blocks
+# ----------------------------------------------------------------------------
+
+def fit_rbank(freq, rbank, misses):
+    off = fit_admittance(freq, rbank[0], "resistor bank, all off", misses)
+    branches = [fit_admittance(freq, rbank[k + 1] - rbank[0], f"resistor branch {k}", misses)
+                for k in range(BRANCHES)]
+    return off, branches
+
+
+def fit_varbank(freq, vtune, varbank, misses):
+    # Each branch's unit and Xk node come from the TANK current and the Xk
+    # voltage with the branch off and on. No other branch moves, because
+    # TANK is driven from an ideal source.
+    w = 2 * np.pi * freq
+    branches = []
+    for k in range(BRANCHES):
+        off, on = varbank[0, :, :, :], varbank[k + 1, :, :, :]
+        step = on[:, 0] - off[:, 0]
+        x_off, x_on = off[:, k + 1], on[:, k + 1]
+        unit = step / (x_off - x_on)
+        impedance = 1 / unit
+
+        capacitance = np.mean(-1 / (w * impedance.imag), axis=1)
+        resistance = np.mean(impedance.real, axis=1)
+        spread = np.abs(-1 / (w * impedance.imag) / capacitance[:, None] - 1).max()
+        if not np.isfinite(spread):
+            raise FitError(f"varactor branch {k}: the block run holds no usable values")
+        misses[f"varactor branch {k}, C over the band"] = float(spread)
+
+        node = fit_admittance(freq, np.mean(unit * (1 - x_off) / x_off, axis=0),
+                              f"X{k} node, switch off", misses)
+        r_on = float(np.mean((x_on / (unit * (1 - x_on))).real))
+        branches.append(Branch(1 << k, vtune.copy(), capacitance, resistance, r_on, node))
+    return branches
+
+
+def fit_couple(freq, couple, misses):
+    names = ("RFIN", "TANK", "LNA")
+    return [[fit_admittance(freq, couple[:, row, column],
+                            f"coupling block Y({names[row]}, {names[column]})", misses)
+             if np.abs(couple[:, row, column]).max() > 1e-9 else constant(0.0, 0.0)
+             for column in range(3)] for row in range(3)]
+
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+# The core is run at RFIN with resistor code 0 and the varactor bank all
+# off or all on. Its node admittances follow from the RFIN current and the
+# TANK and LNA voltages through the coupling block. What the blocks do not
+# explain is the drawn core's own, and it is taken as fixed: one load on
+# each of RFIN, TANK and LNA, the same at every code and VTUNE, and one load
+# per varactor unit on its Xk node (well junction and substrate path), which
+# only counts while the switch is off.
+
+def matrix(admittances, freq):
+    return np.array([[y(freq) for y in row] for row in admittances]).transpose(2, 0, 1)
+
+
+def node_admittances(couple, current, tank, lna):
+    rfin = current - (couple[:, 0, 0] + couple[:, 0, 1] * tank + couple[:, 0, 2] * lna)
+    tank_load = -(couple[:, 1, 0] + couple[:, 1, 1] * tank + couple[:, 1, 2] * lna) / tank
+    lna_load = -(couple[:, 2, 0] + couple[:, 2, 1] * tank + couple[:, 2, 2] * lna) / lna
+    return rfin, tank_load, lna_load
+
+
+def bank_admittance(branches, freq, v0, code):
+    return sum(1 / branch.impedance(freq, v0, (code >> k) & 1)
+               for k, branch in enumerate(branches))
+
+
+def drawn_residual(branches, freq, vtune, tank, wire, well):
+    # TANK load of the bank with the drawn wiring and wells, less the runs,
+    # all off then all on
+    drawn = [branch._replace(wire=wire, well=well) for branch in branches]
+    return np.array([bank_admittance(drawn, freq, vtune, code) - tank[state]
+                     for state, code in enumerate((0, 31))])
+
+
+def fit_tank(freq, vtune, branches, tank, misses):
+    # Per frequency: TANK's fixed load, the TANK-to-Xk wiring and the well
+    # load per unit, by least squares over VTUNE, all off and all on. The
+    # wiring is then held at its mean over the band and the rest refitted.
+    def solve(index, wire=None):
+        f = freq[index:index + 1]
+        w = 2 * np.pi * f[0]
+        scale = np.abs(tank[:, :, index]).mean()
+
+        def residual(p):
+            fixed = p[0] * 1e-6 + 1j * w * p[1] * 1e-12
+            c_wire = p[4] * 1e-15 if wire is None else wire
+            well = constant(p[2] * 1e-6, p[3] * 1e-15)
+            error = (drawn_residual(branches, f, vtune, tank[:, :, index],
+                                    c_wire, well) + fixed) / scale
+            return np.concatenate([error.real.ravel(), error.imag.ravel()])
+
+        start = [0.0, 0.2, 1.0, 5.0] + ([10.0] if wire is None else [])
+        done = least_squares(residual, start, x_scale="jac")
+        if not done.success:
+            raise FitError(f"drawn core on TANK at {f[0] / 1e9:.2f} GHz: {done.message}")
+        return done.x, np.abs(done.fun).max()
+
+    wire = float(np.mean([solve(index)[0][4] for index in range(len(freq))])) * 1e-15
+    solved = [solve(index, wire) for index in range(len(freq))]
+    values = np.array([x for x, _ in solved])
+    misses["drawn core on TANK, over VTUNE and code"] = float(max(miss for _, miss in solved))
+    w = 2 * np.pi * freq
+    fixed = values[:, 0] * 1e-6 + 1j * w * values[:, 1] * 1e-12
+    well = values[:, 2] * 1e-6 + 1j * w * values[:, 3] * 1e-15
+    return (fit_admittance(freq, fixed, "drawn core on TANK", misses), wire,
+            fit_admittance(freq, well, "drawn core at Xk, per unit", misses))
+
+
+def fixed_load(freq, values, name, misses):
+    mean = np.mean(values, axis=0)
+    misses[name + ", over VTUNE and code"] = float(
+        np.abs(np.array(values) - mean).max() / np.abs(mean).max())
+    return fit_admittance(freq, mean, name, misses)
+
+
+def fit_core(freq, runs, rbank_off, branches, couple, lna, misses):
+    y_couple = matrix(couple, freq)
+    nodes = [[node_admittances(y_couple, *runs.core[state, step])
+              for step in range(len(runs.vtune))] for state in range(2)]
+
+    rfin = [y_rfin - rbank_off(freq) for state in nodes for y_rfin, _, _ in state]
+    lna_pin = [y_lna - lna(freq) for state in nodes for _, _, y_lna in state]
+    rfin_fixed = fixed_load(freq, rfin, "drawn core at RFIN", misses)
+    lna_fixed = fixed_load(freq, lna_pin, "drawn core at LNA", misses)
+
+    tank = np.array([[y_tank for _, y_tank, _ in state] for state in nodes])
+    tank_fixed, wire, well = fit_tank(freq, runs.vtune, branches, tank, misses)
+    drawn = [branch._replace(wire=wire, well=well) for branch in branches]
+    return rfin_fixed, lna_fixed, tank_fixed, drawn
+
+
+def fit(runs: Runs):
+    band = (runs.freq >= FIT_BAND[0]) & (runs.freq <= FIT_BAND[1])
+    freq = runs.freq[band]
+    sliced = runs._replace(freq=freq, rbank=runs.rbank[..., band],
+                           varbank=runs.varbank[..., band], couple=runs.couple[band],
+                           lna=runs.lna[band], core=runs.core[..., band])
+
+    misses = {}
+    rbank_off, rbank = fit_rbank(freq, sliced.rbank, misses)
+    branches = fit_varbank(freq, sliced.vtune, sliced.varbank, misses)
+    couple = fit_couple(freq, sliced.couple, misses)
+    lna = fit_admittance(freq, sliced.lna, "LNA stand-in input", misses)
+    rfin_fixed, lna_fixed, tank_fixed, drawn = fit_core(freq, sliced, rbank_off, branches,
+                                                        couple, lna, misses)
+    return Parameters(rbank_off, rbank, drawn, couple, lna, rfin_fixed, lna_fixed, tank_fixed,
+                      misses)

@@ -1,0 +1,268 @@
+# ----------------------------------------------------------------------------
+# network.py    Filter network and its figures
+# ----------------------------------------------------------------------------
+
+import math
+from typing import NamedTuple
+
+import numpy as np
+import skrf as rf
+
+from .elements import GHZ, Board, coil_impedance, local_polynomial
+
+BRANCHES = 5
+T0 = 290.0
+Z0 = 50.0
+LOW_FREQUENCY = 0.4e9
+
+
+class Setting(NamedTuple):
+    var_code: int
+    vtune:    float
+    res_code: int
+
+
+# ----------------------------------------------------------------------------
+# Node admittances
+# ----------------------------------------------------------------------------
+
+def bank(params, freq, setting):
+    return sum(1 / branch.impedance(freq, setting.vtune, (setting.var_code >> k) & 1)
+               for k, branch in enumerate(params.branches))
+
+
+def tank_load(params, freq, setting):
+    return bank(params, freq, setting) + params.tank_fixed(freq)
+
+
+def rfin_load(params, freq, setting, board=Board()):
+    resistors = sum(params.rbank[k](freq) for k in range(BRANCHES) if (setting.res_code >> k) & 1)
+    return (1 / coil_impedance(freq, board.l_shunt) + params.rfin_fixed(freq)
+            + params.rbank_off(freq) + resistors)
+
+
+def lna_load(params, freq, lossless_lna=False):
+    lna = params.lna(freq)
+    if lossless_lna:
+        lna = 1j * lna.imag
+    return params.lna_fixed(freq) + lna
+
+
+def node_matrix(params, freq, setting, board=Board()):
+    # RFIN, TANK and LNA, with the source and series coil as a Norton
+    # admittance at RFIN
+    freq = np.atleast_1d(np.asarray(freq, float))
+    y = np.array([[entry(freq) for entry in row] for row in params.couple]).transpose(2, 0, 1)
+    source = 1 / (board.r_source + coil_impedance(freq, board.l_series))
+    y[:, 0, 0] += rfin_load(params, freq, setting, board) + source
+    y[:, 1, 1] += tank_load(params, freq, setting)
+    y[:, 2, 2] += lna_load(params, freq)
+    return np.linalg.inv(y), source
+
+
+# ----------------------------------------------------------------------------
+# Two-port, source to LNA gate
+# ----------------------------------------------------------------------------
+
+def series(frequency, z):
+    abcd = np.zeros((len(z), 2, 2), complex)
+    abcd[:, 0, 0] = abcd[:, 1, 1] = 1
+    abcd[:, 0, 1] = z
+    return rf.Network(frequency=frequency, s=rf.network.a2s(abcd, Z0))
+
+
+def shunt(frequency, y):
+    abcd = np.zeros((len(y), 2, 2), complex)
+    abcd[:, 0, 0] = abcd[:, 1, 1] = 1
+    abcd[:, 1, 0] = y
+    return rf.Network(frequency=frequency, s=rf.network.a2s(abcd, Z0))
+
+
+def load(frequency, y):
+    gamma = (1 / y - Z0) / (1 / y + Z0)
+    return rf.Network(frequency=frequency, s=gamma.reshape(-1, 1, 1))
+
+
+def filter_network(params, freq, setting, board=Board(), lossless_lna=False):
+    # Port 1 is the source side of the series coil, port 2 the LNA gate with
+    # the LNA stand-in's input included.
+    freq = np.atleast_1d(np.asarray(freq, float))
+    frequency = rf.Frequency.from_f(freq, unit="hz")
+    y = np.array([[entry(freq) for entry in row] for row in params.couple]).transpose(2, 0, 1)
+    couple = rf.Network(frequency=frequency, s=rf.network.y2s(y, Z0))
+    coupled = rf.network.connect(couple, 1, load(frequency, tank_load(params, freq, setting)), 0)
+    return (series(frequency, coil_impedance(freq, board.l_series))
+            ** shunt(frequency, rfin_load(params, freq, setting, board))
+            ** coupled
+            ** shunt(frequency, lna_load(params, freq, lossless_lna)))
+
+
+def open_gain(network, r_source=Z0):
+    # LNA gate voltage over the voltage that the source puts on a matched load
+    a = network.a
+    return 2 / (a[:, 0, 0] + r_source * a[:, 1, 0])
+
+
+def input_reflection(network, r_source=Z0):
+    a = network.a
+    z_in = a[:, 0, 0] / a[:, 1, 0]
+    return (z_in - r_source) / (z_in + r_source)
+
+
+def available_gain(network, r_source=Z0):
+    a = network.a
+    denominator = a[:, 0, 0] + r_source * a[:, 1, 0]
+    z_out = (a[:, 1, 1] * r_source + a[:, 0, 1]) / denominator
+    return np.abs(1 / denominator) ** 2 * r_source / z_out.real
+
+
+# ----------------------------------------------------------------------------
+# Passband
+# ----------------------------------------------------------------------------
+
+class Passband(NamedTuple):
+    f_peak:  float
+    gain_db: float
+    bw:      float
+    rl_db:   float
+
+
+def passband(freq, gain, gamma):
+    db = 20 * np.log10(np.abs(gain))
+    k = int(np.argmax(db))
+    if k == 0 or k == len(db) - 1:
+        return None
+
+    # parabola through the three top points
+    x = freq[k - 1:k + 2] - freq[k]
+    c2, c1, c0 = np.polyfit(x, db[k - 1:k + 2], 2)
+    f_peak = freq[k] - c1 / (2 * c2) if c2 < 0 else freq[k]
+    peak = c0 - c1 * c1 / (4 * c2) if c2 < 0 else db[k]
+
+    # 3.0 dB down, as the ac bench measures it
+    level = peak - 3
+    low = np.nonzero(db[:k] < level)[0]
+    high = np.nonzero(db[k:] < level)[0]
+    if len(low) == 0 or len(high) == 0:
+        return None
+    i = low[-1]
+    f_low = freq[i] + (level - db[i]) / (db[i + 1] - db[i]) * (freq[i + 1] - freq[i])
+    j = k + high[0]
+    f_high = freq[j - 1] + (db[j - 1] - level) / (db[j - 1] - db[j]) * (freq[j] - freq[j - 1])
+
+    rl = -20 * np.log10(np.interp(f_peak, freq, np.abs(gamma)))
+    return Passband(float(f_peak), float(peak), float(f_high - f_low), float(rl))
+
+
+def band(params, freq, setting, board=Board()):
+    network = filter_network(params, freq, setting, board)
+    return passband(freq, open_gain(network, board.r_source),
+                    input_reflection(network, board.r_source))
+
+
+# ----------------------------------------------------------------------------
+# Noise figure from loss
+# ----------------------------------------------------------------------------
+# A passive network at temperature T has F = 1 + (T / T0)(1 / Ga - 1). The
+# LNA stand-in's input capacitance tunes the tank, so it stays in the
+# network, but its loss is the LNA's own and is left out.
+
+def noise_figure_db(params, freq, setting, temp_c, board=Board()):
+    network = filter_network(params, freq, setting, board, lossless_lna=True)
+    gain = available_gain(network, board.r_source)
+    factor = 1 + (temp_c + 273.15) / T0 * (1 / gain - 1)
+    return 10 * np.log10(factor)
+
+
+# ----------------------------------------------------------------------------
+# Varactor distortion
+# ----------------------------------------------------------------------------
+# Every on branch holds q(v) = k1 v + k2 v^2 + k3 v^3 about its bias, from
+# the local C(V) polynomial (k2 = c1 / 2, k3 = c2 / 3), and sees the TANK
+# swing. Off branches see it through their Xk divider, about 0.13 of it, so
+# their share of k2 and k3 (as its third and fourth power) is left out.
+# The second-order current returns through TANK's impedance at the sum and
+# difference frequencies and mixes again, so for two tones
+#
+#   k3' = k3 - (2/3) k2^2 (2 j d Z(d) + 2 j w Z(2w)),  j d Z(d) = 1 / C_low,
+#
+# and the tank amplitude at the intercept is A^2 = 4 / (3 w |Z(w)| |k3'|).
+# The difference term holds for tone spacings from about 1 MHz, well above
+# the tuning feed's corner near 100 kHz, up to some tens of MHz, where TANK
+# is a plain capacitor C_low to AC ground.
+
+class Distortion(NamedTuple):
+    k2: float
+    k3: float
+
+
+def charge_coefficients(params, setting):
+    k2 = k3 = 0.0
+    for k, branch in enumerate(params.branches):
+        if (setting.var_code >> k) & 1:
+            c = local_polynomial(branch.vtune, branch.capacitance, setting.vtune)
+            k2 += c[1] / 2
+            k3 += c[2] / 3
+    return Distortion(k2, k3)
+
+
+def dbm(amplitude, r_source=Z0):
+    # available power of a source whose open-circuit peak is amplitude
+    return 10 * math.log10(amplitude ** 2 / (8 * r_source) / 1e-3)
+
+
+def tank_terms(params, f0, setting, board=Board()):
+    freq = np.array([f0, 2 * f0])
+    z, source = node_matrix(params, freq, setting, board)
+
+    # At the tone spacing the shunt coil grounds RFIN, so TANK holds the
+    # input block and the bank. Their capacitance is flat, so it is taken
+    # at the lowest fitted frequency.
+    low = np.array([LOW_FREQUENCY])
+    y_low = params.couple[1][1](low) + tank_load(params, low, setting)
+    c_low = float(y_low.imag[0] / (2 * np.pi * LOW_FREQUENCY))
+    return z[0, 1, 1], z[1, 1, 1], c_low, abs(z[0, 1, 0] * source[0])
+
+
+def intercept_amplitude(w, z1, z2, c_low, k2, k3):
+    # two-tone tank amplitude at the third-order intercept
+    k3_two = k3 - 2 / 3 * k2 ** 2 * (2 / c_low + 2j * w * z2)
+    return math.sqrt(4 / (3 * w * abs(z1) * abs(k3_two)))
+
+
+def compression_amplitude(w, z1, z2, k2, k3, drop_db=1.0):
+    # One tone: the fundamental becomes V / (1 + j w Z (3/4) k3' A^2), with
+    # no difference term, because no charge flows at DC. Returns the tank
+    # amplitude that the linear network would give at the 1 dB point.
+    term = 1j * w * z1 * 0.75 * (k3 - 2 / 3 * k2 ** 2 * 2j * w * z2)
+    ratio = 10 ** (drop_db / 20)
+    a, b = abs(term) ** 2, 2 * term.real
+    square = (-b + math.sqrt(b * b + 4 * a * (ratio ** 2 - 1))) / (2 * a)
+    return math.sqrt(square) * ratio
+
+
+def iip3_dbm(params, f0, setting, board=Board()):
+    k2, k3 = charge_coefficients(params, setting)
+    z1, z2, c_low, transfer = tank_terms(params, f0, setting, board)
+    amplitude = intercept_amplitude(2 * np.pi * f0, z1, z2, c_low, k2, k3)
+    return dbm(amplitude / transfer, board.r_source)
+
+
+def p1db_dbm(params, f0, setting, board=Board()):
+    k2, k3 = charge_coefficients(params, setting)
+    z1, z2, _, transfer = tank_terms(params, f0, setting, board)
+    amplitude = compression_amplitude(2 * np.pi * f0, z1, z2, k2, k3)
+    return dbm(amplitude / transfer, board.r_source)
+
+
+def harmonic_dbm(params, f0, setting, blocker_dbm, board=Board()):
+    # Second harmonic of a blocker at f0 / 2, as the input level of a tone
+    # at f0 that gives the same LNA gate voltage
+    k2, _ = charge_coefficients(params, setting)
+    freq = np.array([f0 / 2, f0])
+    z, source = node_matrix(params, freq, setting, board)
+    drive = math.sqrt(8 * board.r_source * 10 ** ((blocker_dbm - 30) / 10))
+    amplitude = abs(z[0, 1, 0] * source[0]) * drive
+    current = 2j * np.pi * f0 * k2 * amplitude ** 2 / 2
+    v_lna = abs(z[1, 2, 1] * current)
+    return dbm(v_lna / abs(z[1, 2, 0] * source[1]), board.r_source)

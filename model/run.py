@@ -1,0 +1,270 @@
+# ----------------------------------------------------------------------------
+# run.py    Model bench: block runs, code space, transistor check
+# ----------------------------------------------------------------------------
+
+import csv
+import os
+import re
+import sys
+
+import numpy as np
+
+from . import blocks, network
+from .blocks import BRANCHES, BlockError
+from .elements import Board, FitError
+from .fit import fit
+from .network import Setting
+from .spice import SpiceError, run_deck
+
+ROOT = blocks.ROOT
+TABLE = os.path.join(ROOT, "design", "table.sp")
+SWEEP = np.linspace(0.5e9, 2.5e9, 2001)
+VTUNE_MAP = np.round(np.arange(25) * 0.05, 3)
+CODES = 32
+BLOCKERS = (-15.0, 0.0)
+HARMONIC_SETTING = 15
+
+
+class ModelError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Settings table
+# ----------------------------------------------------------------------------
+
+def read_table(path=TABLE):
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise ModelError(f"{path}: cannot read ({error.strerror})") from None
+    values = dict(re.findall(r"\b(s\d\d_\w+)=(\S+)", text))
+    settings = []
+    for index in range(31):
+        prefix = f"s{index:02d}_"
+        try:
+            f0 = float(values[prefix + "f0"])
+            vtune = float(values[prefix + "vtune"])
+            var_code = sum(int(values[f"{prefix}v{k}"]) << k for k in range(BRANCHES))
+            res_code = sum(int(values[f"{prefix}r{k}"]) << k for k in range(BRANCHES))
+        except (KeyError, ValueError) as error:
+            raise ModelError(f"{path}: setting {index} is incomplete or garbled ({error})") from None
+        settings.append((f0, Setting(var_code, vtune, res_code)))
+    return settings
+
+
+# ----------------------------------------------------------------------------
+# Transistor run, 1.0 GHz setting
+# ----------------------------------------------------------------------------
+# The whole filter as the ac bench runs it: board, pad, LNA stand-in, code
+# pins and VTUNE through their source impedance. The source is 2 V open
+# circuit, so V(LNA) is the gain and V(SRC) - 1 the reflection.
+
+def filter_deck(header, netlist, setting):
+    pins = [f"VR{k} pr{k} 0 {{{(setting.res_code >> k) & 1}*vdd}}" for k in range(BRANCHES)]
+    pins += [f"VV{k} pv{k} 0 {{{(setting.var_code >> k) & 1}*vdd}}" for k in range(BRANCHES)]
+    pins += [f"RR{k} pr{k} cr{k} 1k" for k in range(BRANCHES)]
+    pins += [f"RV{k} pv{k} cv{k} 1k" for k in range(BRANCHES)]
+    lines = [
+        "* whole filter at the 1.0 GHz setting",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(ROOT, 'bench', 'board.sp')}",
+        f".include {os.path.join(ROOT, 'bench', 'lna_standin.sp')}",
+        "",
+        "XDUT  rfin lna vtune cr0 cr1 cr2 cr3 cr4 cv0 cv1 cv2 cv3 cv4 vdd 0  pirf",
+        "XBRD  src rfin 0  board",
+        "XLNA  lna vddl 0  lna_standin",
+        "VDDS  vdds 0 {vdd}",
+        "RVDD  vdds vdd 0.5",
+        "VDDL  vddl 0 {vdd}",
+        f"VTS   vts 0 {setting.vtune:g}",
+        "RVT   vts vtune 1k",
+        *pins,
+        "VS    sig 0 dc 0 ac 2",
+        "RS    sig src 50",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(lna) v(src)",
+        f"ac lin {len(SWEEP)} {SWEEP[0]:g} {SWEEP[-1]:g}",
+        "let gr = real(v(lna))", "let gi = imag(v(lna))",
+        "let rr = real(v(src) - 1)", "let ri = imag(v(src) - 1)",
+        "wrdata filter.dat gr gi rr ri",
+        ".endc",
+        ".end",
+        ""]
+    return "\n".join(lines)
+
+
+def transistor_band(folder, header, netlist, setting):
+    try:
+        run_deck(filter_deck(header, netlist, setting), folder, "filter")
+    except SpiceError as error:
+        raise ModelError(f"whole filter run failed: {error}") from None
+    freq, (gain, gamma) = blocks.read_complex(folder, "filter.dat", ["g", "r"])
+    band = network.passband(freq, gain, gamma)
+    if band is None:
+        raise ModelError("whole filter run: the passband has no -3 dB edge inside the sweep")
+    return band
+
+
+# ----------------------------------------------------------------------------
+# Code space
+# ----------------------------------------------------------------------------
+
+def setting_rows(params, settings, temp):
+    rows = []
+    for index, (f0, setting) in enumerate(settings):
+        band = network.band(params, SWEEP, setting)
+        if band is None:
+            raise ModelError(f"setting {index}: the model's passband leaves the sweep")
+        nf = network.noise_figure_db(params, np.array([band.f_peak]), setting, temp)[0]
+        rows.append({
+            "setting": index, "f0_ghz": f0 / 1e9, "var_code": setting.var_code,
+            "vtune": setting.vtune, "res_code": setting.res_code,
+            "f_peak_ghz": band.f_peak / 1e9,
+            "f_error_pct": 100 * (band.f_peak / f0 - 1),
+            "bw_mhz": band.bw / 1e6, "gain_db": band.gain_db, "rl_db": band.rl_db,
+            "nf_db": float(nf),
+            "iip3_dbm": network.iip3_dbm(params, band.f_peak, setting),
+            "p1db_dbm": network.p1db_dbm(params, band.f_peak, setting),
+            **{f"h2_in_{'m' if level < 0 else ''}{abs(level):g}_dbm":
+               network.harmonic_dbm(params, band.f_peak, setting, level) for level in BLOCKERS},
+        })
+    return rows
+
+
+def tuning_rows(params, vdd):
+    # VTUNE reaches the lower of 1.2 V and VDD
+    rows = []
+    for code in range(CODES):
+        for vtune in VTUNE_MAP[VTUNE_MAP <= vdd + 1e-9]:
+            band = network.band(params, SWEEP, Setting(code, float(vtune), 0))
+            rows.append({"var_code": code, "vtune": float(vtune),
+                         "f_peak_ghz": band.f_peak / 1e9 if band else float("nan"),
+                         "bw_mhz": band.bw / 1e6 if band else float("nan")})
+    return rows
+
+
+def resistor_rows(params, settings):
+    rows = []
+    for index, (f0, setting) in enumerate(settings):
+        for code in range(CODES):
+            band = network.band(params, SWEEP, setting._replace(res_code=code))
+            rows.append({"setting": index, "res_code": code,
+                         "bw_mhz": band.bw / 1e6 if band else float("nan"),
+                         "rl_db": band.rl_db if band else float("nan")})
+    return rows
+
+
+def branch_rows(params, settings):
+    # Bank per branch at the 1.0, 1.5 and 2.0 GHz settings' VTUNE
+    rows = []
+    for index in (0, 15, 30):
+        f0, setting = settings[index]
+        freq = np.array([f0])
+        for k, branch in enumerate(params.branches):
+            c, r = branch.varactor(setting.vtune)
+            rows.append({"setting": index, "branch": k, "units": branch.units,
+                         "vtune": setting.vtune, "c_ff": c * 1e15, "r_ohm": r,
+                         "r_on_ohm": branch.r_on,
+                         "q_on": float(branch.quality(freq, setting.vtune, True)[0]),
+                         "q_off": float(branch.quality(freq, setting.vtune, False)[0])})
+    return rows
+
+
+def resistor_error_rows(params, settings):
+    # Each code's conductance at 1.5 GHz against the geometric bank that
+    # the table was searched for
+    text = open(TABLE).read()
+    match = re.search(r"searched:\s+R =\s*([\d.]+) ohm\s+a = ([\d.]+)", text)
+    if not match:
+        raise ModelError(f"{TABLE}: no searched bank in its header")
+    r, a = float(match.group(1)), float(match.group(2))
+    freq = np.array([1.5e9])
+    rows = []
+    for code in range(1, CODES):
+        target = sum(1 / (r * a ** k) for k in range(BRANCHES) if (code >> k) & 1)
+        actual = sum(params.rbank[k](freq).real[0] for k in range(BRANCHES) if (code >> k) & 1)
+        rows.append({"res_code": code, "target_ms": target * 1e3, "model_ms": actual * 1e3,
+                     "error_pct": 100 * (actual / target - 1)})
+    return rows
+
+
+def write_csv(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value
+                             for key, value in row.items()})
+
+
+def write_touchstone(folder, params, settings, corner):
+    os.makedirs(folder, exist_ok=True)
+    for index, (_, setting) in enumerate(settings):
+        net = network.filter_network(params, SWEEP[::10], setting)
+        net.name = f"pirf_{corner}_s{index:02d}"
+        net.write_touchstone(os.path.join(folder, net.name))
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP",
+             "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelError(f"run through signoff: {', '.join(missing)} not set")
+    return [os.environ[name] for name in names]
+
+
+def main():
+    try:
+        folder, header, netlist, temp, vdd, corner = environment()
+        settings = read_table()
+        blocks.simulate(folder, header, netlist, float(vdd))
+        params = fit(blocks.load(folder))
+        transistor = transistor_band(folder, header, netlist, settings[0][1])
+
+        model = network.band(params, SWEEP, settings[0][1])
+        if model is None:
+            raise ModelError("the model's 1.0 GHz passband leaves the sweep")
+        rows = setting_rows(params, settings, float(temp))
+        write_csv(os.path.join(folder, "settings.csv"), rows)
+        write_csv(os.path.join(folder, "tuning.csv"), tuning_rows(params, float(vdd)))
+        write_csv(os.path.join(folder, "rcodes.csv"), resistor_rows(params, settings))
+        write_csv(os.path.join(folder, "branches.csv"), branch_rows(params, settings))
+        write_csv(os.path.join(folder, "rbank.csv"), resistor_error_rows(params, settings))
+        write_csv(os.path.join(folder, "fits.csv"),
+                  [{"fit": name, "miss_pct": 100 * miss} for name, miss in params.misses.items()])
+        write_touchstone(os.path.join(folder, "touchstone"), params, settings, corner)
+    except (ModelError, BlockError, FitError, SpiceError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    figures = {
+        "bw_error_pct": 100 * abs(model.bw / transistor.bw - 1),
+        "fit_miss_pct": 100 * max(params.misses.values()),
+        "bw_1g0_model_mhz": model.bw / 1e6,
+        "bw_1g0_extracted_mhz": transistor.bw / 1e6,
+        "fpk_1g0_model_ghz": model.f_peak / 1e9,
+        "fpk_1g0_extracted_ghz": transistor.f_peak / 1e9,
+        "nf_max_db": max(row["nf_db"] for row in rows),
+        "iip3_min_dbm": min(row["iip3_dbm"] for row in rows),
+        "p1db_1g0_model_dbm": rows[0]["p1db_dbm"],
+        "h2_1g5_m15_dbm": rows[HARMONIC_SETTING]["h2_in_m15_dbm"],
+        "h2_1g5_0_dbm": rows[HARMONIC_SETTING]["h2_in_0_dbm"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,258 @@
+# ----------------------------------------------------------------------------
+# test_model.py    Filter model: networks, fits, distortion, inputs
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+import skrf as rf
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import blocks, network, run  # noqa: E402
+from model.blocks import BlockError  # noqa: E402
+from model.elements import (Admittance, Branch, C_POWERS, G_POWERS, FitError,  # noqa: E402
+                            constant, fit_admittance, local_polynomial)
+
+# ----------------------------------------------------------------------------
+# Two-port figures
+# ----------------------------------------------------------------------------
+
+FREQ = np.linspace(0.5e9, 1.5e9, 4001)
+FREQUENCY = rf.Frequency.from_f(FREQ, unit="hz")
+
+
+def tank(r, l, c):
+    w = 2 * np.pi * FREQ
+    return network.shunt(FREQUENCY, 1 / r + 1 / (1j * w * l) + 1j * w * c)
+
+
+def test_parallel_tank_gain_and_bandwidth():
+    # 50 ohm source into R || L || C, output open. At resonance the gate
+    # sees R / (R + 50) of the open-circuit voltage, and the 3.0 dB width is
+    # sqrt(10^0.3 - 1) / (2 pi (R || 50) C), just under the half-power width.
+    r, l, c = 200.0, 0.6366e-9, 39.79e-12
+    gain = network.open_gain(tank(r, l, c))
+    band = network.passband(FREQ, gain, network.input_reflection(tank(r, l, c)))
+    f0 = 1 / (2 * np.pi * math.sqrt(l * c))
+    assert band.f_peak == pytest.approx(f0, rel=1e-4)
+    assert 10 ** (band.gain_db / 20) == pytest.approx(2 * r / (r + 50), rel=1e-4)
+    width = math.sqrt(10 ** 0.3 - 1) / (2 * np.pi * (r * 50 / (r + 50)) * c)
+    assert band.bw == pytest.approx(width, rel=1e-4)
+
+
+def test_lossless_tank_is_matched_only_at_fifty_ohm():
+    # A lossless tank has no loss at resonance, so the gate sees the whole
+    # open-circuit voltage: gain 2, reflection +1, no available-gain loss.
+    w = 2 * np.pi * FREQ
+    lossless = network.shunt(FREQUENCY, 1 / (1j * w * 10e-9) + 1j * w * 2.533e-12)
+    k = np.argmax(np.abs(network.open_gain(lossless)))
+    assert abs(network.open_gain(lossless)[k]) == pytest.approx(2, rel=1e-3)
+    assert network.input_reflection(lossless)[k].real == pytest.approx(1, abs=1e-2)
+
+
+def test_matched_shunt_and_reflection_sign():
+    ones = np.ones(len(FREQ))
+    matched = network.shunt(FREQUENCY, ones / 50.0)
+    assert np.allclose(network.open_gain(matched), 1.0)
+    assert np.allclose(network.input_reflection(matched), 0.0, atol=1e-12)
+
+    # above 50 ohm the reflection is positive, below it is negative
+    assert np.allclose(network.input_reflection(network.shunt(FREQUENCY, ones / 100.0)), 1 / 3)
+    assert np.allclose(network.input_reflection(network.shunt(FREQUENCY, ones / 25.0)), -1 / 3)
+
+
+def test_available_gain_and_noise_of_a_pad():
+    # A series 50 ohm resistor after a 50 ohm source: available gain 1/2,
+    # so 3.01 dB of noise figure at 290 K and more when hot.
+    ones = np.ones(len(FREQ))
+    pad = network.series(FREQUENCY, 50.0 * ones)
+    gain = network.available_gain(pad)
+    assert np.allclose(gain, 0.5)
+    factor = 1 + (85 + 273.15) / network.T0 * (1 / gain - 1)
+    assert 10 * np.log10(factor[0]) == pytest.approx(3.4928, abs=1e-4)
+
+
+def test_passband_without_edges_is_none():
+    flat = np.ones(len(FREQ))
+    assert network.passband(FREQ, flat * 2, flat * 0) is None
+
+
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+
+def test_local_polynomial_recovers_a_quartic():
+    grid = np.round(np.arange(25) * 0.05, 3)
+    coeffs = [1.0e-12, 0.4e-12, -0.9e-12, 0.3e-12, 0.05e-12]
+    values = np.polynomial.polynomial.polyval(grid, coeffs)
+    for v0 in (0.0, 0.43, 1.2):
+        local = local_polynomial(grid, values, v0)
+        shifted = np.polynomial.polynomial.polyval(v0, coeffs)
+        slope = np.polynomial.polynomial.polyval(
+            v0, np.polynomial.polynomial.polyder(coeffs))
+        curve = np.polynomial.polynomial.polyval(
+            v0, np.polynomial.polynomial.polyder(coeffs, 2)) / 2
+        assert local[0] == pytest.approx(shifted, rel=1e-9)
+        assert local[1] == pytest.approx(slope, rel=1e-9)
+        assert local[2] == pytest.approx(curve, rel=1e-9)
+
+
+def test_local_polynomial_needs_points():
+    grid = np.array([0.0, 0.5, 1.0])
+    with pytest.raises(FitError):
+        local_polynomial(grid, grid, 0.5)
+
+
+def test_admittance_fit_recovers_rc_and_records_miss():
+    freq = np.linspace(0.4e9, 4.5e9, 60)
+    x = freq / 1e9
+    c = 0.2e-12 + 0.01e-12 * x ** 2
+    y = 1e-5 + 2e-6 * x ** 2 + 2j * np.pi * freq * c
+    misses = {}
+    fitted = fit_admittance(freq, y, "test load", misses)
+    assert np.allclose(fitted(freq), y, rtol=1e-9)
+    assert misses["test load"] < 1e-9
+    assert len(fitted.c) == len(C_POWERS) and len(fitted.g) == len(G_POWERS)
+
+
+def test_admittance_fit_rejects_nan():
+    freq = np.linspace(0.4e9, 4.5e9, 10)
+    with pytest.raises(FitError):
+        fit_admittance(freq, np.full(10, np.nan + 0j), "broken", {})
+
+
+def test_branch_states():
+    # On: unit in series with Ron. Off: unit in series with the Xk node.
+    grid = np.array([0.0, 1.2])
+    branch = Branch(2, grid, np.array([1e-12, 1e-12]), np.array([5.0, 5.0]), 2.0,
+                    constant(0.0, 0.1e-12))
+    f = np.array([1e9])
+    w = 2 * np.pi * f
+    assert branch.impedance(f, 0.6, True) == pytest.approx(7.0 + 1 / (1j * w * 1e-12))
+    assert branch.impedance(f, 0.6, False) == pytest.approx(
+        5.0 + 1 / (1j * w * 1e-12) + 1 / (1j * w * 0.1e-12))
+
+
+# ----------------------------------------------------------------------------
+# Distortion
+# ----------------------------------------------------------------------------
+
+def test_intercept_of_a_cubic_charge():
+    # With k2 = 0, A^2 = 4 / (3 w |Z| |k3|)
+    w, z, k3 = 2 * np.pi * 1e9, 300.0, 2e-12
+    amplitude = network.intercept_amplitude(w, z, 10.0, 20e-12, 0.0, k3)
+    assert amplitude ** 2 == pytest.approx(4 / (3 * w * z * k3), rel=1e-12)
+    # a second-order term adds its own share
+    assert network.intercept_amplitude(w, z, -5j, 20e-12, 3e-12, k3) != pytest.approx(amplitude)
+
+
+def test_compression_of_a_detuning_varactor():
+    # Real Z and k2 = 0: the drop is pure detuning, |1 + j x| = 10^(1/20),
+    # so x = 0.5088 and the linear amplitude is 10^(1/20) times the real one.
+    w, z, k3 = 2 * np.pi * 1e9, 300.0, 2e-12
+    amplitude = network.compression_amplitude(w, z, 10.0, 0.0, k3)
+    x = math.sqrt(10 ** 0.1 - 1)
+    assert amplitude == pytest.approx(10 ** 0.05 * math.sqrt(x / (w * z * 0.75 * k3)), rel=1e-9)
+
+
+def test_dbm_of_a_source():
+    # 0.6325 V open-circuit peak behind 50 ohm is 0 dBm available
+    assert network.dbm(math.sqrt(8 * 50 * 1e-3)) == pytest.approx(0.0, abs=1e-12)
+    assert network.dbm(2 * math.sqrt(8 * 50 * 1e-3)) == pytest.approx(6.0206, abs=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+def write_run(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(["frequency"] + names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_missing_block_run_fails(tmp_path):
+    with pytest.raises(BlockError, match="rbank_0.dat"):
+        blocks.load(str(tmp_path))
+
+
+def test_garbled_block_run_fails(tmp_path):
+    write_run(tmp_path / "rbank_0.dat", ["yr", "yi"], [[1e9, 1e-3, 1e-3], [2e9, 1e-3]])
+    with pytest.raises(BlockError, match="fields"):
+        blocks.load(str(tmp_path))
+
+
+def test_block_run_with_another_sweep_fails(tmp_path):
+    write_run(tmp_path / "rbank_0.dat", ["yr", "yi"], [[1e9, 1e-3, 1e-3], [2e9, 1e-3, 2e-3]])
+    write_run(tmp_path / "rbank_1.dat", ["yr", "yi"], [[1e9, 1e-3, 1e-3], [3e9, 1e-3, 2e-3]])
+    with pytest.raises(BlockError, match="another frequency sweep"):
+        blocks.load(str(tmp_path))
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "table.sp"
+    path.write_text(".param s00_f0=1e9 s00_vtune=0.9 s00_v0=1\n")
+    with pytest.raises(run.ModelError, match="setting 0"):
+        run.read_table(str(path))
+
+
+def test_model_outside_signoff_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert run.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_zero_admittance():
+    assert constant(0.0, 0.0)(np.array([1e9]))[0] == 0
+    assert isinstance(constant(1.0, 0.0), Admittance)
+
+
+# ----------------------------------------------------------------------------
+# Whole network
+# ----------------------------------------------------------------------------
+
+def small_filter():
+    # Two coupling capacitors, a five-branch bank and plain loads
+    from model.fit import Parameters
+    grid = np.round(np.arange(25) * 0.05, 3)
+
+    def coupling(c_in, c_out):
+        y = [[constant(0.0, c_in + c_out), constant(0.0, -c_in), constant(0.0, -c_out)],
+             [constant(0.0, -c_in), constant(0.0, c_in), constant(0.0, 0.0)],
+             [constant(0.0, -c_out), constant(0.0, 0.0), constant(0.0, c_out)]]
+        return y
+
+    branches = [Branch(1 << k, grid, (1 << k) * (40e-15 + 80e-15 * grid), np.full(25, 10.0 / (1 << k)),
+                       20.0 / (1 << k), constant(10e-6, (1 << k) * 12e-15)) for k in range(5)]
+    return Parameters(constant(0.0, 10e-15), [constant(0.3e-3 / 1.2 ** k, 8e-15) for k in range(5)],
+                      branches, coupling(20e-12, 2e-12), constant(20e-6, 100e-15),
+                      constant(0.0, 0.2e-12), constant(0.0, 20e-15), constant(5e-6, 0.3e-12), {})
+
+
+def test_chain_agrees_with_node_equations():
+    params = small_filter()
+    setting = network.Setting(0b11110, 0.9, 0b01101)
+    freq = np.linspace(0.6e9, 1.6e9, 101)
+    chain = network.filter_network(params, freq, setting)
+    z, source = network.node_matrix(params, freq, setting)
+    assert np.allclose(network.open_gain(chain), 2 * z[:, 2, 0] * source, rtol=1e-9)
+
+    # the input impedance seen by the source, series coil included
+    coil = 1 / source - 50.0
+    z_in = coil + 1 / (1 / z[:, 0, 0] - source)
+    gamma = (z_in - 50) / (z_in + 50)
+    assert np.allclose(network.input_reflection(chain), gamma, rtol=1e-9)
+
+
+def test_more_varactor_tunes_lower():
+    params = small_filter()
+    freq = np.linspace(0.3e9, 3.0e9, 2701)
+    low = network.band(params, freq, network.Setting(31, 1.2, 0))
+    high = network.band(params, freq, network.Setting(0, 0.0, 0))
+    assert low.f_peak < high.f_peak
