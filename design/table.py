@@ -16,6 +16,8 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 from measure import MeasureError, read_wrdata  # noqa: E402
+from model.elements import coil_impedance as coil  # noqa: E402
+from model.network import Passband, passband  # noqa: E402
 from model.spice import SpiceError, run_deck  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -65,15 +67,11 @@ BOARD = Board()
 
 
 def coil_impedance(w, inductance, lossy=True):
-    # R-L-R coil, Q of 30 at 1.41421 GHz
     if inductance == 0:
         return np.zeros_like(w, dtype=complex)
     if not lossy:
         return 1j * w * inductance
-    w0 = 2 * np.pi * 1.41421e9
-    series = w0 * inductance / 60 + 1j * w * inductance
-    parallel = 60 * w0 * inductance
-    return series * parallel / (series + parallel)
+    return coil(w / (2 * np.pi), inductance)
 
 
 def network(freq, y_chip, h_lna, g_extra, board=BOARD):
@@ -85,44 +83,6 @@ def network(freq, y_chip, h_lna, g_extra, board=BOARD):
     gain = 2 * h_lna * z_shunt / (board.r_source + z_in)
     gamma = (z_in - board.r_source) / (z_in + board.r_source)
     return gain, gamma
-
-
-# ----------------------------------------------------------------------------
-# Passband
-# ----------------------------------------------------------------------------
-
-class Passband(NamedTuple):
-    f_peak:  float
-    gain_db: float
-    bw:      float
-    rl_db:   float
-
-
-def passband(freq, gain, gamma):
-    db = 20 * np.log10(np.abs(gain))
-    k = int(np.argmax(db))
-    if k == 0 or k == len(db) - 1:
-        return None
-
-    # parabola through the three top points
-    x = freq[k - 1:k + 2] - freq[k]
-    c2, c1, c0 = np.polyfit(x, db[k - 1:k + 2], 2)
-    f_peak = freq[k] - c1 / (2 * c2) if c2 < 0 else freq[k]
-    peak = c0 - c1 * c1 / (4 * c2) if c2 < 0 else db[k]
-
-    # 3.0 dB down, as the ac bench measures it
-    level = peak - 3
-    low = np.nonzero(db[:k] < level)[0]
-    high = np.nonzero(db[k:] < level)[0]
-    if len(low) == 0 or len(high) == 0:
-        return None
-    i = low[-1]
-    f_low = freq[i] + (level - db[i]) / (db[i + 1] - db[i]) * (freq[i + 1] - freq[i])
-    j = k + high[0]
-    f_high = freq[j - 1] + (db[j - 1] - level) / (db[j - 1] - db[j]) * (freq[j] - freq[j - 1])
-
-    rl = -20 * np.log10(np.interp(f_peak, freq, np.abs(gamma)))
-    return Passband(float(f_peak), float(peak), float(f_high - f_low), float(rl))
 
 
 # ----------------------------------------------------------------------------

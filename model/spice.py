@@ -9,9 +9,9 @@ import subprocess
 KIT_INIT = os.path.join("ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
 
 # A failed operating point silently falls back to a transient one, which
-# leaves a bias that no AC run should be taken from.
-FAILURES = ("error:", "fatal", "transient op", "stepping failed", "singular matrix",
-            "timestep too small")
+# leaves a bias that no AC run should be taken from. A singular matrix or a
+# failed gmin step on the way is only a warning while a later step converges.
+FAILURES = ("error:", "fatal", "transient op", "timestep too small")
 
 
 class SpiceError(Exception):

@@ -1,0 +1,100 @@
+# ----------------------------------------------------------------------------
+# plot_model.py    Datasheet plots and tables from the model runs
+# ----------------------------------------------------------------------------
+
+import argparse
+import csv
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold_cmin", "ff_hot_cmax"]
+STYLE = {"tt": ("k", "-"), "ss_hot": ("tab:red", "--"), "ff_cold": ("tab:blue", "--"),
+         "ss_cold_cmin": ("tab:purple", ":"), "ff_hot_cmax": ("tab:orange", ":")}
+SIZE = (6.4, 3.6)
+
+
+def read(folder, corner, name):
+    path = os.path.join(folder, corner, name)
+    try:
+        with open(path) as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        sys.exit(f"plot_model.py: {path}: cannot read ({error.strerror}), run make model")
+    if not rows:
+        sys.exit(f"plot_model.py: {path} is empty")
+    return rows
+
+
+def column(rows, name):
+    try:
+        return [float(row[name]) for row in rows]
+    except (KeyError, ValueError):
+        sys.exit(f"plot_model.py: no usable column {name}")
+
+
+def against_setting(runs, panels, path, title):
+    figure, axes = plt.subplots(1, len(panels), figsize=SIZE, squeeze=False)
+    for axis, (name, label, limit) in zip(axes[0], panels):
+        for corner in CORNERS:
+            rows = runs[corner]
+            color, line = STYLE[corner]
+            axis.plot(column(rows, "f0_ghz"), column(rows, name), color=color, linestyle=line,
+                      label=corner)
+        for value in limit:
+            axis.axhline(value, color="grey", linewidth=0.8)
+        axis.set_xlabel("setting centre (GHz)")
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+    axes[0][0].legend(fontsize=7)
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def summary(runs):
+    # worst over the corners and the 31 settings
+    figures = [("bw_mhz", "bandwidth", "MHz"), ("rl_db", "return loss", "dB"),
+               ("gain_db", "gain", "dB"), ("nf_db", "noise figure", "dB"),
+               ("iip3_dbm", "IIP3", "dBm"), ("p1db_dbm", "P1dB", "dBm"),
+               ("f_error_pct", "centre error", "%")]
+    print("| Figure | Lowest | Highest | Unit |")
+    print("|---|---|---|---|")
+    for name, label, unit in figures:
+        values = [(value, corner, int(row["setting"])) for corner in CORNERS
+                  for row, value in zip(runs[corner], column(runs[corner], name))]
+        low, high = min(values), max(values)
+        print(f"| {label} | {low[0]:.2f} ({low[1]}, s{low[2]:02d}) "
+              f"| {high[0]:.2f} ({high[1]}, s{high[2]:02d}) | {unit} |")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("runs", help="folder with one model run folder per corner")
+    parser.add_argument("out", help="folder for the PNG files")
+    args = parser.parse_args()
+
+    runs = {corner: read(args.runs, corner, "settings.csv") for corner in CORNERS}
+    against_setting(runs, [("bw_mhz", "-3 dB bandwidth (MHz)", (150, 250)),
+                           ("rl_db", "return loss (dB)", (10,))],
+                    os.path.join(args.out, "model_bw_rl.png"),
+                    "Model, typical table at every corner")
+    against_setting(runs, [("nf_db", "noise figure (dB)", ()),
+                           ("iip3_dbm", "IIP3, varactors (dBm)", ())],
+                    os.path.join(args.out, "model_nf_iip3.png"),
+                    "Model: noise figure from loss, IIP3 from the C(V) polynomial")
+    against_setting(runs, [("p1db_dbm", "P1dB, varactors (dBm)", (-12,)),
+                           ("f_error_pct", "centre error (%)", ())],
+                    os.path.join(args.out, "model_p1db_ferror.png"),
+                    "Model: P1dB from the C(V) polynomial, centre against setting")
+    summary(runs)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
