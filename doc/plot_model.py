@@ -73,6 +73,31 @@ def summary(runs):
               f"| {high[0]:.2f} ({high[1]}, s{high[2]:02d}) | {unit} |")
 
 
+def resistor_table(folder):
+    # code conductance at 1.5 GHz against the searched geometric bank
+    print("| Corner | Lowest error | Highest error |")
+    print("|---|---|---|")
+    for corner in CORNERS:
+        rows = read(folder, corner, "rbank.csv")
+        errors = sorted(zip(column(rows, "error_pct"), (int(row["res_code"]) for row in rows)))
+        (low, low_code), (high, high_code) = errors[0], errors[-1]
+        print(f"| {corner} | {low:+.1f}% (code {low_code:05b}) | {high:+.1f}% (code {high_code:05b}) |")
+
+
+def settings_table(rows):
+    # the typical table with the model's figures at tt
+    print("| Setting | f0 (GHz) | V4..V0 | VTUNE (V) | R4..R0 | Peak (GHz) | BW (MHz) "
+          "| Gain (dB) | RL (dB) | NF (dB) | IIP3 (dBm) | P1dB (dBm) |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
+    for row in rows:
+        print(f"| s{int(row['setting']):02d} | {float(row['f0_ghz']):.4f} "
+              f"| {int(row['var_code']):05b} | {float(row['vtune']):.4f} "
+              f"| {int(row['res_code']):05b} | {float(row['f_peak_ghz']):.4f} "
+              f"| {float(row['bw_mhz']):.1f} | {float(row['gain_db']):.2f} "
+              f"| {float(row['rl_db']):.1f} | {float(row['nf_db']):.2f} "
+              f"| {float(row['iip3_dbm']):.1f} | {float(row['p1db_dbm']):.1f} |")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", help="folder with one model run folder per corner")
@@ -93,6 +118,10 @@ def main():
                     os.path.join(args.out, "model_p1db_ferror.png"),
                     "Model: P1dB from the C(V) polynomial, centre against setting")
     summary(runs)
+    print()
+    resistor_table(args.runs)
+    print()
+    settings_table(runs["tt"])
     return 0
 
 

@@ -89,11 +89,11 @@ The following table gives each row of the specification as the whole sign-off ru
 | idd_static | 2 uA or less | 0.023 uA | tt | 1.98 uA |
 | main_tt, blocker rejection | 10 dB or more | 15.47 dB | tt | 5.47 dB |
 | main, blocker rejection | 10 dB or more | 15.10 dB | ff_hot_cmax | 5.10 dB |
-| model_bw_1g0 | 10% or less | not measured | | model not built |
+| model_bw_1g0, model against extracted core | 10% or less | 0.23% | ss_cold_cmin | 9.77% |
 | tune_low_stretch | 0.9 GHz or below | 0.949 GHz, missed | ss_cold_cmin | -0.049 GHz |
 | p1db_1g0_stretch | -6 dBm or more | -3.87 dBm | ss_cold_cmin | 2.13 dB |
 
-The project adds two rows of its own. `offstate_2g0` holds the loss at RFIN at 2.0 GHz with every code at 0 to the off-state budget of 0.08 mS; the same run gives 0.360 to 0.401 mS (worst at ff_hot_cmax), so it is not met. `tune_high_wiring` gives 2.078 GHz at ff_hot_cmax and 2.067 GHz at ss_hot against 2.075 GHz, missed at ss_hot. The loss of the off varactor wells through the substrate sets both bw_2g0 and offstate_2g0 (doc/failures.md, sections 16 and 17). The drawn core alone passes DRC, LVS, extraction, its own row (tune_high_core, f_high of 2.0 GHz or more at tt, ss_hot, ss_cold_cmin and ff_hot_cmax) and both planted faults in `signoff run signoff/pirf_core.toml` (SIGNOFF PASS in the same CI run). The whole CI run took about 10 minutes on 8 cores (607 and 624 s in two runs). Everything not yet met or built is listed in `signoff/pending` with its reason.
+The project adds three rows of its own. `offstate_2g0` holds the loss at RFIN at 2.0 GHz with every code at 0 to the off-state budget of 0.08 mS; the same run gives 0.360 to 0.401 mS (worst at ff_hot_cmax), so it is not met. `tune_high_wiring` gives 2.078 GHz at ff_hot_cmax and 2.067 GHz at ss_hot against 2.075 GHz, missed at ss_hot. `model_fit` holds the largest share of a block or drawn-core load that the model's fit leaves at 5%, and gives 1.07 to 1.47%. The loss of the off varactor wells through the substrate sets both bw_2g0 and offstate_2g0 (doc/failures.md, sections 16 and 17). The drawn core alone passes DRC, LVS, extraction, its own row (tune_high_core, f_high of 2.0 GHz or more at tt, ss_hot, ss_cold_cmin and ff_hot_cmax) and both planted faults in `signoff run signoff/pirf_core.toml` (SIGNOFF PASS in the same CI run). The whole CI run took about 10 minutes on 8 cores (607 and 624 s in two runs). Everything not yet met or built is listed in `signoff/pending` with its reason.
 
 ## 6. Use
 
@@ -108,7 +108,7 @@ make test    # GDS, extraction, unit Q, pytest, then both sign-off runs, whole
 
 `make all` draws and extracts the core first, and rewrites `design/mos.txt`, `design/varactor.txt`, `design/table.sp` and `doc/passband.png`, which are committed. `make test` writes `build/gds/pirf.gds` and `build/extracted/pirf_own.spice` from source, then runs `signoff run signoff/pirf_core.toml` (DRC, LVS and extraction of the drawn core, its own row and the two planted faults) and `signoff run signoff/pirf.toml` (every row of the specification on the extracted core at all five corners). `.ci/run` runs `make test` and prints `signoff/pending` and its own run time. While designing, `signoff sim signoff/pirf.toml BENCH --corner tt` runs one bench at one corner, and `make gds`, `make extract` and `make unitq` run those steps alone. `make stress` and `make crossings` run outside CI and are recorded in `doc/stress.md` and `doc/crossings.md`. `doc/plot_layout.py`, run with the Python that has the klayout module, redraws `doc/layout.png`.
 
-The packages come from PyPI: numpy, pytest, matplotlib and gdstk. scipy and scikit-rf are not installed, because nothing in the project imports them yet.
+The packages come from PyPI: numpy, scipy, scikit-rf, pytest, matplotlib and gdstk.
 
 ## 7. Benches
 
