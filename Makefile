@@ -85,9 +85,10 @@ pending:
 
 STRESS    := build/stress
 CROSSINGS := build/crossings
+HARMONIC  := build/harmonic
 CROSSED   := ss_cold_1v32,ff_hot_1v08,ss_pass_bcs,ff_pass_wcs
 
-.PHONY: stress crossings model touchstone datasheet
+.PHONY: stress crossings harmonic model touchstone datasheet
 
 stress: setup
 	$(PYTHON) design/configs.py stress $(STRESS)
@@ -104,6 +105,11 @@ crossings: setup
 	signoff sim $(CROSSINGS)/pirf_crossings.toml mismatch -j 1 \
 	    --corner mismatch_tt --samples 30 --out $(CROSSINGS)/mismatch || status=$$?; \
 	exit $$status
+
+harmonic: setup
+	$(PYTHON) design/configs.py harmonic $(HARMONIC)
+	signoff sim $(HARMONIC)/pirf_harmonic.toml harmonic -j 1 \
+	    --corner tt --samples 0 --out $(HARMONIC)/harmonic
 
 # The model at every corner, for the datasheet plots and the Touchstone
 # files. One folder a corner under $(MODEL)/spec/model.

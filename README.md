@@ -1,6 +1,6 @@
 # PIRF tunable roofing filter
 
-PIRF is a passive roofing filter for the receive input of a multiband LTE transceiver on IHP SG13G2. It sits between the antenna port and the LNA gate, tunes from 1.0 to 2.0 GHz, and holds its -3 dB bandwidth near 200 MHz at every setting, so that large out-of-band signals are kept out of the LNA. Only passive devices and switches sit in the signal path.
+PIRF is a passive roofing filter for the receive input of a multiband LTE transceiver on IHP SG13G2. It sits between the antenna port and the LNA gate, tunes from 1.0 to 2.0 GHz, and holds its -3 dB bandwidth near 200 MHz at every setting, so that large out-of-band signals are kept out of the LNA. Only passive devices and switches sit in the signal path. The datasheet is `doc/datasheet.md`.
 
 ## 1. Block diagram
 
@@ -106,7 +106,7 @@ make all     # design tables, settings table from the extracted core, passband p
 make test    # GDS, extraction, unit Q, pytest, then both sign-off runs, whole
 ```
 
-`make all` draws and extracts the core first, and rewrites `design/mos.txt`, `design/varactor.txt`, `design/table.sp` and `doc/passband.png`, which are committed. `make test` writes `build/gds/pirf.gds` and `build/extracted/pirf_own.spice` from source, then runs `signoff run signoff/pirf_core.toml` (DRC, LVS and extraction of the drawn core, its own row and the two planted faults) and `signoff run signoff/pirf.toml` (every row of the specification on the extracted core at all five corners). `.ci/run` runs `make test` and prints `signoff/pending` and its own run time. While designing, `signoff sim signoff/pirf.toml BENCH --corner tt` runs one bench at one corner, and `make gds`, `make extract` and `make unitq` run those steps alone. `make stress` and `make crossings` run outside CI and are recorded in `doc/stress.md` and `doc/crossings.md`. `doc/plot_layout.py`, run with the Python that has the klayout module, redraws `doc/layout.png`.
+`make all` draws and extracts the core first, and rewrites `design/mos.txt`, `design/varactor.txt`, `design/table.sp` and `doc/passband.png`, which are committed. `make test` writes `build/gds/pirf.gds` and `build/extracted/pirf_own.spice` from source, then runs `signoff run signoff/pirf_core.toml` (DRC, LVS and extraction of the drawn core, its own row and the two planted faults) and `signoff run signoff/pirf.toml` (every row of the specification on the extracted core at all five corners). `.ci/run` runs `make test` and prints `signoff/pending` and its own run time. While designing, `signoff sim signoff/pirf.toml BENCH --corner tt` runs one bench at one corner, and `make gds`, `make extract` and `make unitq` run those steps alone. `make stress`, `make crossings` and `make harmonic` run outside CI and are recorded in `doc/stress.md`, `doc/crossings.md` and `doc/harmonic.md`. `make model` runs the model bench at the five corners, `make datasheet` draws the datasheet's model plots from those runs (`doc/plot_model.py`), and `make touchstone` collects one Touchstone file per setting and corner in `build/touchstone`, which is not committed. `doc/plot_layout.py`, run with the Python that has the klayout module, redraws `doc/layout.png`.
 
 The packages come from PyPI: numpy, scipy, scikit-rf, pytest, matplotlib and gdstk.
 
@@ -122,9 +122,11 @@ The benches are plain ngspice decks in `bench/`. Each includes the filter cell `
 | idle | transient, codes held | idd_ua |
 | main | transient, retune 2.0 to 1.5 GHz through the drivers, 10 us wait, wanted tone at -30 dBm and 0.75 GHz blocker at -15 dBm | rejection_db (bench/main_post.py), tank_settle_mv |
 | loss | AC at RFIN, every code 0 | g_off_2g0_ms |
+| model | command (`python3 -m model.run`): block runs at the corner, the model over the whole code space, and the whole filter's AC at the 1.0 GHz setting | bw_error_pct, fit_miss_pct, and the model's figures for the datasheet |
 | unitq | AC of one varactor unit, schematic and extracted (`make unitq`) | Q at 1 and 2 GHz |
 | stress | transient at three settings, 1.32 V, 85 C, -12 dBm (`make stress`) | peak oxide, junction and off-switch voltages (bench/stress_post.py) |
 | mismatch | one of each kit device, sampled (`make crossings`) | spread of each device |
+| harmonic | transients at the 1.5 GHz setting, 0.75 GHz blocker at -15 and 0 dBm (`make harmonic`) | second harmonic at the LNA gate, referred to the input (bench/harmonic_post.py) |
 
 ## 8. Documents
 
@@ -132,8 +134,10 @@ The documents are listed in the following table.
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.md | the filter's datasheet: pins, settings, electrical characteristics, model, curves, layout |
 | doc/design_review.rst | review findings, their fixes and the runs that cover them |
 | doc/failures.md | design failures met, with cause and fix |
 | doc/stress.md | oxide and junction stress at three settings, P1dB at 1.5 and 2.0 GHz |
 | doc/crossings.md | the shortest benches at the crossings of the ranges, and device mismatch |
+| doc/harmonic.md | second harmonic of an octave-below blocker, transistor run at tt |
 | design/mos.txt, design/varactor.txt | MOS and varactor tables made by ngspice through design/tables.py |

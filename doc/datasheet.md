@@ -144,10 +144,12 @@ IIP3 is given by the model alone, for two tones 1 to some tens of MHz apart at t
 
 A blocker at half the wanted frequency puts its second harmonic on the wanted channel. The following table gives it at the 1.5 GHz setting for a 0.75 GHz blocker, as the level of a 1.5 GHz input tone that would give the same LNA gate voltage.
 
-| Blocker | Model, varactors, tt | Transistor run, extracted core, tt |
+| Blocker | Extracted core, tt | Model, varactors alone, tt |
 |---|---|---|
-| -15 dBm | -67.7 dBm | see doc/harmonic.md |
-| 0 dBm | -37.7 dBm | see doc/harmonic.md |
+| -15 dBm | -64.1 dBm | -67.7 dBm |
+| 0 dBm | -34.3 dBm | -37.7 dBm |
+
+The transistor figures come from `make harmonic` (doc/harmonic.md), run outside CI at tt alone. At 0 dBm the harmonic lies 4.3 dB under a -30 dBm wanted tone, and at the -15 dBm blocking level of the main bench it lies 34 dB under. The model, which holds the varactors' second-order charge alone, gives 3.4 dB less than the transistor run at both levels, so the varactors make most of the harmonic. The other corners were not run.
 
 ### 4.3 Noise
 
