@@ -62,7 +62,11 @@ def ac_run(name, vectors):
     return lines + [f"wrdata {name} {' '.join(names)}", "destroy all"]
 
 
-def gate_lines(prefix, vdd):
+def finish(lines):
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def gate_lines(prefix):
     lines = []
     for k in range(BRANCHES):
         lines += [f"V{prefix}{k}  p{prefix}{k}  0  0",
@@ -81,18 +85,18 @@ def states():
 def rbank_deck(header, netlist, vdd):
     lines = preamble("resistor bank block runs", header, netlist)
     lines += ["XRES  rfin g0 g1 g2 g3 g4 0  pirf_rbank",
-              "VIN   rfin 0  dc 0 ac 1", *gate_lines("g", vdd)]
+              "VIN   rfin 0  dc 0 ac 1", *gate_lines("g")]
     lines += control("i(vin)")
     for index, code in enumerate(states()):
         lines += set_code("g", code, vdd) + ac_run(f"rbank_{index}.dat", [("y", "-i(vin)")])
-    return "\n".join(lines + [".endc", ".end", ""])
+    return finish(lines)
 
 
 def varbank_deck(header, netlist, vdd):
     # TANK carries VTUNE as the varactor's DC bias, as the feed holds it in the core.
     lines = preamble("varactor bank block runs", header, netlist)
     lines += ["XVAR  tank g0 g1 g2 g3 g4 0  pirf_varbank",
-              "VIN   tank 0  dc 0 ac 1", *gate_lines("g", vdd)]
+              "VIN   tank 0  dc 0 ac 1", *gate_lines("g")]
     nodes = [(f"x{k}", f"v(xvar.x{k})") for k in range(BRANCHES)]
     lines += control("i(vin) " + " ".join(node for _, node in nodes))
     for index, code in enumerate(states()):
@@ -100,7 +104,7 @@ def varbank_deck(header, netlist, vdd):
         for step, vtune in enumerate(VTUNE):
             lines += [f"alter VIN dc = {vtune:g}"]
             lines += ac_run(f"varbank_{index}_{step:02d}.dat", [("y", "-i(vin)"), *nodes])
-    return "\n".join(lines + [".endc", ".end", ""])
+    return finish(lines)
 
 
 def couple_deck(header, netlist, vdd):
@@ -115,7 +119,7 @@ def couple_deck(header, netlist, vdd):
         lines += [f"alter {name} ac = {1 if name == source else 0}" for name in ("VRF", "VTK", "VLN")]
         lines += ac_run(f"couple_{port}.dat",
                         [("a", "-i(vrf)"), ("b", "-i(vtk)"), ("c", "-i(vln)")])
-    return "\n".join(lines + [".endc", ".end", ""])
+    return finish(lines)
 
 
 def lna_deck(header, netlist, vdd):
@@ -127,7 +131,7 @@ def lna_deck(header, netlist, vdd):
               "CBLK  drive lna  1"]
     lines += control("i(vin) v(lna)")
     lines += ac_run("lna.dat", [("i", "-i(vin)"), ("v", "v(lna)")])
-    return "\n".join(lines + [".endc", ".end", ""])
+    return finish(lines)
 
 
 def core_deck(header, netlist, vdd):
@@ -151,7 +155,7 @@ def core_deck(header, netlist, vdd):
             lines += [f"alter VT dc = {vtune:g}"]
             lines += ac_run(f"core_{index}_{step:02d}.dat",
                             [("y", "-i(vin)"), ("t", "v(xdut.tank)"), ("l", "v(lna)")])
-    return "\n".join(lines + [".endc", ".end", ""])
+    return finish(lines)
 
 
 DECKS = {"rbank": rbank_deck, "varbank": varbank_deck, "couple": couple_deck,

@@ -136,7 +136,7 @@ Input compression has two sources. The MOS varactors' C(V) detunes the tank, and
 | 1.5 GHz | -8.36 dBm | -1.5 dBm |
 | 2.0 GHz | -4.87 dBm | +3.4 dBm |
 
-At 1.5 and 2.0 GHz the junctions set the compression, which the model does not hold. At 1.0 GHz the model's third-order estimate lies 3 dB below the transistor run. Note that the two do not describe the same state. The model takes TANK's bias as restored by the tuning feed, while the p1db bench runs each level for 17 ns, far shorter than the feed's 1.6 us, so TANK keeps the charge offset of the ring-up. That offset adds -(4/3) k2^2 / C_low to the model's k3', an effect that `tests/test_distortion.py` was used to confirm in a single-tone run on a small tank (not part of the test file).
+At 1.5 and 2.0 GHz the junctions set the compression, which the model does not hold. At 1.0 GHz the model's third-order estimate lies 3 dB below the transistor run. Note that the two do not describe the same state. The model takes TANK's bias as restored by the tuning feed, while the p1db bench runs each level for 17 ns, far shorter than the feed's 1.6 us, so TANK keeps the charge offset of the ring-up. That offset adds -(4/3) k2^2 / C_low to the model's k3'. This was confirmed once in a single-tone ngspice run of the small tank of `tests/test_distortion.py`, made while that test was written and not kept in it.
 
 IIP3 is given by the model alone, for two tones 1 to some tens of MHz apart at the setting's centre. Its closed forms for the intercept, with the second-order terms that return through TANK at the sum and difference frequencies, and for the second harmonic are checked against ngspice transients of a small tank with a polynomial charge in `tests/test_distortion.py`, within 0.06 dB. Its lowest figure is -6.5 dBm (s07, ss_cold_cmin). Near s04 the varactors' second- and third-order terms cancel, so the model's IIP3 peaks there.
 
@@ -149,7 +149,7 @@ A blocker at half the wanted frequency puts its second harmonic on the wanted ch
 | -15 dBm | -64.1 dBm | -67.7 dBm |
 | 0 dBm | -34.3 dBm | -37.7 dBm |
 
-The transistor figures come from `make harmonic` (doc/harmonic.md), run outside CI at tt alone. At 0 dBm the harmonic lies 4.3 dB under a -30 dBm wanted tone, and at the -15 dBm blocking level of the main bench it lies 34 dB under. The model, which holds the varactors' second-order charge alone, gives 3.4 dB less than the transistor run at both levels, so the varactors make most of the harmonic. The other corners were not run.
+The transistor figures come from `make harmonic` (doc/harmonic.md), run outside CI at tt alone. At 0 dBm the harmonic lies 4.3 dB under a -30 dBm wanted tone, and at the -15 dBm blocking level of the main bench it lies 34 dB under. The model, which holds the varactors' second-order charge alone, gives 3.4 dB less than the transistor run at both levels. That suggests that the varactors make most of the harmonic, but the shares of the varactors, the junctions on RFIN and the LNA stand-in were not separated in any run. The other corners were not run.
 
 ### 4.3 Noise
 
