@@ -276,3 +276,82 @@ last column whether the covering test or run exists now.
        ``signoff sim`` before the whole run.
      - CI run time printed by .ci/run
      - yes
+
+5. Review of the filter model
+-----------------------------
+
+The model was reviewed by a reviewer who had only the specification, the
+plan and the model's code, configuration and planted fault. The reviewer
+ran the model's equations against a schematic core with the two extracted
+wiring capacitors standing in for the extracted netlist, at tt, and made
+harmonic-balance and transient runs of its own that the project does not
+keep. The findings and their fixes are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 20 5
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - M1
+     - The drawn core's loads were fitted to core runs with the varactor
+       code all off and all on, so the 1.0 GHz setting (code 11110) lay
+       inside the fitted data. With the planted fault the unbounded fit
+       returned a negative TANK conductance (-229 uS at 1 GHz) and a
+       negative well capacitance, and halved a 9% bandwidth error to
+       4.0%.
+     - model_bw_1g0 partly a fit, not a comparison
+     - The drawn loads are fitted to the all-off runs alone, with every
+       value bounded at zero or above. The model bench also runs the
+       whole filter at the 1.5 and 2.0 GHz settings and at the lowest
+       code (every branch on), and the project row model_bw holds the
+       worst of the four within 10%. The planted fault now gives 9.5% at
+       the 1.0 GHz setting and 12.9% at the lowest code (tt).
+     - model bench, rows model_bw_1g0 and model_bw at every corner; the
+       planted fault (tests/cases/fault_well_path.patch) fails model_bw
+     - yes
+   * - M2
+     - The model's P1dB is a third-order estimate from a C(V) polynomial
+       fitted over VTUNE +/- 0.2 V, while the linear tank swing at the
+       1 dB point is 0.38 to 2.3 V over the settings (0.45 V at 1.0 GHz).
+       The reviewer's harmonic balance of the same cubic gave -7.1 dBm at
+       1.0 GHz against the estimate's -5.3 dBm, and transistors (the
+       reviewer's schematic run) compress near -7 dBm at 2.0 GHz against
+       the estimate's +2 dBm.
+     - model P1dB wrong by about 2 to 9 dB
+     - The estimate is kept, as the specification's form of the model
+       asks, with the tank swing at its 1 dB point in settings.csv. The
+       datasheet gives it as a third-order estimate outside its fit, with
+       the transistor P1dB beside it, which is the figure that counts. No
+       large-signal model was built.
+     - p1db bench at 1.0 GHz at every corner; doc/stress.md at 1.5 and
+       2.0 GHz
+     - yes (the model figure stays an estimate)
+   * - M3
+     - The fit miss was a share of each load's own largest value, so a
+       drawn LNA load near zero failed model_fit (6.26%) on a core whose
+       blocks matched it exactly.
+     - model_fit unstable against layout
+     - Misses of the drawn loads are shares of the node's whole admittance
+       in the run.
+     - model bench, row model_fit
+     - yes
+   * - M4
+     - No fitted value was checked for being passive, so a slip that the
+       fit absorbed left no trace but the residual.
+     - faults hidden in the fit
+     - The TANK fit is bounded to zero or above for every capacitance and
+       conductance (least squares with bounds), so a slip that needs a
+       negative value shows as a miss or as a bandwidth error.
+     - rows model_fit and model_bw
+     - yes
+
+The reviewer also made the branch-0 switch one finger wide in the blocks
+alone, on the model as it stood before the fix of M1. The model then moved
+by 3.5 to 3.9% at settings s13 to s17 and by 1.0% at the 1.0 GHz setting,
+which no row caught, because 10% is the only limit on the model. The case
+was not run again after the fix, and it is not covered.

@@ -16,6 +16,9 @@ CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold_cmin", "ff_hot_cmax"]
 STYLE = {"tt": ("k", "-"), "ss_hot": ("tab:red", "--"), "ff_cold": ("tab:blue", "--"),
          "ss_cold_cmin": ("tab:purple", ":"), "ff_hot_cmax": ("tab:orange", ":")}
 SIZE = (6.4, 3.6)
+# P1dB of the extracted core at tt from the p1db runs recorded in
+# doc/stress.md (section 4), setting centre in GHz and dBm
+P1DB_EXTRACTED = [(1.0, -2.24), (1.5, -8.36), (2.0, -4.87)]
 
 
 def read(folder, corner, name):
@@ -37,7 +40,7 @@ def column(rows, name):
         sys.exit(f"plot_model.py: no usable column {name}")
 
 
-def against_setting(runs, panels, path, title):
+def against_setting(runs, panels, path, title, points=None):
     figure, axes = plt.subplots(1, len(panels), figsize=SIZE, squeeze=False)
     for axis, (name, label, limit) in zip(axes[0], panels):
         for corner in CORNERS:
@@ -47,10 +50,13 @@ def against_setting(runs, panels, path, title):
                       label=corner)
         for value in limit:
             axis.axhline(value, color="grey", linewidth=0.8)
+        if points and name in points:
+            axis.plot(*zip(*points[name]), "ks", markersize=5, label="extracted core, tt")
         axis.set_xlabel("setting centre (GHz)")
         axis.set_ylabel(label)
         axis.grid(alpha=0.3)
-    axes[0][0].legend(fontsize=7)
+    handles, labels = axes[0][0].get_legend_handles_labels()
+    axes[0][-1].legend(handles, labels, fontsize=7, loc="lower right")
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
@@ -113,10 +119,11 @@ def main():
                            ("iip3_dbm", "IIP3, varactors (dBm)", ())],
                     os.path.join(args.out, "model_nf_iip3.png"),
                     "Model: noise figure from loss, IIP3 from the C(V) polynomial")
-    against_setting(runs, [("p1db_dbm", "P1dB, varactors (dBm)", (-12,)),
+    against_setting(runs, [("p1db_dbm", "P1dB (dBm)", (-12,)),
                            ("f_error_pct", "centre error (%)", ())],
                     os.path.join(args.out, "model_p1db_ferror.png"),
-                    "Model: P1dB from the C(V) polynomial, centre against setting")
+                    "P1dB: third-order estimate of the varactors (lines), transistors (squares)",
+                    points={"p1db_dbm": P1DB_EXTRACTED})
     summary(runs)
     print()
     resistor_table(args.runs)

@@ -33,7 +33,7 @@ class Runs(NamedTuple):
     varbank: np.ndarray      # [state, V, node, f]: TANK current, then X0..X4 volts
     couple:  np.ndarray      # [f, 3, 3]: RFIN, TANK, LNA
     lna:     np.ndarray      # [f]
-    core:    np.ndarray      # [code, V, 3, f]: RFIN current, TANK and LNA volts
+    core:    np.ndarray      # [V, 3, f]: RFIN current, TANK and LNA volts, codes 0
 
 
 # ----------------------------------------------------------------------------
@@ -135,9 +135,8 @@ def lna_deck(header, netlist, vdd):
 
 
 def core_deck(header, netlist, vdd):
-    # The drawn core at RFIN from an ideal source, resistor code 0, with the
-    # varactor code all off or all on, over VTUNE. The pad estimate of the
-    # board is counted with the core's own load at RFIN.
+    # The drawn core at RFIN from an ideal source, every code 0, over VTUNE.
+    # The pad estimate of the board is counted with the core's own load.
     lines = preamble("drawn core block runs", header, netlist)
     lines += ["XDUT  rfin lna vtune r0 r1 r2 r3 r4 v0 v1 v2 v3 v4 vdd 0  pirf",
               "XLNA  lna vddl 0  lna_standin",
@@ -149,12 +148,10 @@ def core_deck(header, netlist, vdd):
               *[f"VR{k}   r{k}  0  0" for k in range(BRANCHES)],
               *[f"VV{k}   v{k}  0  0" for k in range(BRANCHES)]]
     lines += control("i(vin) v(lna) v(xdut.tank)")
-    for index, code in enumerate((0, 31)):
-        lines += [f"alter VV{k} dc = {vdd * ((code >> k) & 1):g}" for k in range(BRANCHES)]
-        for step, vtune in enumerate(VTUNE):
-            lines += [f"alter VT dc = {vtune:g}"]
-            lines += ac_run(f"core_{index}_{step:02d}.dat",
-                            [("y", "-i(vin)"), ("t", "v(xdut.tank)"), ("l", "v(lna)")])
+    for step, vtune in enumerate(VTUNE):
+        lines += [f"alter VT dc = {vtune:g}"]
+        lines += ac_run(f"core_{step:02d}.dat",
+                        [("y", "-i(vin)"), ("t", "v(xdut.tank)"), ("l", "v(lna)")])
     return finish(lines)
 
 
@@ -210,6 +207,6 @@ def load(folder):
     current, voltage = read_complex(folder, "lna.dat", "iv", freq)[1]
     lna = current / voltage
 
-    core = np.array([[read_complex(folder, f"core_{i}_{s:02d}.dat", "ytl", freq)[1]
-                      for s in range(len(VTUNE))] for i in range(2)])
+    core = np.array([read_complex(folder, f"core_{s:02d}.dat", "ytl", freq)[1]
+                     for s in range(len(VTUNE))])
     return Runs(freq, VTUNE.copy(), rbank, varbank, couple, lna, core)

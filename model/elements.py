@@ -62,8 +62,9 @@ def constant(g, c):
                       tuple(g if power == 0 else 0.0 for power in G_POWERS))
 
 
-def fit_admittance(freq, y, name, misses):
-    # misses[name] takes the worst miss as a share of the largest value
+def fit_admittance(freq, y, name, misses, scale=None):
+    # misses[name] takes the worst miss as a share of scale, by default the
+    # largest value
     freq = np.asarray(freq, float)
     y = np.asarray(y, complex)
     x = freq / GHZ
@@ -72,7 +73,7 @@ def fit_admittance(freq, y, name, misses):
     g = np.linalg.lstsq(np.column_stack([x ** power for power in G_POWERS]),
                         y.real, rcond=None)[0]
     fitted = Admittance(tuple(float(v) for v in c), tuple(float(v) for v in g))
-    error = np.abs(fitted(freq) - y).max() / np.abs(y).max()
+    error = (np.abs(fitted(freq) - y) / (np.abs(y).max() if scale is None else scale)).max()
     if not np.isfinite(error):
         raise FitError(f"{name}: the block run holds no usable values")
     misses[name] = float(error)

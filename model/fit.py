@@ -76,13 +76,14 @@ def fit_couple(freq, couple, misses):
 # ----------------------------------------------------------------------------
 # Drawn core
 # ----------------------------------------------------------------------------
-# The core is run at RFIN with resistor code 0 and the varactor bank all
-# off or all on. Its node admittances follow from the RFIN current and the
-# TANK and LNA voltages through the coupling block. What the blocks do not
-# explain is the drawn core's own, and it is taken as fixed: one load on
-# each of RFIN, TANK and LNA, the same at every code and VTUNE, and one load
-# per varactor unit on its Xk node (well junction and substrate path), which
-# only counts while the switch is off.
+# The core is run at RFIN with every code 0 over VTUNE. Its node admittances
+# follow from the RFIN current and the TANK and LNA voltages through the
+# coupling block. What the blocks do not explain is the drawn core's own,
+# and it is taken as fixed: one load on each of RFIN, TANK and LNA, and per
+# varactor unit the wiring from TANK to Xk and the well's junction and
+# substrate path at Xk. Only passive values are allowed. The varactor code
+# all on is left out of the fit, so that the model's agreement with the
+# whole filter at the table settings is a prediction.
 
 def matrix(admittances, freq):
     return np.array([[y(freq) for y in row] for row in admittances]).transpose(2, 0, 1)
@@ -100,33 +101,25 @@ def bank_admittance(branches, freq, v0, code):
                for k, branch in enumerate(branches))
 
 
-def drawn_residual(branches, freq, vtune, tank, wire, well):
-    # TANK load of the bank with the drawn wiring and wells, less the runs,
-    # all off then all on
-    drawn = [branch._replace(wire=wire, well=well) for branch in branches]
-    return np.array([bank_admittance(drawn, freq, vtune, code) - tank[state]
-                     for state, code in enumerate((0, 31))])
-
-
 def fit_tank(freq, vtune, branches, tank, misses):
     # Per frequency: TANK's fixed load, the TANK-to-Xk wiring and the well
-    # load per unit, by least squares over VTUNE, all off and all on. The
-    # wiring is then held at its mean over the band and the rest refitted.
+    # load per unit, by least squares over VTUNE. The wiring is then held
+    # at its mean over the band and the rest fitted again.
     def solve(index, wire=None):
         f = freq[index:index + 1]
         w = 2 * np.pi * f[0]
-        scale = np.abs(tank[:, :, index]).mean()
+        scale = np.abs(tank[:, index]).mean()
 
         def residual(p):
             fixed = p[0] * 1e-6 + 1j * w * p[1] * 1e-12
             c_wire = p[4] * 1e-15 if wire is None else wire
-            well = constant(p[2] * 1e-6, p[3] * 1e-15)
-            error = (drawn_residual(branches, f, vtune, tank[:, :, index],
-                                    c_wire, well) + fixed) / scale
-            return np.concatenate([error.real.ravel(), error.imag.ravel()])
+            drawn = [branch._replace(wire=c_wire, well=constant(p[2] * 1e-6, p[3] * 1e-15))
+                     for branch in branches]
+            error = (bank_admittance(drawn, f, vtune, 0) + fixed - tank[:, index]) / scale
+            return np.concatenate([error.real, error.imag])
 
-        start = [0.0, 0.2, 1.0, 5.0] + ([10.0] if wire is None else [])
-        done = least_squares(residual, start, x_scale="jac")
+        start = [1.0, 0.2, 1.0, 5.0] + ([10.0] if wire is None else [])
+        done = least_squares(residual, start, bounds=(0, np.inf), x_scale="jac")
         if not done.success:
             raise FitError(f"drawn core on TANK at {f[0] / 1e9:.2f} GHz: {done.message}")
         return done.x, np.abs(done.fun).max()
@@ -134,32 +127,36 @@ def fit_tank(freq, vtune, branches, tank, misses):
     wire = float(np.mean([solve(index)[0][4] for index in range(len(freq))])) * 1e-15
     solved = [solve(index, wire) for index in range(len(freq))]
     values = np.array([x for x, _ in solved])
-    misses["drawn core on TANK, over VTUNE and code"] = float(max(miss for _, miss in solved))
+    misses["drawn core on TANK, over VTUNE"] = float(max(miss for _, miss in solved))
     w = 2 * np.pi * freq
     fixed = values[:, 0] * 1e-6 + 1j * w * values[:, 1] * 1e-12
     well = values[:, 2] * 1e-6 + 1j * w * values[:, 3] * 1e-15
-    return (fit_admittance(freq, fixed, "drawn core on TANK", misses), wire,
+    scale = np.abs(tank).mean(axis=0)
+    return (fit_admittance(freq, fixed, "drawn core on TANK", misses, scale), wire,
             fit_admittance(freq, well, "drawn core at Xk, per unit", misses))
 
 
-def fixed_load(freq, values, name, misses):
+def fixed_load(freq, values, totals, name, misses):
+    # Misses are shares of the node's whole admittance in the run, because
+    # the drawn load alone can be near zero.
     mean = np.mean(values, axis=0)
-    misses[name + ", over VTUNE and code"] = float(
-        np.abs(np.array(values) - mean).max() / np.abs(mean).max())
-    return fit_admittance(freq, mean, name, misses)
+    scale = np.abs(totals).mean(axis=0)
+    misses[name + ", over VTUNE"] = float((np.abs(np.array(values) - mean) / scale).max())
+    return fit_admittance(freq, mean, name, misses, scale)
 
 
 def fit_core(freq, runs, rbank_off, branches, couple, lna, misses):
     y_couple = matrix(couple, freq)
-    nodes = [[node_admittances(y_couple, *runs.core[state, step])
-              for step in range(len(runs.vtune))] for state in range(2)]
+    nodes = [node_admittances(y_couple, *runs.core[step]) for step in range(len(runs.vtune))]
 
-    rfin = [y_rfin - rbank_off(freq) for state in nodes for y_rfin, _, _ in state]
-    lna_pin = [y_lna - lna(freq) for state in nodes for _, _, y_lna in state]
-    rfin_fixed = fixed_load(freq, rfin, "drawn core at RFIN", misses)
-    lna_fixed = fixed_load(freq, lna_pin, "drawn core at LNA", misses)
+    rfin = [y_rfin - rbank_off(freq) for y_rfin, _, _ in nodes]
+    lna_pin = [y_lna - lna(freq) for _, _, y_lna in nodes]
+    rfin_total = [runs.core[step, 0] for step in range(len(runs.vtune))]
+    lna_total = [y_lna + y_couple[:, 2, 2] for _, _, y_lna in nodes]
+    rfin_fixed = fixed_load(freq, rfin, rfin_total, "drawn core at RFIN", misses)
+    lna_fixed = fixed_load(freq, lna_pin, lna_total, "drawn core at LNA", misses)
 
-    tank = np.array([[y_tank for _, y_tank, _ in state] for state in nodes])
+    tank = np.array([y_tank for _, y_tank, _ in nodes])
     tank_fixed, wire, well = fit_tank(freq, runs.vtune, branches, tank, misses)
     drawn = [branch._replace(wire=wire, well=well) for branch in branches]
     return rfin_fixed, lna_fixed, tank_fixed, drawn

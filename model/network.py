@@ -248,11 +248,16 @@ def iip3_dbm(params, f0, setting, board=Board()):
     return dbm(amplitude / transfer, board.r_source)
 
 
-def p1db_dbm(params, f0, setting, board=Board()):
+def p1db_swing(params, f0, setting, board=Board()):
+    # linear tank amplitude at the 1 dB point, against the C(V) fit's window
     k2, k3 = charge_coefficients(params, setting)
-    z1, z2, _, transfer = tank_terms(params, f0, setting, board)
-    amplitude = compression_amplitude(2 * np.pi * f0, z1, z2, k2, k3)
-    return dbm(amplitude / transfer, board.r_source)
+    z1, z2, _, _ = tank_terms(params, f0, setting, board)
+    return compression_amplitude(2 * np.pi * f0, z1, z2, k2, k3)
+
+
+def p1db_dbm(params, f0, setting, board=Board()):
+    _, _, _, transfer = tank_terms(params, f0, setting, board)
+    return dbm(p1db_swing(params, f0, setting, board) / transfer, board.r_source)
 
 
 def harmonic_dbm(params, f0, setting, blocker_dbm, board=Board()):

@@ -60,13 +60,13 @@ def read_table(path=TABLE):
 # pins and VTUNE through their source impedance. The source is 2 V open
 # circuit, so V(LNA) is the gain and V(SRC) - 1 the reflection.
 
-def filter_deck(header, netlist, setting):
+def filter_deck(header, netlist, setting, name):
     pins = [f"VR{k} pr{k} 0 {{{(setting.res_code >> k) & 1}*vdd}}" for k in range(BRANCHES)]
     pins += [f"VV{k} pv{k} 0 {{{(setting.var_code >> k) & 1}*vdd}}" for k in range(BRANCHES)]
     pins += [f"RR{k} pr{k} cr{k} 1k" for k in range(BRANCHES)]
     pins += [f"RV{k} pv{k} cv{k} 1k" for k in range(BRANCHES)]
     lines = [
-        "* whole filter at the 1.0 GHz setting",
+        f"* whole filter, {name}",
         f".include {header}",
         f".include {netlist}",
         f".include {os.path.join(ROOT, 'bench', 'board.sp')}",
@@ -92,23 +92,31 @@ def filter_deck(header, netlist, setting):
         f"ac lin {len(SWEEP)} {SWEEP[0]:g} {SWEEP[-1]:g}",
         "let gr = real(v(lna))", "let gi = imag(v(lna))",
         "let rr = real(v(src) - 1)", "let ri = imag(v(src) - 1)",
-        "wrdata filter.dat gr gi rr ri",
+        f"wrdata {name}.dat gr gi rr ri",
         ".endc",
         ".end",
         ""]
     return "\n".join(lines)
 
 
-def transistor_band(folder, header, netlist, setting):
+def transistor_band(folder, header, netlist, setting, name):
     try:
-        run_deck(filter_deck(header, netlist, setting), folder, "filter")
+        run_deck(filter_deck(header, netlist, setting, name), folder, name)
     except SpiceError as error:
         raise ModelError(f"whole filter run failed: {error}") from None
-    freq, (gain, gamma) = blocks.read_complex(folder, "filter.dat", ["g", "r"])
+    freq, (gain, gamma) = blocks.read_complex(folder, f"{name}.dat", ["g", "r"])
     band = network.passband(freq, gain, gamma)
     if band is None:
-        raise ModelError("whole filter run: the passband has no -3 dB edge inside the sweep")
+        raise ModelError(f"whole filter run {name}: the passband has no -3 dB edge in the sweep")
     return band
+
+
+def checks(settings, vdd):
+    # The three table settings and the lowest code, which has every
+    # varactor branch on, a state that the fit of the drawn core leaves out
+    lowest = Setting(CODES - 1, min(1.2, vdd), 0)
+    return [("filter_s00", settings[0][1]), ("filter_s15", settings[15][1]),
+            ("filter_s30", settings[30][1]), ("filter_lowest", lowest)]
 
 
 # ----------------------------------------------------------------------------
@@ -131,6 +139,7 @@ def setting_rows(params, settings, temp):
             "nf_db": float(nf),
             "iip3_dbm": network.iip3_dbm(params, band.f_peak, setting),
             "p1db_dbm": network.p1db_dbm(params, band.f_peak, setting),
+            "p1db_swing_v": network.p1db_swing(params, band.f_peak, setting),
             **{f"h2_in_{'m' if level < 0 else ''}{abs(level):g}_dbm":
                network.harmonic_dbm(params, band.f_peak, setting, level) for level in BLOCKERS},
         })
@@ -230,11 +239,12 @@ def main():
         settings = read_table()
         blocks.simulate(folder, header, netlist, float(vdd))
         params = fit(blocks.load(folder))
-        transistor = transistor_band(folder, header, netlist, settings[0][1])
-
-        model = network.band(params, SWEEP, settings[0][1])
-        if model is None:
-            raise ModelError("the model's 1.0 GHz passband leaves the sweep")
+        compared = []
+        for name, setting in checks(settings, float(vdd)):
+            model = network.band(params, SWEEP, setting)
+            if model is None:
+                raise ModelError(f"the model's passband for {name} leaves the sweep")
+            compared.append((name, model, transistor_band(folder, header, netlist, setting, name)))
         rows = setting_rows(params, settings, float(temp))
         write_csv(os.path.join(folder, "settings.csv"), rows)
         write_csv(os.path.join(folder, "tuning.csv"), tuning_rows(params, float(vdd)))
@@ -243,13 +253,22 @@ def main():
         write_csv(os.path.join(folder, "rbank.csv"), resistor_error_rows(params, settings))
         write_csv(os.path.join(folder, "fits.csv"),
                   [{"fit": name, "miss_pct": 100 * miss} for name, miss in params.misses.items()])
+        write_csv(os.path.join(folder, "compared.csv"),
+                  [{"run": name, "model_ghz": m.f_peak / 1e9, "extracted_ghz": t.f_peak / 1e9,
+                    "model_bw_mhz": m.bw / 1e6, "extracted_bw_mhz": t.bw / 1e6,
+                    "model_gain_db": m.gain_db, "extracted_gain_db": t.gain_db,
+                    "model_rl_db": m.rl_db, "extracted_rl_db": t.rl_db}
+                   for name, m, t in compared])
         write_touchstone(os.path.join(folder, "touchstone"), params, settings, corner)
     except (ModelError, BlockError, FitError, SpiceError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    _, model, transistor = compared[0]
     figures = {
         "bw_error_pct": 100 * abs(model.bw / transistor.bw - 1),
+        "bw_error_max_pct": max(100 * abs(m.bw / t.bw - 1) for _, m, t in compared),
+        "fpk_error_max_pct": max(100 * abs(m.f_peak / t.f_peak - 1) for _, m, t in compared),
         "fit_miss_pct": 100 * max(params.misses.values()),
         "bw_1g0_model_mhz": model.bw / 1e6,
         "bw_1g0_extracted_mhz": transistor.bw / 1e6,

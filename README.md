@@ -69,7 +69,7 @@ The extracted wiring (216 fF at RFIN and 412 fF at TANK, as `make extract` print
 
 ## 5. Results
 
-The following table gives each row of the specification as the whole sign-off run in `.ci/run` gave it on 2026-12-23 (`signoff run signoff/pirf.toml`, on a clean clone). Every figure comes from the extracted core, the project's own netlist of the drawn cell. The worst value over the five corners (tt, ss_hot, ff_cold, ss_cold_cmin, ff_hot_cmax) is given with the corner where it occurred, and the margin is its distance from the nearest limit. bw_sigma_1g0 and idd_static are judged at tt, as the specification sets them, and main_tt at tt alone.
+The following table gives each row of the specification as the whole sign-off run in `.ci/run` gave it on 2026-12-23 (`signoff run signoff/pirf.toml`, on a clean clone). Every transistor figure comes from the extracted core, the project's own netlist of the drawn cell. model_bw_1g0 compares the model, built from block runs of the schematic blocks and of the extracted core, with the extracted core's whole-filter AC. The worst value over the five corners (tt, ss_hot, ff_cold, ss_cold_cmin, ff_hot_cmax) is given with the corner where it occurred, and the margin is its distance from the nearest limit. bw_sigma_1g0 and idd_static are judged at tt, as the specification sets them, and main_tt at tt alone.
 
 | Row | Limit | Worst (extracted core) | Corner | Margin |
 |---|---|---|---|---|
@@ -89,11 +89,11 @@ The following table gives each row of the specification as the whole sign-off ru
 | idd_static | 2 uA or less | 0.023 uA | tt | 1.98 uA |
 | main_tt, blocker rejection | 10 dB or more | 15.47 dB | tt | 5.47 dB |
 | main, blocker rejection | 10 dB or more | 15.10 dB | ff_hot_cmax | 5.10 dB |
-| model_bw_1g0, model against extracted core | 10% or less | 0.23% | ss_cold_cmin | 9.77% |
+| model_bw_1g0, model against extracted core | 10% or less | 0.20% | ss_cold_cmin | 9.80% |
 | tune_low_stretch | 0.9 GHz or below | 0.949 GHz, missed | ss_cold_cmin | -0.049 GHz |
 | p1db_1g0_stretch | -6 dBm or more | -3.87 dBm | ss_cold_cmin | 2.13 dB |
 
-The project adds three rows of its own. `offstate_2g0` holds the loss at RFIN at 2.0 GHz with every code at 0 to the off-state budget of 0.08 mS; the same run gives 0.360 to 0.401 mS (worst at ff_hot_cmax), so it is not met. `tune_high_wiring` gives 2.078 GHz at ff_hot_cmax and 2.067 GHz at ss_hot against 2.075 GHz, missed at ss_hot. `model_fit` holds the largest share of a block or drawn-core load that the model's fit leaves at 5%, and gives 1.07 to 1.47%. The loss of the off varactor wells through the substrate sets both bw_2g0 and offstate_2g0 (doc/failures.md, sections 16 and 17). The drawn core alone passes DRC, LVS, extraction, its own row (tune_high_core, f_high of 2.0 GHz or more at tt, ss_hot, ss_cold_cmin and ff_hot_cmax) and both planted faults in `signoff run signoff/pirf_core.toml` (SIGNOFF PASS in the same CI run). The whole CI run took about 10 minutes on 8 cores (607 and 624 s in two runs). Everything not yet met or built is listed in `signoff/pending` with its reason.
+The project adds four rows of its own. `offstate_2g0` holds the loss at RFIN at 2.0 GHz with every code at 0 to the off-state budget of 0.08 mS; the same run gives 0.360 to 0.401 mS (worst at ff_hot_cmax), so it is not met. `tune_high_wiring` gives 2.078 GHz at ff_hot_cmax and 2.067 GHz at ss_hot against 2.075 GHz, missed at ss_hot. `model_bw` holds the model's bandwidth within 10% of the extracted core at the three table settings and at the lowest code (0.79 to 0.82%), and `model_fit` holds the largest share of a node's admittance that the model's fitted loads leave at 5% (0.35 to 0.37%). A planted fault in the varactor unit's schematic (tests/cases/fault_well_path.patch) is caught by model_bw. The loss of the off varactor wells through the substrate sets both bw_2g0 and offstate_2g0 (doc/failures.md, sections 16 and 17). The drawn core alone passes DRC, LVS, extraction, its own row (tune_high_core, f_high of 2.0 GHz or more at tt, ss_hot, ss_cold_cmin and ff_hot_cmax) and both planted faults in `signoff run signoff/pirf_core.toml` (SIGNOFF PASS in the same CI run). The whole CI run took about 10 minutes on 8 cores (607 and 624 s in two runs). Everything not yet met or built is listed in `signoff/pending` with its reason.
 
 ## 6. Use
 

@@ -47,37 +47,37 @@ The following table gives every setting with the model's figures at the typical 
 
 | Setting | f0 (GHz) | V4..V0 | VTUNE (V) | R4..R0 | Peak (GHz) | BW (MHz) | Gain (dB) | RL (dB) | NF (dB) | IIP3 (dBm) | P1dB (dBm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| s00 | 1.0000 | 11110 | 0.9439 | 01101 | 1.0017 | 200.4 | 9.34 | 20.7 | 2.87 | -3.8 | -5.3 |
-| s01 | 1.0333 | 11111 | 0.8794 | 11001 | 1.0349 | 199.5 | 9.66 | 20.2 | 2.83 | -4.4 | -6.0 |
-| s02 | 1.0667 | 11111 | 0.8393 | 11010 | 1.0680 | 200.0 | 9.92 | 20.1 | 2.82 | -3.5 | -5.1 |
-| s03 | 1.1000 | 11111 | 0.8069 | 00011 | 1.1012 | 199.8 | 10.19 | 19.9 | 2.80 | -2.3 | -4.1 |
-| s04 | 1.1333 | 11111 | 0.7714 | 00101 | 1.1347 | 200.3 | 10.43 | 19.9 | 2.80 | 5.7 | -3.6 |
-| s05 | 1.1667 | 11111 | 0.7358 | 10001 | 1.1682 | 199.3 | 10.72 | 19.4 | 2.76 | -2.6 | -6.9 |
-| s06 | 1.2000 | 11111 | 0.6998 | 10010 | 1.2016 | 198.8 | 10.99 | 19.0 | 2.73 | -4.9 | -8.3 |
-| s07 | 1.2333 | 11111 | 0.6584 | 01100 | 1.2347 | 200.3 | 11.17 | 19.4 | 2.75 | -6.4 | -9.2 |
-| s08 | 1.2667 | 11111 | 0.6094 | 11000 | 1.2680 | 198.6 | 11.47 | 18.7 | 2.70 | -6.3 | -8.9 |
-| s09 | 1.3000 | 11111 | 0.5511 | 11000 | 1.3017 | 201.1 | 11.59 | 19.4 | 2.75 | -5.1 | -7.7 |
-| s10 | 1.3333 | 11111 | 0.4933 | 00001 | 1.3341 | 198.4 | 11.92 | 18.4 | 2.68 | -4.2 | -6.7 |
-| s11 | 1.3667 | 11111 | 0.4036 | 00001 | 1.3676 | 200.6 | 12.04 | 19.1 | 2.71 | -2.2 | -4.7 |
-| s12 | 1.4000 | 11111 | 0.2837 | 00010 | 1.4009 | 198.6 | 12.33 | 18.3 | 2.66 | -0.8 | -3.2 |
-| s13 | 1.4333 | 11111 | 0.1175 | 00010 | 1.4343 | 200.7 | 12.44 | 19.0 | 2.70 | 0.8 | -1.5 |
-| s14 | 1.4667 | 11101 | 0.0394 | 00100 | 1.4689 | 201.4 | 12.63 | 19.0 | 2.70 | 0.8 | -1.4 |
-| s15 | 1.5000 | 11010 | 0.0514 | 10000 | 1.5041 | 201.3 | 12.84 | 18.8 | 2.68 | 0.7 | -1.5 |
-| s16 | 1.5333 | 10111 | 0.1162 | 10000 | 1.5356 | 205.7 | 12.84 | 20.1 | 2.77 | 0.6 | -1.5 |
-| s17 | 1.5667 | 10101 | 0.0796 | 10000 | 1.5704 | 210.9 | 12.83 | 21.7 | 2.87 | 1.0 | -1.1 |
-| s18 | 1.6000 | 10100 | 0.0074 | 00000 | 1.6029 | 193.0 | 13.77 | 15.8 | 2.46 | -0.5 | -2.6 |
-| s19 | 1.6333 | 10010 | 0.0042 | 00000 | 1.6362 | 196.9 | 13.78 | 16.8 | 2.54 | -0.3 | -2.4 |
-| s20 | 1.6667 | 10000 | 0.0114 | 00000 | 1.6702 | 201.9 | 13.75 | 18.3 | 2.64 | 0.1 | -2.0 |
-| s21 | 1.7000 | 01110 | 0.1058 | 00000 | 1.6976 | 204.7 | 13.78 | 19.0 | 2.69 | 0.3 | -1.8 |
-| s22 | 1.7333 | 01100 | 0.1516 | 00000 | 1.7322 | 210.6 | 13.72 | 20.8 | 2.81 | 0.3 | -1.7 |
-| s23 | 1.7667 | 01011 | 0.0759 | 00000 | 1.7649 | 213.1 | 13.78 | 21.4 | 2.85 | 1.0 | -1.0 |
-| s24 | 1.8000 | 01001 | 0.1698 | 00000 | 1.7993 | 220.0 | 13.68 | 22.8 | 2.98 | 0.9 | -1.1 |
-| s25 | 1.8333 | 01000 | 0.0910 | 00000 | 1.8335 | 224.7 | 13.67 | 23.0 | 3.06 | 2.0 | 0.0 |
-| s26 | 1.8667 | 00111 | 0.0838 | 00000 | 1.8617 | 226.6 | 13.74 | 22.9 | 3.09 | 2.4 | 0.4 |
-| s27 | 1.9000 | 00101 | 0.2610 | 00000 | 1.8971 | 235.5 | 13.58 | 21.5 | 3.25 | 1.7 | -0.2 |
-| s28 | 1.9333 | 00100 | 0.2319 | 00000 | 1.9315 | 241.4 | 13.53 | 20.2 | 3.35 | 2.9 | 1.0 |
-| s29 | 1.9667 | 00011 | 0.2622 | 00000 | 1.9623 | 245.5 | 13.53 | 19.4 | 3.41 | 3.5 | 1.7 |
-| s30 | 2.0000 | 00010 | 0.2555 | 00000 | 1.9975 | 252.2 | 13.46 | 18.0 | 3.52 | 5.3 | 3.4 |
+| s00 | 1.0000 | 11110 | 0.9439 | 01101 | 1.0009 | 200.3 | 9.34 | 20.7 | 2.87 | -3.8 | -5.3 |
+| s01 | 1.0333 | 11111 | 0.8794 | 11001 | 1.0339 | 199.4 | 9.66 | 20.2 | 2.83 | -4.4 | -5.9 |
+| s02 | 1.0667 | 11111 | 0.8393 | 11010 | 1.0668 | 199.9 | 9.91 | 20.1 | 2.82 | -3.4 | -5.0 |
+| s03 | 1.1000 | 11111 | 0.8069 | 00011 | 1.0999 | 199.7 | 10.18 | 19.9 | 2.80 | -2.3 | -4.0 |
+| s04 | 1.1333 | 11111 | 0.7714 | 00101 | 1.1333 | 200.2 | 10.42 | 19.9 | 2.79 | 5.7 | -3.6 |
+| s05 | 1.1667 | 11111 | 0.7358 | 10001 | 1.1667 | 199.3 | 10.72 | 19.3 | 2.76 | -2.6 | -6.9 |
+| s06 | 1.2000 | 11111 | 0.6998 | 10010 | 1.2001 | 198.7 | 10.99 | 19.0 | 2.73 | -4.9 | -8.2 |
+| s07 | 1.2333 | 11111 | 0.6584 | 01100 | 1.2330 | 200.2 | 11.16 | 19.4 | 2.75 | -6.4 | -9.2 |
+| s08 | 1.2667 | 11111 | 0.6094 | 11000 | 1.2662 | 198.5 | 11.46 | 18.7 | 2.70 | -6.3 | -8.9 |
+| s09 | 1.3000 | 11111 | 0.5511 | 11000 | 1.2998 | 201.0 | 11.58 | 19.4 | 2.74 | -5.1 | -7.6 |
+| s10 | 1.3333 | 11111 | 0.4933 | 00001 | 1.3320 | 198.3 | 11.91 | 18.4 | 2.68 | -4.2 | -6.6 |
+| s11 | 1.3667 | 11111 | 0.4036 | 00001 | 1.3654 | 200.5 | 12.03 | 19.1 | 2.71 | -2.2 | -4.6 |
+| s12 | 1.4000 | 11111 | 0.2837 | 00010 | 1.3986 | 198.5 | 12.32 | 18.3 | 2.66 | -0.8 | -3.1 |
+| s13 | 1.4333 | 11111 | 0.1175 | 00010 | 1.4319 | 200.7 | 12.43 | 18.9 | 2.70 | 0.9 | -1.4 |
+| s14 | 1.4667 | 11101 | 0.0394 | 00100 | 1.4665 | 201.3 | 12.62 | 19.0 | 2.70 | 0.8 | -1.4 |
+| s15 | 1.5000 | 11010 | 0.0514 | 10000 | 1.5012 | 201.2 | 12.83 | 18.7 | 2.68 | 0.7 | -1.5 |
+| s16 | 1.5333 | 10111 | 0.1162 | 10000 | 1.5334 | 205.7 | 12.83 | 20.1 | 2.77 | 0.7 | -1.5 |
+| s17 | 1.5667 | 10101 | 0.0796 | 10000 | 1.5683 | 210.8 | 12.82 | 21.6 | 2.87 | 1.0 | -1.1 |
+| s18 | 1.6000 | 10100 | 0.0074 | 00000 | 1.6009 | 192.9 | 13.76 | 15.8 | 2.46 | -0.4 | -2.6 |
+| s19 | 1.6333 | 10010 | 0.0042 | 00000 | 1.6344 | 196.8 | 13.78 | 16.8 | 2.54 | -0.3 | -2.4 |
+| s20 | 1.6667 | 10000 | 0.0114 | 00000 | 1.6686 | 201.7 | 13.75 | 18.2 | 2.64 | 0.1 | -2.0 |
+| s21 | 1.7000 | 01110 | 0.1058 | 00000 | 1.6960 | 204.8 | 13.77 | 19.1 | 2.70 | 0.3 | -1.8 |
+| s22 | 1.7333 | 01100 | 0.1516 | 00000 | 1.7309 | 210.6 | 13.71 | 20.8 | 2.81 | 0.3 | -1.7 |
+| s23 | 1.7667 | 01011 | 0.0759 | 00000 | 1.7636 | 213.2 | 13.77 | 21.5 | 2.85 | 1.0 | -1.0 |
+| s24 | 1.8000 | 01001 | 0.1698 | 00000 | 1.7984 | 220.1 | 13.68 | 22.8 | 2.98 | 0.9 | -1.1 |
+| s25 | 1.8333 | 01000 | 0.0910 | 00000 | 1.8328 | 224.7 | 13.67 | 23.0 | 3.06 | 2.0 | 0.0 |
+| s26 | 1.8667 | 00111 | 0.0838 | 00000 | 1.8612 | 226.9 | 13.72 | 22.9 | 3.10 | 2.4 | 0.4 |
+| s27 | 1.9000 | 00101 | 0.2610 | 00000 | 1.8970 | 235.8 | 13.57 | 21.4 | 3.25 | 1.7 | -0.2 |
+| s28 | 1.9333 | 00100 | 0.2319 | 00000 | 1.9316 | 241.5 | 13.53 | 20.2 | 3.35 | 2.9 | 1.0 |
+| s29 | 1.9667 | 00011 | 0.2622 | 00000 | 1.9626 | 245.8 | 13.52 | 19.3 | 3.42 | 3.6 | 1.7 |
+| s30 | 2.0000 | 00010 | 0.2555 | 00000 | 1.9982 | 252.4 | 13.46 | 18.0 | 3.52 | 5.3 | 3.4 |
 
 From s18 upwards no resistor branch is on, so the bandwidth grows with the filter's own loss and is not trimmed. The jump of VTUNE and code at s14 and s18 comes from the table search, which keeps the varactor code with the most resistor trim at each setting.
 
@@ -89,26 +89,27 @@ The following table gives every row of the specification and of the project with
 |---|---|---|---|---|---|
 | tune_low, lowest code | 1.0 GHz or below | 0.949 GHz | ss_cold_cmin | | yes |
 | tune_high, highest code | 2.0 GHz or above | 2.067 GHz | ss_hot | | yes |
-| bw_1g0 | 150 to 250 MHz | 196.0 to 208.1 MHz | ff_cold | 196.4 to 208.6 MHz | yes |
-| bw_1g5 | 150 to 250 MHz | 199.3 to 203.4 MHz | ff_cold | 200.8 to 205.0 MHz | yes |
-| bw_2g0 | 150 to 250 MHz | 252.2 to 258.0 MHz | ff_cold | 249.9 to 255.6 MHz | no |
+| bw_1g0 | 150 to 250 MHz | 196.0 to 208.1 MHz | ff_cold | 196.3 to 208.5 MHz | yes |
+| bw_1g5 | 150 to 250 MHz | 199.3 to 203.4 MHz | ff_cold | 200.7 to 204.9 MHz | yes |
+| bw_2g0 | 150 to 250 MHz | 252.2 to 258.0 MHz | ff_cold | 250.1 to 255.9 MHz | no |
 | gain_1g0 | 5 dB or more | 9.00 dB | ff_cold | 9.00 dB | yes |
-| gain_1g5 | 5 dB or more | 12.71 dB | ff_cold | 12.67 dB | yes |
-| gain_2g0 | 5 dB or more | 13.30 dB | ff_hot_cmax | 13.36 dB | yes |
+| gain_1g5 | 5 dB or more | 12.71 dB | ff_cold | 12.66 dB | yes |
+| gain_2g0 | 5 dB or more | 13.30 dB | ff_hot_cmax | 13.35 dB | yes |
 | rl_1g0 | 10 dB or more | 18.90 dB | ss_hot | 19.0 dB | yes |
 | rl_1g5 | 10 dB or more | 18.02 dB | ss_hot | 18.4 dB | yes |
-| rl_2g0 | 10 dB or more | 17.00 dB | ff_cold | 17.4 dB | yes |
-| p1db_1g0 | -12 dBm or more | -3.87 dBm | ss_cold_cmin | -5.7 dBm (varactors alone) | yes |
+| rl_2g0 | 10 dB or more | 17.00 dB | ff_cold | 17.3 dB | yes |
+| p1db_1g0 | -12 dBm or more | -3.87 dBm | ss_cold_cmin | -5.7 dBm (third-order estimate, varactors alone) | yes |
 | bw_sigma_1g0, 30 samples | 12 MHz or less | 0.082 MHz | tt | | yes |
 | idd_static | 2 uA or less | 0.023 uA | tt | | yes |
 | main_tt, blocker rejection | 10 dB or more | 15.47 dB | tt | | yes |
 | main, blocker rejection | 10 dB or more | 15.10 dB | ff_hot_cmax | | yes |
-| model_bw_1g0, model against extracted core | 10% or less | | | 0.23% | yes |
+| model_bw_1g0, model against extracted core | 10% or less | | | 0.20% | yes |
 | tune_low_stretch | 0.9 GHz or below | 0.949 GHz | ss_cold_cmin | | no (stretch) |
 | p1db_1g0_stretch | -6 dBm or more | -3.87 dBm | ss_cold_cmin | | yes (stretch) |
 | offstate_2g0 (project) | 0.08 mS or less | 0.401 mS | ff_hot_cmax | | no |
 | tune_high_wiring (project) | 2.075 GHz or more | 2.067 GHz | ss_hot | | no |
-| model_fit (project) | 5% or less | | | 1.47% | yes |
+| model_bw (project), four states | 10% or less | | | 0.82% | yes |
+| model_fit (project) | 5% or less | | | 0.37% | yes |
 
 bw_sigma_1g0 and idd_static are judged at tt, as the specification sets them, and main_tt at tt alone. The model's figures for bw_1g0, bw_1g5 and bw_2g0 are the bandwidth of rows s00, s15 and s30 at the five corners. Sign-off lists the model bench's netlist as schematic, because three of the four cells that it names (pirf_rbank, pirf_varbank, pirf_couple) are run from their schematics. Its transistor figure, the whole filter's AC at the 1.0 GHz setting, runs on the extracted core.
 
@@ -116,13 +117,13 @@ The model's figures over all 31 settings and five corners are summarised in the 
 
 | Figure | Lowest | Highest |
 |---|---|---|
-| bandwidth | 192.6 MHz (ff_cold, s18) | 255.6 MHz (ff_cold, s30) |
+| bandwidth | 192.7 MHz (ff_cold, s18) | 255.9 MHz (ff_cold, s30) |
 | return loss | 15.7 dB (ff_cold, s18) | 23.6 dB (ff_cold, s00) |
-| gain | 9.00 dB (ff_cold, s00) | 13.79 dB (tt, s19) |
-| noise figure | 2.28 dB (ff_cold, s18) | 4.03 dB (ff_hot_cmax, s30) |
+| gain | 9.00 dB (ff_cold, s00) | 13.78 dB (tt, s19) |
+| noise figure | 2.29 dB (ff_cold, s18) | 4.04 dB (ff_hot_cmax, s30) |
 | IIP3, varactors | -6.5 dBm (ss_cold_cmin, s07) | 5.7 dBm (ss_cold_cmin, s30) |
 | P1dB, varactors | -9.2 dBm (tt, s07) | 3.9 dBm (ss_cold_cmin, s30) |
-| centre error, typical table | -4.46% (ff_hot_cmax, s05) | +3.06% (ss_cold_cmin, s03) |
+| centre error, typical table | -4.58% (ff_hot_cmax, s05) | +2.94% (ss_cold_cmin, s03) |
 
 Settings s29 and s30 exceed 250 MHz of bandwidth at some corners in the model, and s30 does on the extracted core (section 7).
 
@@ -136,7 +137,7 @@ Input compression has two sources. The MOS varactors' C(V) detunes the tank, and
 | 1.5 GHz | -8.36 dBm | -1.5 dBm |
 | 2.0 GHz | -4.87 dBm | +3.4 dBm |
 
-At 1.5 and 2.0 GHz the junctions set the compression, which the model does not hold. At 1.0 GHz the model's third-order estimate lies 3 dB below the transistor run. Note that the two do not describe the same state. The model takes TANK's bias as restored by the tuning feed, while the p1db bench runs each level for 17 ns, far shorter than the feed's 1.6 us, so TANK keeps the charge offset of the ring-up. That offset adds -(4/3) k2^2 / C_low to the model's k3'. This was confirmed once in a single-tone ngspice run of the small tank of `tests/test_distortion.py`, made while that test was written and not kept in it.
+At 1.5 and 2.0 GHz the junctions set the compression, which the model does not hold. The model's P1dB is a third-order estimate from the C(V) polynomial, which is fitted over VTUNE +/- 0.2 V, while the linear tank swing at its 1 dB point is 0.38 to 2.3 V over the settings (0.45 V at 1.0 GHz, `settings.csv`). Every model P1dB therefore lies outside its own fit and is an indication only. A harmonic balance of the same cubic, made in the model's review and not kept in the project, gave -7.1 dBm at 1.0 GHz against the estimate's -5.3 dBm. The transistor figures are the ones that count, and p1db_1g0 is judged on them. Note that the two do not describe the same state. The model takes TANK's bias as restored by the tuning feed, while the p1db bench runs each level for 17 ns, far shorter than the feed's 1.6 us, so TANK keeps the charge offset of the ring-up. That offset adds -(4/3) k2^2 / C_low to the model's k3'. This was confirmed once in a single-tone ngspice run of the small tank of `tests/test_distortion.py`, made while that test was written and not kept in it.
 
 IIP3 is given by the model alone, for two tones 1 to some tens of MHz apart at the setting's centre. Its closed forms for the intercept, with the second-order terms that return through TANK at the sum and difference frequencies, and for the second harmonic are checked against ngspice transients of a small tank with a polynomial charge in `tests/test_distortion.py`, within 0.06 dB. Its lowest figure is -6.5 dBm (s07, ss_cold_cmin). Near s04 the varactors' second- and third-order terms cancel, so the model's IIP3 peaks there.
 
@@ -165,9 +166,9 @@ The model in `model/` builds the filter from its parts as scikit-rf networks: th
 | varactor unit and switch | pirf_varbank schematic, all off and each branch alone, TANK current and Xk voltages, VTUNE 0 to 1.2 V in 50 mV steps | C(V) and series R(V) per branch, Ron, Xk node when off |
 | coupling block | pirf_couple schematic, each port driven | 3 x 3 admittance matrix |
 | LNA input | LNA stand-in | admittance |
-| drawn core's own loads | extracted core at RFIN, varactor code all off and all on, resistor code 0 | fixed load on RFIN (pad included), TANK and LNA, TANK-to-Xk wiring and well load per unit |
+| drawn core's own loads | extracted core at RFIN, every code 0, VTUNE 0 to 1.2 V | fixed load on RFIN (pad included), TANK and LNA, TANK-to-Xk wiring and well load per unit, each zero or above |
 
-Each admittance is fitted as G(f) + jwC(f) from 0.4 to 4.5 GHz. The drawn core's loads are fitted once, over both varactor states and every VTUNE step together, and are then the same at every setting. The 1.0 GHz setting (varactor code 11110) lies close to the all-on state, so its agreement with the extracted core tests the blocks and their joining more than the fixed loads. The fitted TANK-to-Xk wiring comes out at 11.1 fF per unit (343 fF for the bank) and the well load at 7.5 fF and 7 uS per unit at 1 GHz (tt). The project row model_fit holds the largest share of any load that the fit leaves at 5%. The typical run leaves 1.26%, at RFIN, whose load moves by that share between the two varactor states. The cause of that move was not looked into.
+Each admittance is fitted as G(f) + jwC(f) from 0.4 to 4.5 GHz. The drawn core's loads are fitted once, from the runs with every code 0, and are then the same at every setting. The whole filter is then run on the extracted core at the three table settings and at the lowest code, whose every varactor branch is on, and the model is compared with each (`compared.csv` in the run folder). None of these states is in the fit. The 1.0 GHz comparison is the specification's row model_bw_1g0, and the project row model_bw holds the worst of the four within the same 10%. The fitted TANK-to-Xk wiring comes out at 11.5 fF per unit (355 fF for the bank), the well load at 7.6 fF and 7 uS per unit at 1 GHz, and the fixed loads at 269 fF on RFIN (the 80 fF pad included) and 37 fF on TANK (tt). The project row model_fit holds the largest share of a node's admittance that the fitted loads leave at 5%.
 
 The model's resistor error per code is its code conductance at 1.5 GHz against the geometric bank that the table was searched for (R = 2971.7 ohm, a = 1.190). It takes the rsil value and temperature and the switch Ron. The following table gives its range at each corner (`doc/plot_model.py`, same model runs).
 
@@ -181,7 +182,7 @@ The model's resistor error per code is its code conductance at 1.5 GHz against t
 
 The bank is only part of the tank's loss, so this spread moves the bandwidth far less (bw_1g0, section 4). The largest branch, code 10000, carries the distributed body of its rsil, which conducts more at 1.5 GHz than at DC.
 
-Each model run leaves `settings.csv` (the 31 settings), `tuning.csv` (peak and bandwidth of every varactor code at VTUNE steps of 50 mV up to the lower of 1.2 V and VDD, resistor code 0), `rcodes.csv` (bandwidth and return loss of every resistor code at every setting), `branches.csv`, `rbank.csv`, `fits.csv` and one Touchstone file per setting in its run folder. `make touchstone` runs the model at the five corners and collects the 155 Touchstone files in `build/touchstone`. Port 1 is the source side of the series coil and port 2 the LNA pin, both at 50 ohm, with the LNA stand-in's input included.
+Each model run leaves `settings.csv` (the 31 settings, with the tank swing at each P1dB estimate), `tuning.csv` (peak and bandwidth of every varactor code at VTUNE steps of 50 mV up to the lower of 1.2 V and VDD, resistor code 0), `rcodes.csv` (bandwidth and return loss of every resistor code at every setting), `branches.csv`, `rbank.csv`, `fits.csv`, `compared.csv` and one Touchstone file per setting in its run folder. `make touchstone` runs the model at the five corners and collects the 155 Touchstone files in `build/touchstone`. Port 1 is the source side of the series coil and port 2 the LNA pin, both at 50 ohm, with the LNA stand-in's input included.
 
 ## 6. Typical curves
 
@@ -197,7 +198,7 @@ The following plot gives noise figure and IIP3 against setting.
 
 ![noise figure and IIP3](model_nf_iip3.png)
 
-The following plot gives P1dB of the varactors and the centre-frequency error against setting. The centre error is the peak's distance from the setting's f0 at each corner with the typical table, which is within +3.1% and -4.5%.
+The following plot gives the varactors' third-order P1dB estimate, with the three transistor figures of section 4.1 as squares, and the centre-frequency error against setting. The centre error is the peak's distance from the setting's f0 at each corner with the typical table, which is within +2.9% and -4.6%.
 
 ![P1dB and centre error](model_p1db_ferror.png)
 
@@ -219,4 +220,4 @@ The following rows are not met and stand in `signoff/pending` with their reasons
 | offstate_2g0 | 0.360 to 0.401 mS | the same cause |
 | tune_high_wiring | 2.067 GHz at ss_hot | the eleven-finger switch rows that restored the 1.5 GHz trim took the room for 10% more wiring at the cap corner |
 
-The next lever for the first two is the 343 fF of TANK-to-Xk wiring inside the varactor bank, which the model also finds. The lowest code reaches 0.949 GHz, so the stretch row of 0.9 GHz is not reached.
+The next lever for the first two is the TANK-to-Xk wiring inside the varactor bank, which the model's fit puts at 355 fF. The lowest code reaches 0.949 GHz, so the stretch row of 0.9 GHz is not reached.
