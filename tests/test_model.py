@@ -256,3 +256,35 @@ def test_more_varactor_tunes_lower():
     low = network.band(params, freq, network.Setting(31, 1.2, 0))
     high = network.band(params, freq, network.Setting(0, 0.0, 0))
     assert low.f_peak < high.f_peak
+
+
+def test_tank_fit_recovers_constructed_drawn_loads():
+    # A bank with known wiring, well and fixed load on TANK, all off
+    from model.fit import bank_admittance, fit_tank
+    params = small_filter()
+    freq = np.linspace(0.4e9, 4.5e9, 12)
+    vtune = np.round(np.arange(25) * 0.05, 3)
+    wire, well, fixed = 11e-15, constant(7e-6, 7.5e-15), constant(1e-6, 40e-15)
+    drawn = [branch._replace(wire=wire, well=well) for branch in params.branches]
+    tank = np.array([bank_admittance(drawn, freq, v0, 0) + fixed(freq) for v0 in vtune])
+    misses = {}
+    tank_fixed, found_wire, found_well = fit_tank(freq, vtune, params.branches, tank, misses)
+    assert found_wire == pytest.approx(wire, rel=1e-3)
+    assert np.allclose(found_well(freq), well(freq), rtol=1e-3)
+    assert np.allclose(tank_fixed(freq), fixed(freq), rtol=1e-3)
+    assert misses["drawn core on TANK, over VTUNE"] < 1e-4
+
+
+def test_tank_fit_keeps_loads_passive():
+    # A core with less capacitance than its blocks must not be fitted with
+    # a negative load.
+    from model.fit import bank_admittance, fit_tank
+    params = small_filter()
+    freq = np.linspace(0.4e9, 4.5e9, 12)
+    vtune = np.round(np.arange(25) * 0.05, 3)
+    tank = np.array([0.8 * bank_admittance(params.branches, freq, v0, 0) for v0 in vtune])
+    misses = {}
+    tank_fixed, wire, well = fit_tank(freq, vtune, params.branches, tank, misses)
+    assert wire >= 0
+    assert np.all(tank_fixed(freq).imag >= -1e-18) and np.all(well(freq).imag >= -1e-18)
+    assert misses["drawn core on TANK, over VTUNE"] > 0.05
