@@ -8,7 +8,7 @@ from typing import NamedTuple
 import numpy as np
 import skrf as rf
 
-from .elements import GHZ, Board, coil_impedance, local_polynomial
+from .elements import Board, coil_impedance, local_polynomial
 
 BRANCHES = 5
 T0 = 290.0

@@ -11,7 +11,7 @@ import numpy as np
 
 from . import blocks, network
 from .blocks import BRANCHES, BlockError
-from .elements import Board, FitError
+from .elements import FitError
 from .fit import fit
 from .network import Setting
 from .spice import SpiceError, run_deck
@@ -185,7 +185,7 @@ def branch_rows(params, settings):
     return rows
 
 
-def resistor_error_rows(params, settings):
+def resistor_error_rows(params):
     # Each code's conductance at 1.5 GHz against the geometric bank that
     # the table was searched for
     text = open(TABLE).read()
@@ -250,7 +250,7 @@ def main():
         write_csv(os.path.join(folder, "tuning.csv"), tuning_rows(params, float(vdd)))
         write_csv(os.path.join(folder, "rcodes.csv"), resistor_rows(params, settings))
         write_csv(os.path.join(folder, "branches.csv"), branch_rows(params, settings))
-        write_csv(os.path.join(folder, "rbank.csv"), resistor_error_rows(params, settings))
+        write_csv(os.path.join(folder, "rbank.csv"), resistor_error_rows(params))
         write_csv(os.path.join(folder, "fits.csv"),
                   [{"fit": name, "miss_pct": 100 * miss} for name, miss in params.misses.items()])
         write_csv(os.path.join(folder, "compared.csv"),
