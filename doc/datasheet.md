@@ -125,7 +125,7 @@ The model's figures over all 31 settings and five corners are summarised in the 
 | P1dB, varactors | -9.2 dBm (tt, s07) | 3.9 dBm (ss_cold_cmin, s30) |
 | centre error, typical table | -4.58% (ff_hot_cmax, s05) | +2.94% (ss_cold_cmin, s03) |
 
-Settings s29 and s30 exceed 250 MHz of bandwidth at some corners in the model, and s30 does on the extracted core (section 7).
+In the model only s30 exceeds 250 MHz of bandwidth, at every corner, and s29 comes within 1.3 MHz of it (248.7 MHz, ff_cold). s30 exceeds it on the extracted core too (section 8).
 
 ### 4.1 Large signal
 
@@ -139,7 +139,7 @@ Input compression has two sources. The MOS varactors' C(V) detunes the tank, and
 
 At 1.5 and 2.0 GHz the junctions set the compression, which the model does not hold. The model's P1dB is a third-order estimate from the C(V) polynomial, which is fitted over VTUNE +/- 0.2 V, while the linear tank swing at its 1 dB point is 0.38 to 2.3 V over the settings (0.45 V at 1.0 GHz, `settings.csv`). Every model P1dB therefore lies outside its own fit and is an indication only. A harmonic balance of the same cubic, made in the model's review and not kept in the project, gave -7.1 dBm at 1.0 GHz against the estimate's -5.3 dBm. The transistor figures are the ones that count, and p1db_1g0 is judged on them. Note that the two do not describe the same state. The model takes TANK's bias as restored by the tuning feed, while the p1db bench runs each level for 17 ns, far shorter than the feed's 1.6 us, so TANK keeps the charge offset of the ring-up. That offset adds -(4/3) k2^2 / C_low to the model's k3'. This was confirmed once in a single-tone ngspice run of the small tank of `tests/test_distortion.py`, made while that test was written and not kept in it.
 
-IIP3 is given by the model alone, for two tones 1 to some tens of MHz apart at the setting's centre. Its closed forms for the intercept, with the second-order terms that return through TANK at the sum and difference frequencies, and for the second harmonic are checked against ngspice transients of a small tank with a polynomial charge in `tests/test_distortion.py`, within 0.06 dB. Its lowest figure is -6.5 dBm (s07, ss_cold_cmin). Near s04 the varactors' second- and third-order terms cancel, so the model's IIP3 peaks there.
+IIP3 is given by the model alone, for two tones 1 to some tens of MHz apart at the setting's centre. Its closed forms for the intercept, with the second-order terms that return through TANK at the sum and difference frequencies, and for the second harmonic are checked against ngspice transients of a small tank with a polynomial charge in `tests/test_distortion.py`, within 0.06 dB. Its lowest figure is -6.5 dBm (s07, ss_cold_cmin). In the model's review, two-tone transients of a schematic stand-in of the core gave -3.66 and -3.94 dBm at the 1.0 GHz setting and +4.9 and +4.8 dBm at 2.0 GHz, against the model's -3.87 and +4.23 dBm on the same stand-in (tt, runs not kept in the project). Near s04 the varactors' second- and third-order terms cancel, so the model's IIP3 peaks there.
 
 ### 4.2 Second harmonic of an octave-below blocker
 
