@@ -81,3 +81,11 @@ The plan's first lever, Xk held at VDD when off, was ruled out by analysis. With
 ## 17. No room for the wiring's cap corner at ss_hot
 
 The project row tune_high_wiring first held f_high at ff_hot_cmax alone, taken as the corner of largest capacitance. The whole run (.ci/run, 2026-12-23, extracted core) put the lowest f_high at ss_hot instead, 2.067 GHz, where the capacitors are also at wcs and the slow switches carry more drain capacitance. The row now covers both corners with cap wcs and misses at ss_hot by 8 MHz. The room was taken by the switch rows of eleven fingers (section 16, attempt 2), which restored the 1.5 GHz trim and cost about 1.4% of f_high. The TANK to Xk wiring inside the varactor bank (section 16) is the lever for both. The row stays in signoff/pending.
+
+## 18. Model fitted to the state it was judged at
+
+The first model took the drawn core's own loads from core runs with the varactor code all off and all on, per VTUNE step and without bounds. The 1.0 GHz setting (code 11110) lay inside that fit, so model_bw_1g0 read 0.2% whatever the blocks did. With the planted well-path slip the fit returned a negative TANK conductance and halved a 9% bandwidth error (model review, finding M1). The loads are now fitted to the all-off runs alone, bounded at zero or above, and the model bench compares the whole filter at the three table settings and at the lowest code, none of them in the fit. The slip now shows as 12.9% at the lowest code (signoff sim, model, tt) and fails the project row model_bw.
+
+## 19. Runner stopped on a recovered operating point
+
+The shared ngspice runner first treated "singular matrix" and "stepping failed" as failures. At ff_hot_cmax the LNA stand-in's block run printed a singular-matrix warning on its gate feed, and dynamic gmin stepping then converged, so the operating point was sound but the model bench exited 1 (signoff sim, model, five corners). The runner now fails on an ngspice error and on a fallback to a transient operating point, which ngspice prints once every stepping method has failed.
