@@ -46,14 +46,11 @@ def limits():
     return table["kit"], corners
 
 
-# The folder is removed on exit, so the end of the log goes with the error.
 def simulate(deck, folder):
     try:
         return run_deck(deck, folder, timeout=120)
     except SpiceError as error:
-        log = Path(folder) / "deck.log"
-        tail = log.read_text()[-2000:] if log.exists() else ""
-        raise TableError(("ngspice failed: %s\n%s" % (error, tail)).rstrip()) from None
+        raise TableError("ngspice failed: %s" % error) from None
 
 
 def figure(log, name):

@@ -3,9 +3,7 @@
 # varactor.py    Varactor bank tables and figures from ngspice
 # ----------------------------------------------------------------------------
 
-import os
 import re
-import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -19,8 +17,6 @@ from model.spice import SpiceError, run_deck  # noqa: E402
 
 CELL = ROOT / "cells" / "pirf_varbank.sp"
 REPORT = ROOT / "design" / "varactor.txt"
-SPICEINIT = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-             / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit")
 
 # ----------------------------------------------------------------------------
 # Conditions
@@ -63,14 +59,7 @@ def run_sweep(folder, name, deck, vectors, steps):
     try:
         run_deck(deck, folder, name)
     except SpiceError as error:
-        # The folder is removed on exit, so the log's error lines are put in
-        # the message.
-        log = folder / f"{name}.log"
-        lines = log.read_text().splitlines() if log.exists() else []
-        errors = [line for line in lines
-                  if re.match(r"\s*(Error|.*fatal)", line, re.IGNORECASE)]
-        raise Failure(f"ngspice failed on {name}: {error} "
-                      f"{errors[:3] or lines[-5:]}") from None
+        raise Failure(f"ngspice failed on {name}: {error}") from None
 
     data = folder / f"{name}.txt"
     if not data.exists():
@@ -376,10 +365,6 @@ def report(units, corners):
 
 
 def main():
-    if shutil.which("ngspice") is None:
-        raise Failure("ngspice not found")
-    if not SPICEINIT.exists():
-        raise Failure(f"{SPICEINIT} not found")
     with tempfile.TemporaryDirectory(prefix="varactor_") as name:
         folder = Path(name)
         jobs = [length_deck()] + [bank_deck(c) for c in CORNERS]

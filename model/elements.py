@@ -57,6 +57,11 @@ class Admittance(NamedTuple):
         return g + 2j * np.pi * freq * c
 
 
+def matrix(admittances, freq):
+    # rows of Admittance as an array [f, row, column]
+    return np.array([[y(freq) for y in row] for row in admittances]).transpose(2, 0, 1)
+
+
 def constant(g, c):
     return Admittance(tuple(c if power == 0 else 0.0 for power in C_POWERS),
                       tuple(g if power == 0 else 0.0 for power in G_POWERS))

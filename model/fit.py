@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from .blocks import BRANCHES, Runs
-from .elements import Admittance, Branch, FitError, constant, fit_admittance
+from .elements import Admittance, Branch, FitError, constant, fit_admittance, matrix
 
 # Loss and capacitance are fitted over the band and one octave round it.
 FIT_BAND = (0.4e9, 4.5e9)
@@ -84,10 +84,6 @@ def fit_couple(freq, couple, misses):
 # substrate path at Xk. Only passive values are allowed. The varactor code
 # all on is left out of the fit, so that the model's agreement with the
 # whole filter at the table settings is a prediction.
-
-def matrix(admittances, freq):
-    return np.array([[y(freq) for y in row] for row in admittances]).transpose(2, 0, 1)
-
 
 def node_admittances(couple, current, tank, lna):
     rfin = current - (couple[:, 0, 0] + couple[:, 0, 1] * tank + couple[:, 0, 2] * lna)

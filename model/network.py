@@ -8,7 +8,7 @@ from typing import NamedTuple
 import numpy as np
 import skrf as rf
 
-from .elements import Board, coil_impedance, local_polynomial
+from .elements import Board, coil_impedance, local_polynomial, matrix
 
 BRANCHES = 5
 T0 = 290.0
@@ -52,7 +52,7 @@ def node_matrix(params, freq, setting, board=Board()):
     # RFIN, TANK and LNA, with the source and series coil as a Norton
     # admittance at RFIN
     freq = np.atleast_1d(np.asarray(freq, float))
-    y = np.array([[entry(freq) for entry in row] for row in params.couple]).transpose(2, 0, 1)
+    y = matrix(params.couple, freq)
     source = 1 / (board.r_source + coil_impedance(freq, board.l_series))
     y[:, 0, 0] += rfin_load(params, freq, setting, board) + source
     y[:, 1, 1] += tank_load(params, freq, setting)
@@ -88,7 +88,7 @@ def filter_network(params, freq, setting, board=Board(), lossless_lna=False):
     # the LNA stand-in's input included.
     freq = np.atleast_1d(np.asarray(freq, float))
     frequency = rf.Frequency.from_f(freq, unit="hz")
-    y = np.array([[entry(freq) for entry in row] for row in params.couple]).transpose(2, 0, 1)
+    y = matrix(params.couple, freq)
     couple = rf.Network(frequency=frequency, s=rf.network.y2s(y, Z0))
     coupled = rf.network.connect(couple, 1, load(frequency, tank_load(params, freq, setting)), 0)
     return (series(frequency, coil_impedance(freq, board.l_series))
@@ -248,16 +248,13 @@ def iip3_dbm(params, f0, setting, board=Board()):
     return dbm(amplitude / transfer, board.r_source)
 
 
-def p1db_swing(params, f0, setting, board=Board()):
-    # linear tank amplitude at the 1 dB point, against the C(V) fit's window
+def p1db(params, f0, setting, board=Board()):
+    # input level, and the linear tank amplitude at the 1 dB point, which
+    # can be set against the C(V) fit's window
     k2, k3 = charge_coefficients(params, setting)
-    z1, z2, _, _ = tank_terms(params, f0, setting, board)
-    return compression_amplitude(2 * np.pi * f0, z1, z2, k2, k3)
-
-
-def p1db_dbm(params, f0, setting, board=Board()):
-    _, _, _, transfer = tank_terms(params, f0, setting, board)
-    return dbm(p1db_swing(params, f0, setting, board) / transfer, board.r_source)
+    z1, z2, _, transfer = tank_terms(params, f0, setting, board)
+    swing = compression_amplitude(2 * np.pi * f0, z1, z2, k2, k3)
+    return dbm(swing / transfer, board.r_source), swing
 
 
 def harmonic_dbm(params, f0, setting, blocker_dbm, board=Board()):

@@ -130,6 +130,7 @@ def setting_rows(params, settings, temp):
         if band is None:
             raise ModelError(f"setting {index}: the model's passband leaves the sweep")
         nf = network.noise_figure_db(params, np.array([band.f_peak]), setting, temp)[0]
+        p1db, swing = network.p1db(params, band.f_peak, setting)
         rows.append({
             "setting": index, "f0_ghz": f0 / 1e9, "var_code": setting.var_code,
             "vtune": setting.vtune, "res_code": setting.res_code,
@@ -138,8 +139,8 @@ def setting_rows(params, settings, temp):
             "bw_mhz": band.bw / 1e6, "gain_db": band.gain_db, "rl_db": band.rl_db,
             "nf_db": float(nf),
             "iip3_dbm": network.iip3_dbm(params, band.f_peak, setting),
-            "p1db_dbm": network.p1db_dbm(params, band.f_peak, setting),
-            "p1db_swing_v": network.p1db_swing(params, band.f_peak, setting),
+            "p1db_dbm": p1db,
+            "p1db_swing_v": swing,
             **{f"h2_in_{'m' if level < 0 else ''}{abs(level):g}_dbm":
                network.harmonic_dbm(params, band.f_peak, setting, level) for level in BLOCKERS},
         })

@@ -23,7 +23,10 @@ def run_deck(text, folder, name="deck", timeout=900):
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     init = os.path.join(folder, ".spiceinit")
     if not os.path.exists(init):
-        shutil.copy(os.path.join(pdk_root, KIT_INIT), init)
+        try:
+            shutil.copy(os.path.join(pdk_root, KIT_INIT), init)
+        except OSError as error:
+            raise SpiceError(f"the kit's .spiceinit cannot be copied ({error})") from None
 
     deck = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
@@ -40,14 +43,18 @@ def run_deck(text, folder, name="deck", timeout=900):
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice ran past {timeout} s on {deck}") from None
 
+    # The message carries the log's own line, because a caller's folder may
+    # be gone by the time it is read.
     with open(log) as handle:
         text = handle.read()
+    lines = text.splitlines()
     if done.returncode != 0:
-        raise SpiceError(f"ngspice exited with {done.returncode} on {deck}, see {log}")
-    for line in text.lower().splitlines():
-        line = line.strip()
-        sign = "error" if line.startswith("error") else next(
-            (sign for sign in FAILURES if sign in line), None)
+        tail = " | ".join(line.strip() for line in lines[-5:] if line.strip())
+        raise SpiceError(f"ngspice exited with {done.returncode} on {deck} ({tail}), see {log}")
+    for line in lines:
+        lowered = line.strip().lower()
+        sign = "error" if lowered.startswith("error") else next(
+            (sign for sign in FAILURES if sign in lowered), None)
         if sign:
-            raise SpiceError(f"ngspice reported '{sign}' on {deck}, see {log}")
+            raise SpiceError(f"ngspice reported '{sign}' on {deck} ({line.strip()}), see {log}")
     return text

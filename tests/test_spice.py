@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import shutil
 import sys
 
 import pytest
@@ -24,10 +23,6 @@ print v(b)
 .endc
 .end
 """
-
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None,
-                                   reason="ngspice is not installed")
-
 
 # ----------------------------------------------------------------------------
 # Stub ngspice
@@ -65,6 +60,12 @@ def test_time_out_fails(tmp_path, monkeypatch, folder):
         run_deck(DIVIDER, folder, timeout=1)
 
 
+def test_missing_kit_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SpiceError, match="spiceinit"):
+        run_deck(DIVIDER, str(tmp_path / "run"))
+
+
 def test_missing_ngspice_fails(tmp_path, monkeypatch, folder):
     empty = tmp_path / "empty"
     empty.mkdir()
@@ -77,7 +78,6 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch, folder):
 # Real ngspice
 # ----------------------------------------------------------------------------
 
-@needs_ngspice
 def test_good_deck_returns_log(tmp_path):
     text = run_deck(DIVIDER, tmp_path, "divider")
     assert "v(b) = 5.000000e-01" in text
@@ -86,7 +86,6 @@ def test_good_deck_returns_log(tmp_path):
     assert (tmp_path / ".spiceinit").exists()
 
 
-@needs_ngspice
 def test_deck_error_fails(tmp_path):
     deck = DIVIDER.replace("R2 b 0 1k", "R2 b 0 1k\nXU b 0 nosuchcell")
     with pytest.raises(SpiceError, match="divider_bad"):
