@@ -17,7 +17,7 @@ A 50 ohm source drives an off-chip 22 nH series coil into the RFIN pad, where an
  R[4:0] V[4:0] --> drive (10 static CMOS buffers) --rhigh--> switch gates
 ```
 
-The input block's plates lie over a grounded Metal1 shield, so their bottom-plate capacitance is lossless. Over bare substrate the kit's cap_rfcmim model gives the three plates 0.243 mS of loss at 2 GHz (block run, tt), which no resistor code could take back at the 2.0 GHz setting. The blocks are listed in the following table.
+The input block's plates lie over a grounded Metal1 shield, so their bottom-plate capacitance is lossless. Over bare substrate the kit's cap_rfcmim model gives the three plates 0.243 mS of loss at 2 GHz (an AC block run of the schematic plates at tt, made for the first cut), which no resistor code could take back at the 2.0 GHz setting. The blocks are listed in the following table.
 
 | Block | Contents |
 |---|---|
@@ -168,7 +168,7 @@ The model in `model/` builds the filter from its parts as scikit-rf networks: th
 | LNA input | LNA stand-in | admittance |
 | drawn core's own loads | extracted core at RFIN, every code 0, VTUNE 0 to 1.2 V | fixed load on RFIN (pad included), TANK and LNA, TANK-to-Xk wiring and well load per unit, each zero or above |
 
-Each admittance is fitted as G(f) + jwC(f) from 0.4 to 4.5 GHz. The drawn core's loads are fitted once, from the runs with every code 0, and are then the same at every setting. The whole filter is then run on the extracted core at the three table settings and at the lowest code, whose every varactor branch is on, and the model is compared with each (`compared.csv` in the run folder). None of these states is in the fit. The 1.0 GHz comparison is the specification's row model_bw_1g0, and the project row model_bw holds the worst of the four within the same 10%. The fitted TANK-to-Xk wiring comes out at 11.5 fF per unit (355 fF for the bank), the well load at 7.6 fF and 7 uS per unit at 1 GHz, and the fixed loads at 269 fF on RFIN (the 80 fF pad included) and 37 fF on TANK (tt). The project row model_fit holds the largest share of a node's admittance that the fitted loads leave at 5%.
+Each admittance is fitted as G(f) + jwC(f) from 0.4 to 4.5 GHz. The drawn core's loads are fitted once, from the runs with every code 0, and are then the same at every setting. The whole filter is then run on the extracted core at the three table settings and at the lowest code, whose every varactor branch is on, and the model is compared with each (`compared.csv` in the run folder). None of these states is in the fit. The 1.0 GHz comparison is the specification's row model_bw_1g0, and the project row model_bw holds the worst of the four within the same 10%. The fitted TANK-to-Xk wiring comes out at 11.5 fF per unit (355 fF for the bank), the well load at 7.6 fF and 7 uS per unit at 1 GHz, and the fixed loads at 269 fF on RFIN (the 80 fF pad included) and 37 fF on TANK (typical run of `make model`, fitted from the extracted core). The project row model_fit holds the largest share of a node's admittance that the fitted loads leave at 5%.
 
 The model's resistor error per code is its code conductance at 1.5 GHz against the geometric bank that the table was searched for (R = 2971.7 ohm, a = 1.190). It takes the rsil value and temperature and the switch Ron. The following table gives its range at each corner (`doc/plot_model.py`, same model runs).
 
