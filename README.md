@@ -93,7 +93,7 @@ The following table gives each row of the specification as the whole sign-off ru
 | tune_low_stretch | 0.9 GHz or below | 0.949 GHz, missed | ss_cold_cmin | -0.049 GHz |
 | p1db_1g0_stretch | -6 dBm or more | -3.87 dBm | ss_cold_cmin | 2.13 dB |
 
-The project adds four rows of its own. `offstate_2g0` holds the loss at RFIN at 2.0 GHz with every code at 0 to the off-state budget of 0.08 mS; the same run gives 0.360 to 0.401 mS (worst at ff_hot_cmax), so it is not met. `tune_high_wiring` gives 2.078 GHz at ff_hot_cmax and 2.067 GHz at ss_hot against 2.075 GHz, missed at ss_hot. `model_bw` holds the model's bandwidth within 10% of the extracted core at the three table settings and at the lowest code (0.79 to 0.82%), and `model_fit` holds the largest share of a node's admittance that the model's fitted loads leave at 5% (0.35 to 0.37%). A planted fault in the varactor unit's schematic (tests/cases/fault_well_path.patch) is caught by model_bw. The loss of the off varactor wells through the substrate sets both bw_2g0 and offstate_2g0 (doc/failures.md, sections 16 and 17). The drawn core alone passes DRC, LVS, extraction, its own row (tune_high_core, f_high of 2.0 GHz or more at tt, ss_hot, ss_cold_cmin and ff_hot_cmax) and both planted faults in `signoff run signoff/pirf_core.toml` (SIGNOFF PASS in the same CI run). The whole CI run took 753 s on 8 cores on 2026-12-23, the model bench and its planted fault included. Everything not yet met or built is listed in `signoff/pending` with its reason.
+The project adds four rows of its own. `offstate_2g0` holds the loss at RFIN at 2.0 GHz with every code at 0 to the off-state budget of 0.08 mS; the same run gives 0.360 to 0.401 mS (worst at ff_hot_cmax), so it is not met. `tune_high_wiring` gives 2.078 GHz at ff_hot_cmax and 2.067 GHz at ss_hot against 2.075 GHz, missed at ss_hot. `model_bw` holds the model's bandwidth within 10% of the extracted core at the three table settings and at the lowest code (0.79 to 0.82%), and `model_fit` holds the largest share of a node's admittance that the model's fitted loads leave at 5% (0.35 to 0.37%). A planted fault in the varactor unit's schematic (tests/cases/fault_well_path.patch) is caught by model_bw. The loss of the off varactor wells through the substrate sets both bw_2g0 and offstate_2g0 (doc/failures.md, sections 16 and 17). The drawn core alone passes DRC, LVS, extraction, its own row (tune_high_core, f_high of 2.0 GHz or more at tt, ss_hot, ss_cold_cmin and ff_hot_cmax) and both planted faults in `signoff run signoff/pirf_core.toml` (SIGNOFF PASS in the same CI run). The whole CI run took 753 and 897 s on 8 cores in two runs on 2026-12-23, the model bench and its planted fault included. Everything not yet met or built is listed in `signoff/pending` with its reason.
 
 ## 6. Use
 
