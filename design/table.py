@@ -16,12 +16,12 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 from measure import MeasureError, read_wrdata  # noqa: E402
-from model.elements import coil_impedance as coil  # noqa: E402
-from model.network import Passband, passband  # noqa: E402
+from model.elements import Board  # noqa: E402
+from model.network import Passband, passband, source_side  # noqa: E402
 from model.spice import SpiceError, run_deck  # noqa: E402
 
 # ----------------------------------------------------------------------------
-# Settings, sweep and board
+# Settings and sweep
 # ----------------------------------------------------------------------------
 
 SETTINGS     = 31
@@ -54,35 +54,6 @@ A_GRID       = np.round(np.arange(1.10, 3.0001, 0.01), 3)
 
 class TableError(Exception):
     pass
-
-
-class Board(NamedTuple):
-    r_source: float = 50.0
-    l_series: float = 22e-9
-    l_shunt:  float = 10e-9
-    lossy:    bool = True
-
-
-BOARD = Board()
-
-
-def coil_impedance(w, inductance, lossy=True):
-    if inductance == 0:
-        return np.zeros_like(w, dtype=complex)
-    if not lossy:
-        return 1j * w * inductance
-    return coil(w / (2 * np.pi), inductance)
-
-
-def network(freq, y_chip, h_lna, g_extra, board=BOARD):
-    w = 2 * np.pi * freq
-    z_series = coil_impedance(w, board.l_series, board.lossy)
-    y_node = 1 / coil_impedance(w, board.l_shunt, board.lossy) + y_chip + g_extra
-    z_shunt = 1 / y_node
-    z_in = z_series + z_shunt
-    gain = 2 * h_lna * z_shunt / (board.r_source + z_in)
-    gamma = (z_in - board.r_source) / (z_in + board.r_source)
-    return gain, gamma
 
 
 # ----------------------------------------------------------------------------
@@ -124,17 +95,17 @@ def find_root(func, low, high, tolerance, count=60):
 
 def band_at(freq, chip, vtune, g_extra, board):
     y_chip, h_lna = chip(vtune)
-    return passband(freq, *network(freq, y_chip, h_lna, g_extra, board))
+    return passband(freq, *source_side(freq, y_chip + g_extra, h_lna, board))
 
 
-def solve_vtune(freq, chip, f0, g_extra, vtune_range=(0.0, 1.2), board=BOARD):
+def solve_vtune(freq, chip, f0, g_extra, vtune_range=(0.0, 1.2), board=Board()):
     def offset(v):
         band = band_at(freq, chip, v, g_extra, board)
         return math.nan if band is None else band.f_peak - f0
     return find_root(offset, *vtune_range, tolerance=1e-5)
 
 
-def solve_conductance(freq, chip, vtune, bw=BW_TARGET, board=BOARD,
+def solve_conductance(freq, chip, vtune, bw=BW_TARGET, board=Board(),
                       step=0.25e-3, limits=(-1e-3, 20e-3)):
     def excess(g):
         band = band_at(freq, chip, vtune, g, board)
@@ -155,7 +126,7 @@ def solve_conductance(freq, chip, vtune, bw=BW_TARGET, board=BOARD,
     return find_root(excess, low, high, tolerance=1e-9)
 
 
-def solve_setting(freq, chip, f0, bw=BW_TARGET, vtune_range=(0.0, 1.2), board=BOARD):
+def solve_setting(freq, chip, f0, bw=BW_TARGET, vtune_range=(0.0, 1.2), board=Board()):
     # Peak and bandwidth each move a little with the other unknown, so the
     # two one-dimensional solves alternate until both settle.
     g_extra = 0.0
@@ -398,7 +369,7 @@ def centre_frequencies():
     return F_FIRST + np.arange(SETTINGS) * (F_LAST - F_FIRST) / (SETTINGS - 1)
 
 
-def solve_targets(blocks, board=BOARD):
+def solve_targets(blocks, board=Board()):
     # Every setting keeps its reaching codes, best first, for settle().
     ranked = []
     for f0 in centre_frequencies():
@@ -416,7 +387,7 @@ def branch_conductance(blocks, f0):
     return np.array([np.interp(f0, blocks.freq, branch.real) for branch in blocks.branch])
 
 
-def settle(blocks, ranked, board=BOARD):
+def settle(blocks, ranked, board=Board()):
     # Codes are set on the branches as simulated, so the table holds for the
     # bank that the benches run even before it is redrawn to the search result.
     # A branch's body capacitance can push a varactor code that only just

@@ -15,9 +15,11 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "design"))
 
 import table  # noqa: E402
+from model.network import source_side  # noqa: E402
 
 
 def read_settings(path):
@@ -45,7 +47,7 @@ def main():
         y_chip, h_lna = chip(vtune)
         y_chip = np.interp(freq, blocks.freq, y_chip.real) + 1j * np.interp(freq, blocks.freq, y_chip.imag)
         h_lna = np.interp(freq, blocks.freq, h_lna.real) + 1j * np.interp(freq, blocks.freq, h_lna.imag)
-        gain, _ = table.network(freq, y_chip, h_lna, 0.0)
+        gain, _ = source_side(freq, y_chip, h_lna)
         bold = index in (0, 15, 30)
         axis.plot(freq / 1e9, 20 * np.log10(np.abs(gain)),
                   color="C0" if bold else "0.7", linewidth=1.4 if bold else 0.6)

@@ -21,11 +21,16 @@ class Board(NamedTuple):
     r_source: float = 50.0
     l_series: float = 22e-9
     l_shunt:  float = 10e-9
+    lossy:    bool  = True
 
 
-def coil_impedance(freq, inductance):
+def coil_impedance(freq, inductance, lossy=True):
     # R-L-R coil, Q of 30 at 1.41421 GHz, as the benches draw it
     w = 2 * np.pi * np.asarray(freq, float)
+    if inductance == 0:
+        return np.zeros_like(w, dtype=complex)
+    if not lossy:
+        return 1j * w * inductance
     w0 = 2 * np.pi * 1.41421e9
     series = w0 * inductance / 60 + 1j * w * inductance
     parallel = 60 * w0 * inductance

@@ -35,10 +35,13 @@ def tank_load(params, freq, setting):
     return bank(params, freq, setting) + params.tank_fixed(freq)
 
 
-def rfin_load(params, freq, setting, board=Board()):
+def rfin_chip(params, freq, setting):
     resistors = sum(params.rbank[k](freq) for k in range(BRANCHES) if (setting.res_code >> k) & 1)
-    return (1 / coil_impedance(freq, board.l_shunt) + params.rfin_fixed(freq)
-            + params.rbank_off(freq) + resistors)
+    return params.rfin_fixed(freq) + params.rbank_off(freq) + resistors
+
+
+def rfin_load(params, freq, setting, board=Board()):
+    return 1 / coil_impedance(freq, board.l_shunt, board.lossy) + rfin_chip(params, freq, setting)
 
 
 def lna_load(params, freq, lossless_lna=False):
@@ -48,16 +51,43 @@ def lna_load(params, freq, lossless_lna=False):
     return params.lna_fixed(freq) + lna
 
 
-def node_matrix(params, freq, setting, board=Board()):
-    # RFIN, TANK and LNA, with the source and series coil as a Norton
-    # admittance at RFIN
-    freq = np.atleast_1d(np.asarray(freq, float))
+def chip_matrix(params, freq, setting):
+    # RFIN, TANK and LNA, board left off
     y = matrix(params.couple, freq)
-    source = 1 / (board.r_source + coil_impedance(freq, board.l_series))
-    y[:, 0, 0] += rfin_load(params, freq, setting, board) + source
+    y[:, 0, 0] += rfin_chip(params, freq, setting)
     y[:, 1, 1] += tank_load(params, freq, setting)
     y[:, 2, 2] += lna_load(params, freq)
+    return y
+
+
+def node_matrix(params, freq, setting, board=Board()):
+    # The source and series coil are a Norton admittance at RFIN.
+    freq = np.atleast_1d(np.asarray(freq, float))
+    y = chip_matrix(params, freq, setting)
+    source = 1 / (board.r_source + coil_impedance(freq, board.l_series, board.lossy))
+    y[:, 0, 0] += 1 / coil_impedance(freq, board.l_shunt, board.lossy) + source
     return np.linalg.inv(y), source
+
+
+def chip_at_rfin(params, freq, setting):
+    # admittance into RFIN and V(LNA) / V(RFIN)
+    z = np.linalg.inv(chip_matrix(params, np.atleast_1d(np.asarray(freq, float)), setting))
+    return 1 / z[:, 0, 0], z[:, 2, 0] / z[:, 0, 0]
+
+
+# ----------------------------------------------------------------------------
+# Source side
+# ----------------------------------------------------------------------------
+
+def source_side(freq, y_rfin, h_lna, board=Board()):
+    # Source through the series coil into RFIN, which holds the shunt coil
+    # and y_rfin. Gain is V(LNA) over the voltage on a matched load.
+    z_series = coil_impedance(freq, board.l_series, board.lossy)
+    z_shunt = 1 / (1 / coil_impedance(freq, board.l_shunt, board.lossy) + y_rfin)
+    z_in = z_series + z_shunt
+    gain = 2 * h_lna * z_shunt / (board.r_source + z_in)
+    gamma = (z_in - board.r_source) / (z_in + board.r_source)
+    return gain, gamma
 
 
 # ----------------------------------------------------------------------------
@@ -91,7 +121,7 @@ def filter_network(params, freq, setting, board=Board(), lossless_lna=False):
     y = matrix(params.couple, freq)
     couple = rf.Network(frequency=frequency, s=rf.network.y2s(y, Z0))
     coupled = rf.network.connect(couple, 1, load(frequency, tank_load(params, freq, setting)), 0)
-    return (series(frequency, coil_impedance(freq, board.l_series))
+    return (series(frequency, coil_impedance(freq, board.l_series, board.lossy))
             ** shunt(frequency, rfin_load(params, freq, setting, board))
             ** coupled
             ** shunt(frequency, lna_load(params, freq, lossless_lna)))
@@ -155,9 +185,8 @@ def passband(freq, gain, gamma):
 
 
 def band(params, freq, setting, board=Board()):
-    network = filter_network(params, freq, setting, board)
-    return passband(freq, open_gain(network, board.r_source),
-                    input_reflection(network, board.r_source))
+    y_rfin, h_lna = chip_at_rfin(params, freq, setting)
+    return passband(freq, *source_side(freq, y_rfin, h_lna, board))
 
 
 # ----------------------------------------------------------------------------

@@ -15,7 +15,7 @@ sys.path.insert(0, ROOT)
 
 from model import blocks, network, run  # noqa: E402
 from model.blocks import BlockError  # noqa: E402
-from model.elements import (Admittance, Branch, C_POWERS, G_POWERS, FitError,  # noqa: E402
+from model.elements import (Admittance, Board, Branch, C_POWERS, G_POWERS, FitError,  # noqa: E402
                             constant, fit_admittance, local_polynomial)
 
 # ----------------------------------------------------------------------------
@@ -75,6 +75,16 @@ def test_available_gain_and_noise_of_a_pad():
     assert np.allclose(gain, 0.5)
     factor = 1 + (85 + 273.15) / network.T0 * (1 / gain - 1)
     assert 10 * np.log10(factor[0]) == pytest.approx(3.4928, abs=1e-4)
+
+
+def test_source_side_into_a_resistive_node():
+    # Lossless board without a series coil, and a node load that cancels the
+    # shunt coil, so the 50 ohm source drives 100 ohm at RFIN.
+    board = Board(l_series=0.0, lossy=False)
+    y_rfin = 1 / 100.0 - 1 / (2j * np.pi * FREQ * board.l_shunt)
+    gain, gamma = network.source_side(FREQ, y_rfin, np.full(len(FREQ), 0.5 + 0j), board)
+    assert np.allclose(gain, 0.5 * 2 * 100 / 150, rtol=1e-9)
+    assert np.allclose(gamma, 1 / 3, rtol=1e-9)
 
 
 def test_passband_without_edges_is_none():
@@ -248,6 +258,19 @@ def test_chain_agrees_with_node_equations():
     z_in = coil + 1 / (1 / z[:, 0, 0] - source)
     gamma = (z_in - 50) / (z_in + 50)
     assert np.allclose(network.input_reflection(chain), gamma, rtol=1e-9)
+
+
+def test_source_side_agrees_with_chain():
+    params = small_filter()
+    setting = network.Setting(0b10011, 0.4, 0b00110)
+    freq = np.linspace(0.6e9, 1.6e9, 101)
+    chain = network.filter_network(params, freq, setting)
+    y_rfin, h_lna = network.chip_at_rfin(params, freq, setting)
+    gain, gamma = network.source_side(freq, y_rfin, h_lna)
+    assert np.allclose(gain, network.open_gain(chain), rtol=1e-9, atol=0)
+    assert np.allclose(gamma, network.input_reflection(chain), rtol=1e-9, atol=0)
+    band = network.passband(freq, network.open_gain(chain), network.input_reflection(chain))
+    assert network.band(params, freq, setting) == pytest.approx(band, rel=1e-9)
 
 
 def test_more_varactor_tunes_lower():

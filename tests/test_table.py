@@ -12,9 +12,11 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "design"))
 
 import table  # noqa: E402
+from model.elements import Board, coil_impedance  # noqa: E402
 from table import TableError  # noqa: E402
 
 FREQ = np.linspace(0.8e9, 2.4e9, 801)
@@ -77,7 +79,7 @@ def test_nearest_codes():
 # width is taken 3.0 dB down, as the ac bench takes it, which is
 # sqrt(10^0.3 - 1) of the half-power width.
 
-IDEAL = table.Board(r_source=1000.0, l_series=0.0, l_shunt=10e-9, lossy=False)
+IDEAL = Board(r_source=1000.0, l_series=0.0, l_shunt=10e-9, lossy=False)
 
 
 def ideal_chip(vtune, loss=0.0):
@@ -119,8 +121,7 @@ def test_trim_check():
 
 
 def test_board_coil_q():
-    w = 2 * np.pi * np.array([1.0e9, 1.41421e9, 2.0e9])
-    z = table.coil_impedance(w, 10e-9)
+    z = coil_impedance(np.array([1.0e9, 1.41421e9, 2.0e9]), 10e-9)
     y = 1 / z
     assert list(-y.imag / y.real) == pytest.approx([28.3, 30.0, 28.3], abs=0.1)
 
