@@ -7,14 +7,27 @@ import math
 import re
 import sys
 from collections import OrderedDict
+from typing import NamedTuple
 
 MOS_MODELS   = ("sg13_lv_nmos", "sg13_lv_pmos")
 UNIT_MODEL   = "sg13_lv_pmos"
-UNIT_L       = 1.55e-6
-UNIT_W       = 8e-6
-UNIT_FINGERS = 16
+SWITCH_MODEL = "sg13_lv_nmos"
 SCALE        = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
+# Substrate, from the kit's process cross-section (SI units)
+EPI_RHO      = 0.2          # ohm m, 20 ohm cm
+EPI_T        = 3.75e-6
+SUB_RHO      = 0.5          # ohm m, 50 ohm cm
+PERMITTIVITY = 11.9 * 8.854e-12
+
+# Zero-bias junctions, the isolation-box figures for the n-well and the
+# sg13_lv_nmos model's typical values for an n+ drain
+WELL_CJ_AREA = 0.070e-15    # F/um2
+WELL_CJ_EDGE = 0.152e-15    # F/um
+NSD_CJ_AREA  = 0.976e-15    # F/um2
+NSD_CJ_EDGE  = 0.0253e-15   # F/um, STI side
+NSD_CJ_GATE  = 0.030e-15    # F/um, gate side
+F_WORST      = 2e9
 
 class NetlistError(Exception):
     pass
@@ -113,11 +126,6 @@ def merge_fingers(devices):
     return merged, rest
 
 
-def is_unit(device):
-    return (device["model"] == UNIT_MODEL and abs(device["l"] - UNIT_L) < 1e-9
-            and device["drain"] == device["source"] == device["bulk"])
-
-
 # ============================================================================
 # Writing
 # ============================================================================
@@ -131,111 +139,274 @@ def mos_line(name, device, drain, gate, source, bulk, share=1.0, w=None, ng=None
             f"ps={spice(device['ps'] * share * 1e6, 'u')} pd={spice(device['pd'] * share * 1e6, 'u')}")
 
 
-def read_wells(path):
-    # branch  units  well_w_um  well_l_um  r_unit_ohm, written by layout/pirf.py
-    wells = {}
+# ============================================================================
+# Drawn records
+# ============================================================================
+# layout/pirf.py writes the varactor unit, every well and switch footprint
+# and every substrate tap strip of the bank beside the GDS, in um.
+
+class Records(NamedTuple):
+    unit:     dict
+    wells:    dict
+    switches: dict
+    taps:     list
+
+
+UNIT_FIELDS   = ("fingers", "finger_w", "l", "r_unit", "r_well", "r_gate")
+WELL_FIELDS   = ("units",)
+SWITCH_FIELDS = ("fingers", "finger_w")
+
+
+def read_records(path):
     try:
         rows = open(path).read().splitlines()
     except OSError:
-        raise NetlistError(f"{path}: cannot read the well geometry") from None
+        raise NetlistError(f"{path}: cannot read the drawn records") from None
+
+    unit, wells, switches, taps = None, {}, {}, []
     for row in rows:
         if not row.strip() or row.startswith("#"):
             continue
         words = row.split()
-        if len(words) != 5:
-            raise NetlistError(f"{path}: unreadable row '{row}'")
         try:
-            units = int(words[1])
-            wells[units] = {"branch": int(words[0]), "w": float(words[2]),
-                            "l": float(words[3]), "r_unit": float(words[4])}
-        except ValueError:
+            kind, branch = words[0], words[1]
+            fields = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+            fields = {key: float(value) for key, value in fields.items()}
+            box = tuple(float(word) for word in words[2:] if "=" not in word)
+        except (IndexError, ValueError):
             raise NetlistError(f"{path}: unreadable row '{row}'") from None
-    return wells
+
+        wanted = {"unit": UNIT_FIELDS, "well": WELL_FIELDS, "switch": SWITCH_FIELDS,
+                  "tap": ()}.get(kind)
+        boxed = kind != "unit"
+        if (wanted is None or set(fields) != set(wanted) or len(box) != (4 if boxed else 0)
+                or (boxed and (box[2] <= box[0] or box[3] <= box[1]))):
+            raise NetlistError(f"{path}: unreadable row '{row}'")
+        if kind in ("well", "switch") and not branch.isdigit():
+            raise NetlistError(f"{path}: unreadable row '{row}'")
+
+        if kind == "unit":
+            if unit is not None:
+                raise NetlistError(f"{path}: two unit rows")
+            unit = fields
+        elif kind == "well":
+            wells[int(branch)] = {"branch": int(branch), "units": int(fields["units"]),
+                                  "box": box}
+        elif kind == "switch":
+            switches[int(branch)] = {"branch": int(branch), **fields, "box": box}
+        else:
+            taps.append(box)
+
+    if unit is None or not wells:
+        raise NetlistError(f"{path}: the unit row or the wells are missing")
+    if set(switches) != set(wells):
+        raise NetlistError(f"{path}: wells of branches {sorted(wells)} but switches of "
+                           f"{sorted(switches)}")
+    if not taps:
+        raise NetlistError(f"{path}: no substrate tap strip")
+    return Records(unit, wells, switches, taps)
 
 
-def junction(well):
-    # Isolation-box figures: 70 aF/um2 and 152 aF/um of perimeter
-    w, l = well["w"], well["l"]
-    return (0.070 * w * l + 0.152 * 2 * (w + l)) * 1e-15
+def size(box):
+    x0, y0, x1, y1 = box
+    return x1 - x0, y1 - y0
 
 
-def well_branch(node, well, vss):
-    # Substrate path from the kit's cap_rfcmim substrate equations for the
-    # well's footprint, the nearest data the kit has.
-    w, l = well["w"], well["l"]
-    k = well["branch"]
-    c_junc = junction(well)
-    c_sub = (50.1021 + 0.277881 * (w + l) + 1.25023e-5 * w * l) * 1e-15
-    r_sub = 610.132 - 1.11685 * (w + l) + 0.00434371 * w * l
-    return [f"CJ{k} {node} SUB{k} {c_junc:.6g}",
-            f"CS{k} SUB{k} {vss} {c_sub:.6g}",
-            f"RS{k} SUB{k} {vss} {r_sub:.6g}"]
+# ============================================================================
+# Substrate paths
+# ============================================================================
+# A junction's current reaches the substrate taps two ways, in parallel.
+# Sideways it runs in the epitaxial layer to the nearest strip facing each
+# side of the footprint, an injected sheet that is fed from one side (a
+# third of its depth) or from two (a sixth). Down it spreads into the
+# substrate and comes back up under the strips, taken as twice the spreading
+# resistance of a disc of the footprint's area. Each path carries its
+# dielectric current beside it, C = rho eps / R.
+
+def facing(box, taps):
+    # side: (distance, facing length) of the nearest strip, um
+    x0, y0, x1, y1 = box
+    found = {}
+    for tx0, ty0, tx1, ty1 in taps:
+        overlap_x = min(x1, tx1) - max(x0, tx0)
+        overlap_y = min(y1, ty1) - max(y0, ty0)
+        if overlap_x > 0 and overlap_y > 0:
+            raise NetlistError(f"substrate tap {tx0:g} {ty0:g} {tx1:g} {ty1:g} lies inside a "
+                               f"junction footprint")
+        candidates = []
+        if overlap_y > 0:
+            candidates += [("left", x0 - tx1), ("right", tx0 - x1)]
+        if overlap_x > 0:
+            candidates += [("bottom", y0 - ty1), ("top", ty0 - y1)]
+        for side, distance in candidates:
+            length = overlap_y if side in ("left", "right") else overlap_x
+            if distance >= 0 and (side not in found or distance < found[side][0]):
+                found[side] = (distance, length)
+    return found
 
 
-def unit_cell(device, well, units):
+def substrate_path(box, taps):
+    width, height = size(box)
+    sides = facing(box, taps)
+    sheet = EPI_RHO / EPI_T
+    g_side = 0.0
+    for pair, depth in ((("left", "right"), width), (("bottom", "top"), height)):
+        share = 6 if all(side in sides for side in pair) else 3
+        for side in pair:
+            if side in sides:
+                distance, length = sides[side]
+                g_side += length / (sheet * (distance + depth / share))
+    if g_side == 0:
+        raise NetlistError(f"no substrate tap faces the footprint {box}")
+
+    area = width * height * 1e-12
+    r_down = EPI_RHO * EPI_T / area + SUB_RHO / (2 * math.sqrt(area / math.pi))
+    r_side = 1 / g_side
+    return {"r_side": r_side, "c_side": EPI_RHO * PERMITTIVITY / r_side,
+            "r_down": r_down, "c_down": SUB_RHO * PERMITTIVITY / r_down,
+            "r": r_side * r_down / (r_side + r_down)}
+
+
+def well_junction(well):
+    width, height = size(well["box"])
+    return WELL_CJ_AREA * width * height + WELL_CJ_EDGE * 2 * (width + height)
+
+
+def drain_junction(device, node):
+    side = "d" if device["drain"] == node else "s"
+    return (NSD_CJ_AREA * device["a" + side] * 1e12 + NSD_CJ_EDGE * device["p" + side] * 1e6
+            + NSD_CJ_GATE * device["w"] * 1e6)
+
+
+def path_lines(name, node, vss, path, junction, substrate):
+    # substrate: a factor on the estimate, or "worst" for 1/(w Cj) at 2 GHz
+    if substrate == "worst":
+        r = 1 / (2 * math.pi * F_WORST * junction)
+        return [f"R{name} {node} {vss} {r:.6g}"]
+    return [f"R{name}L {node} {vss} {path['r_side'] * substrate:.6g}",
+            f"C{name}L {node} {vss} {path['c_side'] / substrate:.6g}",
+            f"R{name}D {node} {vss} {path['r_down'] * substrate:.6g}",
+            f"C{name}D {node} {vss} {path['c_down'] / substrate:.6g}"]
+
+
+# ============================================================================
+# Varactor units
+# ============================================================================
+
+def unit_width(unit):
+    return unit["fingers"] * unit["finger_w"] * 1e-6
+
+
+def is_unit(device, unit):
+    return (device["model"] == UNIT_MODEL and abs(device["l"] - unit["l"] * 1e-6) < 1e-9
+            and device["drain"] == device["source"] == device["bulk"])
+
+
+def unit_resistor(name, bulk, node, unit, well_sheet=1.0, well_tc=0.0):
+    # Only the n-well part scales and drifts, so the temperature
+    # coefficient is carried as its share of the whole.
+    r_well = unit["r_well"] * well_sheet
+    r = r_well + unit["r_gate"]
+    line = f"{name} {bulk} {node} {r:.6g}"
+    if well_tc:
+        line += f" tc1={well_tc * r_well / r:.6g}"
+    return line
+
+
+def unit_cell(device, unit, branch, units):
     # One unit of a branch as the core holds it, for the unit's Q run
-    k = well["branch"]
     return "\n".join([
-        f"* one varactor unit of branch {k}, as written into the extracted core",
-        f".subckt pirf_varunit_b{k} G X",
-        mos_line("XM", device, "X", "G", "X", "WELL", share=1.0 / units, w=UNIT_W,
-                 ng=UNIT_FINGERS),
-        f"RW WELL X {well['r_unit']:.6g}",
-        f".ends pirf_varunit_b{k}", ""])
+        f"* one varactor unit of branch {branch}, as written into the extracted core",
+        f".subckt pirf_varunit_b{branch} G X",
+        mos_line("XM", device, "X", "G", "X", "WELL", share=1.0 / units, w=unit_width(unit),
+                 ng=int(unit["fingers"])),
+        unit_resistor("RW", "WELL", "X", unit),
+        f".ends pirf_varunit_b{branch}", ""])
 
 
-def build(magic_path, wells_path, vss="VSS", unit_cells=None):
+# ============================================================================
+# Netlist
+# ============================================================================
+
+def build(magic_path, records_path, vss="VSS", unit_cells=None, substrate=1.0,
+          well_sheet=1.0, well_tc=0.0):
     name, ports, devices, capacitors, others = read_magic(magic_path)
-    wells = read_wells(wells_path)
+    records = read_records(records_path)
+    unit = records.unit
+    by_units = {well["units"]: well for well in records.wells.values()}
     merged, rest = merge_fingers(devices)
 
     out = [f"* {name}, own extracted netlist written by layout/extracted.py from",
-           "* Magic's extraction and the drawn well geometry",
+           "* Magic's extraction and the drawn records of the varactor bank",
            f".subckt {name} {' '.join(ports)}"]
 
-    seen = set()
-    for index, device in enumerate(merged):
+    # Varactor units, each with its well and gate resistance
+    xk = {}
+    kept = []
+    for device in merged:
         # Dummies with every terminal on one net carry nothing, as in LVS
         if len({device["drain"], device["gate"], device["source"], device["bulk"]}) == 1:
             continue
-        if not is_unit(device):
-            out.append(mos_line(f"XM{index}", device, device["drain"], device["gate"],
-                                device["source"], device["bulk"]))
+        if not is_unit(device, unit):
+            kept.append(device)
             continue
-
-        # Varactor units, each with its well and gate resistance
-        units = device["w"] / UNIT_W
-        if abs(units - round(units)) > 1e-6 or round(units) not in wells:
+        units = device["w"] / unit_width(unit)
+        if abs(units - round(units)) > 1e-6 or round(units) not in by_units:
             raise NetlistError(f"varactor group on {device['drain']}: {units:g} units "
                                f"match no drawn well")
-        units = int(round(units))
-        well = wells[units]
-        if units in seen:
-            raise NetlistError(f"two varactor groups of {units} units")
-        seen.add(units)
-        node = device["drain"]
+        well = by_units[int(round(units))]
+        k, node = well["branch"], device["drain"]
+        if k in xk:
+            raise NetlistError(f"two varactor groups of {well['units']} units")
+        xk[k] = node
         if unit_cells is not None:
-            unit_cells.append(unit_cell(device, well, units))
-        for j in range(units):
-            bulk = f"W{well['branch']}_{j}"
-            out.append(mos_line(f"XV{well['branch']}_{j}", device, node, device["gate"], node,
-                                bulk, share=1.0 / units, w=UNIT_W, ng=UNIT_FINGERS))
-            out.append(f"RW{well['branch']}_{j} {bulk} {node} {well['r_unit']:.6g}")
+            unit_cells.append(unit_cell(device, unit, k, well["units"]))
+        for j in range(well["units"]):
+            bulk = f"W{k}_{j}"
+            out.append(mos_line(f"XV{k}_{j}", device, node, device["gate"], node, bulk,
+                                share=1.0 / well["units"], w=unit_width(unit),
+                                ng=int(unit["fingers"])))
+            out.append(unit_resistor(f"RW{k}_{j}", bulk, node, unit, well_sheet, well_tc))
+
         # Magic books the n-well's area capacitance straight to VSS. The
         # junction from the drawn well, which is larger, takes its place in
         # series with the substrate path.
+        junction = well_junction(well)
         to_vss = [c for c in capacitors if {c[1], c[2]} == {node, vss}]
         magic = sum(c[3] for c in to_vss)
-        if magic > junction(well):
+        if magic > junction:
             raise NetlistError(f"{node}: Magic's {magic * 1e15:.1f} fF to {vss} exceeds the "
-                               f"drawn well's junction of {junction(well) * 1e15:.1f} fF")
+                               f"drawn well's junction of {junction * 1e15:.1f} fF")
         capacitors = [c for c in capacitors if c not in to_vss]
         out.append(f"* {node}: {magic * 1e15:.2f} fF of Magic's well capacitance replaced")
-        out += well_branch(node, well, vss)
+        out.append(f"CJ{k} {node} SUB{k} {junction:.6g}")
+        out += path_lines(f"S{k}", f"SUB{k}", vss,
+                          substrate_path(well["box"], records.taps), junction, substrate)
 
-    missing = sorted(set(wells) - seen)
+    missing = sorted(set(records.wells) - set(xk))
     if missing:
-        raise NetlistError(f"no varactor group for the wells of {missing} units")
+        raise NetlistError(f"no varactor group for the wells of branches {missing}")
+
+    # Switches, each with its bulk on its own substrate path
+    switched = {}
+    for index, device in enumerate(kept):
+        branch = [k for k, node in xk.items() if node in (device["drain"], device["source"])]
+        bulk = device["bulk"]
+        if branch and device["model"] == SWITCH_MODEL and device["gate"] not in xk.values():
+            k = branch[0]
+            if k in switched:
+                raise NetlistError(f"two switches on {xk[k]}")
+            switched[k] = device
+            bulk = f"SB{k}"
+        out.append(mos_line(f"XM{index}", device, device["drain"], device["gate"],
+                            device["source"], bulk))
+    missing = sorted(set(xk) - set(switched))
+    if missing:
+        raise NetlistError(f"no switch on the Xk nodes of branches {missing}")
+    for k, device in sorted(switched.items()):
+        path = substrate_path(records.switches[k]["box"], records.taps)
+        out += path_lines(f"B{k}", f"SB{k}", vss, path, drain_junction(device, xk[k]),
+                          substrate)
 
     for device in rest:
         params = " ".join(f"{key}={value}" for key, value in device["params"].items())
@@ -251,16 +422,33 @@ def wiring(capacitors, nodes, vss="VSS"):
     return {node: sum(value for _, a, b, value in capacitors if node in (a, b)) for node in nodes}
 
 
+def substrate_scale(text):
+    if text == "worst":
+        return text
+    value = float(text)
+    if value <= 0:
+        raise argparse.ArgumentTypeError("the substrate factor must be positive")
+    return value
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--magic", required=True)
-    parser.add_argument("--wells", required=True)
+    parser.add_argument("--records", required=True, help="drawn records written by layout/pirf.py")
     parser.add_argument("--out", required=True)
     parser.add_argument("--units", help="file for one unit of each branch, as extracted")
+    parser.add_argument("--substrate", type=substrate_scale, default=1.0,
+                        help="factor on every substrate path, or worst for 1/(w Cj) at 2 GHz")
+    parser.add_argument("--well-sheet", type=float, default=1.0,
+                        help="factor on the n-well sheet resistance")
+    parser.add_argument("--well-tc", type=float, default=0.0,
+                        help="temperature coefficient of the n-well sheet resistance, 1/K")
     args = parser.parse_args()
     unit_cells = []
     try:
-        text, capacitors = build(args.magic, args.wells, unit_cells=unit_cells)
+        text, capacitors = build(args.magic, args.records, unit_cells=unit_cells,
+                                 substrate=args.substrate, well_sheet=args.well_sheet,
+                                 well_tc=args.well_tc)
     except NetlistError as error:
         print(f"extracted.py: {error}", file=sys.stderr)
         return 1
