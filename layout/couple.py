@@ -5,7 +5,7 @@ import math
 
 import gdstk
 
-import kit
+from kit import box, cuts
 from kit import (ACTIV, CONT, M3_PIN, METAL1, METAL2, METAL3, METAL4, METAL5, PSD, TOPMETAL1,
                  TOPVIA1, VIA1, VIA2, VIA3, VIA4)
 
@@ -43,22 +43,16 @@ def draw_couple(pcell):
         count[0] += 1
         return cell
 
-    def box(layer, x0, y0, x1, y1):
-        top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-    def cuts(layer, x0, y0, x1, y1, size, space, margin):
-        kit.cuts(top, layer, x0, y0, x1, y1, size, space, margin)
-
     def stack(x0, y0, x1, y1, low, high):
         for level in range(low, high + 1):
-            box(metals[level], x0, y0, x1, y1)
+            box(top, metals[level], x0, y0, x1, y1)
         for level in range(low, high):
             layer, size, space, margin = vias[level]
-            cuts(layer, x0, y0, x1, y1, size, space, margin)
+            cuts(top, layer, x0, y0, x1, y1, size, space, margin)
 
     def pad(name, x0, y0, x1, y1):
-        box(METAL3, x0, y0, x1, y1)
-        box(M3_PIN, x0, y0, x1, y1)
+        box(top, METAL3, x0, y0, x1, y1)
+        box(top, M3_PIN, x0, y0, x1, y1)
         top.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=M3_PIN[0], texttype=M3_PIN[1]))
 
     # ------------------------------------------------------------------------
@@ -75,16 +69,16 @@ def draw_couple(pcell):
     feed_y = plate_y + (oy1 - oy0) / 2
 
     # LNA
-    box(METAL5, 0, feed_y - feed_width / 2, output_x + 0.5, feed_y + feed_width / 2)
+    box(top, METAL5, 0, feed_y - feed_width / 2, output_x + 0.5, feed_y + feed_width / 2)
     stack(0, feed_y - link / 2, link, feed_y + link / 2, 3, 5)
     pad("LNA", 0, feed_y - link / 2, link, feed_y + link / 2)
 
     # RFIN, joined to the input block's bottom plates
-    box(TOPMETAL1, ring_right - 0.5, feed_y - link / 2, plate_x - 1.7, feed_y + link / 2)
-    box(METAL5, ring_right + 0.3, feed_y - link / 2, plate_x, feed_y + link / 2)
-    cuts(TOPVIA1, ring_right + 0.3, feed_y - link / 2, plate_x - 1.7, feed_y + link / 2, 0.42, 0.42, 0.42)
+    box(top, TOPMETAL1, ring_right - 0.5, feed_y - link / 2, plate_x - 1.7, feed_y + link / 2)
+    box(top, METAL5, ring_right + 0.3, feed_y - link / 2, plate_x, feed_y + link / 2)
+    cuts(top, TOPVIA1, ring_right + 0.3, feed_y - link / 2, plate_x - 1.7, feed_y + link / 2, 0.42, 0.42, 0.42)
     rfin_y = ring_top + 7.0
-    box(METAL5, 0, rfin_y - 1.0, plate_x, rfin_y + 1.0)
+    box(top, METAL5, 0, rfin_y - 1.0, plate_x, rfin_y + 1.0)
     stack(0, rfin_y - link / 2, link, rfin_y + link / 2, 3, 5)
     pad("RFIN", 0, rfin_y - link / 2, link, rfin_y + link / 2)
 
@@ -100,9 +94,9 @@ def draw_couple(pcell):
         top.add(gdstk.Reference(plate, (left + 0.6, plate_y + 0.6)))
     for left in lefts[1:]:
         for y in (plate_y + 8, plate_y + bottom_side - 12):
-            box(METAL5, left - plate_gap - 0.5, y, left + 0.5, y + 4)
+            box(top, METAL5, left - plate_gap - 0.5, y, left + 0.5, y + 4)
     plate_right = lefts[-1] + bottom_side
-    box(TOPMETAL1, plate_x + 0.56, plate_y + 0.56, plate_right - 0.56, plate_y + bottom_side - 0.56)
+    box(top, TOPMETAL1, plate_x + 0.56, plate_y + 0.56, plate_right - 0.56, plate_y + bottom_side - 0.56)
 
     # Metal1 wider than 30 um needs slits, so the shield is a comb of strips
     # joined along its lower edge. The 1 um gaps keep most of the substrate
@@ -113,8 +107,8 @@ def draw_couple(pcell):
     for k in range(strips):
         x = round(shield_left + k * (strip + shield_gap), 3)
         end = shield_right if k == strips - 1 else round(x + strip, 3)
-        box(METAL1, x, plate_y - shield_edge, end, plate_y + bottom_side + shield_edge)
-    box(METAL1, shield_left, plate_y - shield_edge, shield_right, plate_y + 1.0)
+        box(top, METAL1, x, plate_y - shield_edge, end, plate_y + bottom_side + shield_edge)
+    box(top, METAL1, shield_left, plate_y - shield_edge, shield_right, plate_y + 1.0)
 
     # ------------------------------------------------------------------------
     # TANK pads
@@ -126,7 +120,7 @@ def draw_couple(pcell):
     tank_y = [round(plate_y + 0.6 + tank_side / 2 + k * spacing, 2) for k in range(tank_pads)]
     for y in tank_y:
         stack(column, y - tank_side / 2, block_width, y + tank_side / 2, 3, 6)
-        box(TOPMETAL1, plate_right - 1.0, y - tank_side / 2, block_width, y + tank_side / 2)
+        box(top, TOPMETAL1, plate_right - 1.0, y - tank_side / 2, block_width, y + tank_side / 2)
         pad("TANK", column, y - tank_side / 2, block_width, y + tank_side / 2)
 
     # ------------------------------------------------------------------------
@@ -141,31 +135,31 @@ def draw_couple(pcell):
     low = (base - 0.41, base - 0.15)
     high = (base + 5.2, base + 5.46)
     for k, ends in ((0, high), (1, low), (2, high)):
-        box(METAL1, feed_x[k] + 0.02, ends[0], feed_x[k + 1] + 0.48, ends[1])
+        box(top, METAL1, feed_x[k] + 0.02, ends[0], feed_x[k + 1] + 0.48, ends[1])
 
-    box(METAL1, feed_x[3] + 0.02, low[0], column + 0.5, low[1])
+    box(top, METAL1, feed_x[3] + 0.02, low[0], column + 0.5, low[1])
     stack(column, low[0] - 0.6, block_width, low[1] + 0.4, 1, 3)
-    box(METAL3, column + 1.0, low[0] - 0.6, column + 2.0, tank_y[0])
+    box(top, METAL3, column + 1.0, low[0] - 0.6, column + 2.0, tank_y[0])
 
     vtune_x = feed_x[0] + 0.25
-    box(METAL1, feed_x[0] + 0.02, 1.6, feed_x[0] + 0.48, low[1])
+    box(top, METAL1, feed_x[0] + 0.02, 1.6, feed_x[0] + 0.48, low[1])
     stack(vtune_x - 0.6, 1.6, vtune_x + 0.6, 2.6, 1, 3)
     pad("VTUNE", vtune_x - 1.0, 0, vtune_x + 1.0, 2.0)
-    box(METAL3, vtune_x - 0.6, 1.0, vtune_x + 0.6, 2.6)
+    box(top, METAL3, vtune_x - 0.6, 1.0, vtune_x + 0.6, 2.6)
 
     # ------------------------------------------------------------------------
     # VSS rail, shield and ring ties
     # ------------------------------------------------------------------------
     rail_end = feed_x[0] - 4.0
-    box(PSD, 0, 0, rail_end, rail_width + 0.06)
-    box(ACTIV, 0.03, 0.03, rail_end - 0.03, rail_width + 0.03)
-    box(METAL1, 0.03, 0.03, rail_end - 0.03, rail_width + 0.03)
-    cuts(CONT, 0.3, 0.45, rail_end - 0.3, 0.61, 0.16, 0.2, 0)
+    box(top, PSD, 0, 0, rail_end, rail_width + 0.06)
+    box(top, ACTIV, 0.03, 0.03, rail_end - 0.03, rail_width + 0.03)
+    box(top, METAL1, 0.03, 0.03, rail_end - 0.03, rail_width + 0.03)
+    cuts(top, CONT, 0.3, 0.45, rail_end - 0.3, 0.61, 0.16, 0.2, 0)
 
     for x in (output_x + 16.0, output_x + 28.0):
-        box(METAL1, x, 0.5, x + 4.0, plate_y + 1.0)
+        box(top, METAL1, x, 0.5, x + 4.0, plate_y + 1.0)
     for x in (plate_x + 4.0, plate_x + 100.0, rail_end - 10.0):
-        box(METAL1, x, 0.5, x + 4.0, plate_y)
+        box(top, METAL1, x, 0.5, x + 4.0, plate_y)
 
     for x in (6.0, 100.0, rail_end - 8.0):
         stack(x - 1.0, 0.03, x + 1.0, rail_width + 0.03, 1, 3)

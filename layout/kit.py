@@ -34,6 +34,35 @@ TOPMETAL1 = (126, 0)
 # Helpers
 # ============================================================================
 
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def cuts(cell, layer, x0, y0, x1, y1, size, space, margin=0.0):
+    # Centred array of square cuts, at least one
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    pitch = size + space
+    nx = max(1, math.floor((x1 - x0 - 2 * margin + space) / pitch + 1e-6))
+    ny = max(1, math.floor((y1 - y0 - 2 * margin + space) / pitch + 1e-6))
+    left = (x0 + x1 - nx * pitch + space) / 2
+    bottom = (y0 + y1 - ny * pitch + space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x, y = left + i * pitch, bottom + j * pitch
+            box(cell, layer, x, y, x + size, y + size)
+
+
 def devices(pcell, prefix):
     # One cell for each distinct device, named after its block, so that the
     # blocks' PCells never share a cell name in the top GDS.
@@ -47,17 +76,3 @@ def devices(pcell, prefix):
             made[key] = part
         return made[key]
     return device
-
-
-def cuts(cell, layer, x0, y0, x1, y1, size, space, margin):
-    # Centred array of square cuts on the 5 nm grid
-    pitch = size + space
-    nx = max(1, math.floor((x1 - x0 - 2 * margin + space) / pitch + 1e-6))
-    ny = max(1, math.floor((y1 - y0 - 2 * margin + space) / pitch + 1e-6))
-    left = (x0 + x1 - nx * pitch + space) / 2
-    bottom = (y0 + y1 - ny * pitch + space) / 2
-    for i in range(nx):
-        for j in range(ny):
-            x, y = round((left + i * pitch) * 200) / 200, round((bottom + j * pitch) * 200) / 200
-            cell.add(gdstk.rectangle((x, y), (x + size, y + size), layer=layer[0],
-                                     datatype=layer[1]))

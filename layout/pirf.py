@@ -17,8 +17,7 @@ from drive import draw_drive      # noqa: E402
 from rbank import draw_rbank      # noqa: E402
 import varbank                    # noqa: E402
 
-import kit                        # noqa: E402
-from kit import METAL3, METAL4, METAL5, VIA3  # noqa: E402
+from kit import METAL3, METAL4, METAL5, VIA3, box, cuts, snap  # noqa: E402
 
 # ============================================================================
 # Layers
@@ -34,7 +33,6 @@ TEXT   = {3: (30, 25), 4: (50, 25), 5: (67, 25)}
 # channel carries the gate lines, and the row above holds the resistor bank
 # at the RFIN side, the coupling block and the varactor bank on TANK.
 
-GRID      = 0.005
 CHANNEL   = 16.0      # drivers' top to the row of blocks
 ROW_FIRST = 3.0       # first channel row above the drivers
 ROW_PITCH = 2.0
@@ -44,27 +42,10 @@ GAP_CV    = 5.0       # coupling block to varactor bank, holds the TANK straps
 STRAP     = 2.0
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def cuts(cell, layer, x0, y0, x1, y1, size=0.19, space=0.22, margin=0.06):
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    kit.cuts(cell, layer, x0, y0, x1, y1, size, space, margin)
-
-
 def via34(cell, x, y, half=0.4):
     box(cell, METAL3, x - half, y - half, x + half, y + half)
     box(cell, METAL4, x - half, y - half, x + half, y + half)
-    cuts(cell, VIA3, x - half, y - half, x + half, y + half)
+    cuts(cell, VIA3, x - half, y - half, x + half, y + half, 0.19, 0.22, 0.06)
 
 
 def label(cell, name, level, x0, y0, x1, y1):

@@ -4,6 +4,7 @@
 import gdstk
 
 import kit
+from kit import box, cuts
 from kit import ACTIV, CONT, GATPOLY, M3_PIN, METAL1, METAL2, METAL3, PSD, VIA1, VIA2
 
 
@@ -26,23 +27,17 @@ def draw_rbank(pcell):
     top = gdstk.Cell("pirf_rbank")
     device = kit.devices(pcell, "pirf_rbank")
 
-    def box(layer, x0, y0, x1, y1):
-        top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-    def cuts(layer, x0, y0, x1, y1, size, space, margin):
-        kit.cuts(top, layer, x0, y0, x1, y1, size, space, margin)
-
     def stack(x0, y0, x1, y1, metals):
         layers = {1: METAL1, 2: METAL2, 3: METAL3}
         vias = {1: VIA1, 2: VIA2}
         for level in metals:
-            box(layers[level], x0, y0, x1, y1)
+            box(top, layers[level], x0, y0, x1, y1)
         for level in metals[:-1]:
-            cuts(vias[level], x0, y0, x1, y1, 0.19, 0.29, 0.1)
+            cuts(top, vias[level], x0, y0, x1, y1, 0.19, 0.29, 0.1)
 
     def pad(name, cx, cy):
-        box(METAL3, cx - 1, cy - 1, cx + 1, cy + 1)
-        box(M3_PIN, cx - 1, cy - 1, cx + 1, cy + 1)
+        box(top, METAL3, cx - 1, cy - 1, cx + 1, cy + 1)
+        box(top, M3_PIN, cx - 1, cy - 1, cx + 1, cy + 1)
         top.add(gdstk.Label(name, (cx, cy), layer=M3_PIN[0], texttype=M3_PIN[1]))
 
     # ------------------------------------------------------------------------
@@ -58,10 +53,10 @@ def draw_rbank(pcell):
     ring(ACTIV, 0)
     ring(METAL1, 0)
     mid = 0.03 + ring_width / 2
-    cuts(CONT, 0.5, mid - 0.08, block_width - 0.5, mid + 0.08, 0.16, 0.2, 0)
-    cuts(CONT, 0.5, block_height - mid - 0.08, block_width - 0.5, block_height - mid + 0.08, 0.16, 0.2, 0)
-    cuts(CONT, mid - 0.08, 1.5, mid + 0.08, block_height - 1.5, 0.16, 0.2, 0)
-    cuts(CONT, block_width - mid - 0.08, 1.5, block_width - mid + 0.08, block_height - 1.5, 0.16, 0.2, 0)
+    cuts(top, CONT, 0.5, mid - 0.08, block_width - 0.5, mid + 0.08, 0.16, 0.2, 0)
+    cuts(top, CONT, 0.5, block_height - mid - 0.08, block_width - 0.5, block_height - mid + 0.08, 0.16, 0.2, 0)
+    cuts(top, CONT, mid - 0.08, 1.5, mid + 0.08, block_height - 1.5, 0.16, 0.2, 0)
+    cuts(top, CONT, block_width - mid - 0.08, 1.5, block_width - mid + 0.08, block_height - 1.5, 0.16, 0.2, 0)
 
     # ------------------------------------------------------------------------
     # Resistor row
@@ -97,22 +92,22 @@ def draw_rbank(pcell):
             ends = top_contact if step % 2 == 0 else bottom_contact
             x0, y0, _, y1 = ends(left)
             _, _, x1, _ = ends(left + 1)
-            box(METAL1, x0, y0, x1, y1)
+            box(top, METAL1, x0, y0, x1, y1)
 
     # VSS ends down or up into the ring
     for branch, (count, _) in enumerate(branch_pieces):
         last = first[branch] + count - 1
         x0, y0, x1, y1 = (top_contact if count % 2 else bottom_contact)(last)
         if count % 2:
-            box(METAL1, x0, y0, x1, block_height - 0.5)
+            box(top, METAL1, x0, y0, x1, block_height - 0.5)
         else:
-            box(METAL1, x0, 0.5, x1, y1)
+            box(top, METAL1, x0, 0.5, x1, y1)
 
     # dummies, both ends into the side of the ring
     for index, edge in ((0, 0.5), (len(lengths) - 1, block_width - 0.5)):
         for ends in (bottom_contact, top_contact):
             x0, y0, x1, y1 = ends(index)
-            box(METAL1, min(x0, edge), y0, max(x1, edge), y1)
+            box(top, METAL1, min(x0, edge), y0, max(x1, edge), y1)
 
     # ------------------------------------------------------------------------
     # Switches
@@ -129,33 +124,33 @@ def draw_rbank(pcell):
 
         # gate contact
         for gate in (0.34, 0.85):
-            box(GATPOLY, sx + gate, sy - 0.30, sx + gate + 0.13, sy)
-            box(CONT, sx + gate - 0.015, sy - 0.56, sx + gate + 0.145, sy - 0.40)
-        box(GATPOLY, sx + 0.255, sy - 0.66, sx + 1.065, sy - 0.30)
-        box(METAL1, sx + 0.275, sy - 1.50, sx + 1.045, sy - 0.35)
+            box(top, GATPOLY, sx + gate, sy - 0.30, sx + gate + 0.13, sy)
+            box(top, CONT, sx + gate - 0.015, sy - 0.56, sx + gate + 0.145, sy - 0.40)
+        box(top, GATPOLY, sx + 0.255, sy - 0.66, sx + 1.065, sy - 0.30)
+        box(top, METAL1, sx + 0.275, sy - 1.50, sx + 1.045, sy - 0.35)
         stack(sx + 0.275, sy - 1.45, sx + 1.045, sy - 0.75, (1, 2, 3))
         centre = sx + 0.66
-        box(METAL3, centre - 0.3, 1.0, centre + 0.3, sy - 1.0)
+        box(top, METAL3, centre - 0.3, 1.0, centre + 0.3, sy - 1.0)
         pad(f"RG{branch}", centre, 1.0)
 
         # drain to the first piece
         top_y = sy + finger
         for strip in (0.07, 1.09):
-            box(METAL1, sx + strip, top_y, sx + strip + 0.16, top_y + 0.5)
-        box(METAL1, sx + 0.07, top_y + 0.2, sx + 1.25, top_y + 0.5)
+            box(top, METAL1, sx + strip, top_y, sx + strip + 0.16, top_y + 0.5)
+        box(top, METAL1, sx + 0.07, top_y + 0.2, sx + 1.25, top_y + 0.5)
         x0, _, x1, y1 = bottom_contact(first[branch])
-        box(METAL1, x0, top_y + 0.2, x1, y1)
+        box(top, METAL1, x0, top_y + 0.2, x1, y1)
 
         # source to the RFIN bus
-        box(METAL1, sx + 0.545, sy + 0.4, sx + 0.775, sy + 1.2)
+        box(top, METAL1, sx + 0.545, sy + 0.4, sx + 0.775, sy + 1.2)
         for y in (0.5, 0.91):
-            box(VIA1, sx + 0.565, sy + y, sx + 0.755, sy + y + 0.19)
+            box(top, VIA1, sx + 0.565, sy + y, sx + 0.755, sy + y + 0.19)
 
     # ------------------------------------------------------------------------
     # RFIN bus and ports
     # ------------------------------------------------------------------------
     bus_y = switch_y + 0.8
-    box(METAL2, strip_x(first[0]) - 0.2, bus_y - 0.4, block_width, bus_y + 0.4)
+    box(top, METAL2, strip_x(first[0]) - 0.2, bus_y - 0.4, block_width, bus_y + 0.4)
     stack(block_width - 2, bus_y - 1, block_width, bus_y + 1, (2, 3))
     pad("RFIN", block_width - 1, bus_y)
 

@@ -5,6 +5,7 @@
 import gdstk
 
 import kit
+from kit import box, cuts, snap
 from kit import ACTIV, CONT, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2
 from kit import GATPOLY as POLY
 from kit import M3_PIN as M3PIN
@@ -14,7 +15,6 @@ from kit import M3_TEXT as M3TEXT
 # Dimensions (um)
 # ----------------------------------------------------------------------------
 
-GRID        = 0.005
 COLUMNS     = 2
 COLUMN      = 8.60      # column pitch, one 4-finger row and a 0.58 lane
 ROW         = 1.63      # row pitch, tap strips shared by neighbouring rows
@@ -37,43 +37,19 @@ CHANNEL     = 2.60      # pitch of the gate lines to the bottom edge
 BRANCHES = [(2, 1), (4, 2), (8, 4), (16, 8), (32, 16)]
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def array(cell, layer, x0, y0, x1, y1, size, space, margin=0.0):
-    """Cuts of one size, centred in a box, as many as fit."""
-    pitch = size + space
-    columns = int((x1 - x0 - 2 * margin + space) / pitch + 1e-6)
-    rows = int((y1 - y0 - 2 * margin + space) / pitch + 1e-6)
-    if columns < 1 or rows < 1:
-        return
-    left = (x0 + x1 - columns * pitch + space) / 2
-    bottom = (y0 + y1 - rows * pitch + space) / 2
-    for i in range(columns):
-        for j in range(rows):
-            x, y = left + i * pitch, bottom + j * pitch
-            box(cell, layer, x, y, x + size, y + size)
-
-
 def via1(cell, x0, y0, x1, y1):
-    array(cell, VIA1, x0, y0, x1, y1, 0.19, 0.22)
+    cuts(cell, VIA1, x0, y0, x1, y1, 0.19, 0.22)
 
 
 def via2(cell, x0, y0, x1, y1):
-    array(cell, VIA2, x0, y0, x1, y1, 0.19, 0.41, 0.1)
+    cuts(cell, VIA2, x0, y0, x1, y1, 0.19, 0.41, 0.1)
 
 
 def substrate_tap(cell, x0, y0, x1, y1):
     box(cell, ACTIV, x0, y0, x1, y1)
     box(cell, PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
     box(cell, METAL1, x0, y0, x1, y1)
-    array(cell, CONT, x0, y0, x1, y1, 0.16, 0.20, 0.07)
+    cuts(cell, CONT, x0, y0, x1, y1, 0.16, 0.20, 0.07)
 
 
 def place(cell, device, x, y):
@@ -169,7 +145,7 @@ def draw_well(cell, device, x0, y0, rows, dummy=False):
         box(cell, ACTIV, xa - 0.30, yt, last + 0.30, yt + TAP_H)
         if dummy:
             box(cell, METAL1, xa - 0.435, yt + 0.07, last + 0.30, yt + 0.23)
-            array(cell, CONT, xa - 0.23, yt + 0.07, last + 0.23, yt + 0.23, 0.16, 0.20)
+            cuts(cell, CONT, xa - 0.23, yt + 0.07, last + 0.23, yt + 0.23, 0.16, 0.20)
     lanes = [xa + c * COLUMN - 0.29 for c in range(COLUMNS)]
     if dummy:
         # gate, S/D and well all on one net
