@@ -5,45 +5,22 @@
 * ----------------------------------------------------------------------------
 * Varactor unit
 * ----------------------------------------------------------------------------
-* Sixteen 0.5 um fingers in four rows of four. Every row has an n-well tap
-* strip along both finger ends, one 0.33 um from the active edge and one
-* beyond the gate contacts, 0.50 um away. Short fingers keep the well path
-* short, and 1.55 um of gate length gives a swing of 4.4 over VTUNE.
+* Sixteen 0.5 um fingers, drawn as two rows of two four-finger devices. Every
+* row has an n-well tap strip along both finger ends, one 0.33 um from the
+* active edge and one beyond the gate contacts, 0.50 um away. Short fingers
+* keep the well path short, and 1.55 um of gate length gives a swing of 4.4
+* over VTUNE.
 *
 * The compact model takes the accumulation charge out through an ideal bulk
-* pin, so the well tap carries the n-well path that it leaves out. Each
-* finger is a line shorted at both ends (R/12), and the charge then dips
-* under the trench to the tap strips (gap plus an estimated 0.30 um). The
-* n-well sheet resistance is not given by the kit and is taken as 1 kohm/sq.
-* The gate resistance is the salicided poly (7 ohm/sq, fed from one end,
-* R/3), the poly contacts (15 ohm each) and 0.25 ohm of Metal1 strap. It is
-* in series with the same capacitance, so the tap carries both. The tap is
-* an ntap1, a resistor in simulation and a wire in LVS, and the extracted
-* netlist writes the same resistance from the drawn geometry.
+* pin, so the well tap carries the n-well path that it leaves out, in series
+* with the gate resistance. The tap is an ntap1, a resistor in simulation and
+* a wire in LVS. Its R holds for the drawn gate length only.
 
 .subckt pirf_varunit G X l=1.55u
-.param wf       = 0.5u
-.param nf       = 16
-.param rows     = 4
-.param z1       = 0.34u
-.param z2       = 0.38u
-.param gap_open = 0.33u
-.param gap_gate = 0.50u
-.param trench   = 0.30u
-.param rsh_well = 1000
-.param rsh_poly = 7
-.param r_cont   = 15
-.param r_strap  = 0.25
-.param n_cont   = {max(1, floor((l - 0.14u + 0.18u)/0.34u))}
-.param row_len  = {2*z1 + nf/rows*l + (nf/rows - 1)*z2}
-.param d_open   = {gap_open + trench}
-.param d_gate   = {gap_gate + trench}
-.param r_well   = {rsh_well*(wf/(12*l*nf) + d_open*d_gate/(d_open + d_gate)/(rows*row_len))}
-.param r_gate   = {(rsh_poly*wf/(3*l) + r_cont/n_cont)/nf + r_strap}
-
-XM   X     G     X     WELL  sg13_lv_pmos  w={nf*wf}  l={l}  ng={nf}
+XM   X     G     X     WELL  sg13_lv_pmos  w=8u  l={l}  ng=16
 +    as=2.12p  ad=1.52p  ps=20.48u  pd=14.08u
-XT   WELL  X     ntap1  R={r_well + r_gate}
+* r_unit of the drawn unit, computed by layout/varbank.py
+XT   WELL  X     ntap1  R=13.198
 .ends pirf_varunit
 
 * ----------------------------------------------------------------------------
@@ -68,7 +45,7 @@ XT   WELL  X     ntap1  R={r_well + r_gate}
 
 .subckt pirf_varbank TANK VG0 VG1 VG2 VG3 VG4 VSS
 
-* branch 0, well 18.76 x 4.04 um as drawn
+* branch 0, well 17.24 x 4.04 um as drawn
 XV0_0   TANK  X0    pirf_varunit
 XS0     X0    VG0   VSS   VSS   sg13_lv_nmos  w=25.3u   l=0.13u  ng=11
 +       as=5.152p   ad=5.152p   ps=32.08u   pd=32.08u
@@ -77,7 +54,7 @@ XH0B    H0A   H0B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH0C    H0B   H0C   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH0D    H0C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
 
-* branch 1, well 18.76 x 7.30 um as drawn
+* branch 1, well 17.24 x 7.30 um as drawn
 XV1_0   TANK  X1    pirf_varunit
 XV1_1   TANK  X1    pirf_varunit
 XS1     X1    VG1   VSS   VSS   sg13_lv_nmos  w=50.6u   l=0.13u  ng=22
@@ -87,7 +64,7 @@ XH1B    H1A   H1B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH1C    H1B   H1C   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH1D    H1C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
 
-* branch 2, well 18.76 x 13.82 um as drawn
+* branch 2, well 17.24 x 13.82 um as drawn
 XV2_0   TANK  X2    pirf_varunit
 XV2_1   TANK  X2    pirf_varunit
 XV2_2   TANK  X2    pirf_varunit
@@ -99,7 +76,7 @@ XH2B    H2A   H2B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH2C    H2B   H2C   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH2D    H2C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
 
-* branch 3, well 18.76 x 26.86 um as drawn
+* branch 3, well 17.24 x 26.86 um as drawn
 XV3_0   TANK  X3    pirf_varunit
 XV3_1   TANK  X3    pirf_varunit
 XV3_2   TANK  X3    pirf_varunit
@@ -115,7 +92,7 @@ XH3B    H3A   H3B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH3C    H3B   H3C   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH3D    H3C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
 
-* branch 4, well 18.76 x 52.94 um as drawn
+* branch 4, well 17.24 x 52.94 um as drawn
 XV4_0   TANK  X4    pirf_varunit
 XV4_1   TANK  X4    pirf_varunit
 XV4_2   TANK  X4    pirf_varunit

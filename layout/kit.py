@@ -49,7 +49,7 @@ def box(cell, layer, x0, y0, x1, y1):
 
 
 def cuts(cell, layer, x0, y0, x1, y1, size, space, margin=0.0):
-    # Centred array of square cuts, at least one
+    # Centred array of square cuts, at least one; returns the count
     x0, x1 = sorted((x0, x1))
     y0, y1 = sorted((y0, y1))
     pitch = size + space
@@ -61,6 +61,7 @@ def cuts(cell, layer, x0, y0, x1, y1, size, space, margin=0.0):
         for j in range(ny):
             x, y = left + i * pitch, bottom + j * pitch
             box(cell, layer, x, y, x + size, y + size)
+    return nx * ny
 
 
 def devices(pcell, prefix):

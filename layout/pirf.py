@@ -219,16 +219,32 @@ def draw_pirf(pcell):
 
 
 # ============================================================================
-# Well geometry for the extracted netlist
+# Drawn records for the extracted netlist
 # ============================================================================
 # Extraction is capacitance only, and Magic leaves the well taps out, so the
-# varactor unit's series resistance and each well's junction and substrate
-# branch are computed here from what was drawn and written beside the GDS.
+# varactor unit's series resistance, the wells, the switch diffusions and the
+# substrate taps of the bank are written beside the GDS as drawn. Each row
+# starts with its kind, then the branch ("-" for none), then its fields.
+# Boxes are x0 y0 x1 y1 in um in the pirf_varbank cell's own frame.
 
 def write_wells(path):
-    rows = ["# branch  units  well_w_um  well_l_um  r_unit_ohm"]
-    for branch, (units, width, height) in sorted(varbank.WELLS.items()):
-        rows.append(f"{branch}  {units}  {width:.3f}  {height:.3f}  {varbank.unit_resistance():.3f}")
+    drawn = varbank.DRAWN
+    unit = drawn["unit"]
+
+    def corners(values):
+        return "  ".join(f"{value:.3f}" for value in values)
+
+    rows = ["# kind    branch  fields",
+            f"unit      -       fingers={varbank.UNIT_FINGERS} finger_w={varbank.FINGER_W:g} "
+            f"l={varbank.GATE_L:g} r_unit={unit['r_unit']:.3f} r_well={unit['r_well']:.3f} "
+            f"r_gate={unit['r_gate']:.3f}"]
+    for branch, well in sorted(drawn["wells"].items()):
+        rows.append(f"well      {branch}       units={well['units']}  {corners(well['box'])}")
+    for branch, switch in sorted(drawn["switches"].items()):
+        rows.append(f"switch    {branch}       fingers={switch['fingers']} "
+                    f"finger_w={switch['finger_w']:g}  {corners(switch['box'])}")
+    for tap in drawn["taps"]:
+        rows.append(f"tap       -       {corners(tap)}")
     with open(path, "w") as handle:
         handle.write("\n".join(rows) + "\n")
 

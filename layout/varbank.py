@@ -12,29 +12,57 @@ from kit import M3_PIN as M3PIN
 from kit import M3_TEXT as M3TEXT
 
 # ----------------------------------------------------------------------------
+# Varactor unit
+# ----------------------------------------------------------------------------
+# Every well dimension, the unit's resistance and the records follow from
+# these. A unit fills whole rows of COLUMNS devices of DEVICE_FINGERS each.
+
+GATE_L         = 1.55
+FINGER_W       = 0.5
+UNIT_FINGERS   = 16
+DEVICE_FINGERS = 4
+COLUMNS        = 2
+
+# ----------------------------------------------------------------------------
 # Dimensions (um)
 # ----------------------------------------------------------------------------
 
-COLUMNS     = 2
-COLUMN      = 8.60      # column pitch, one 4-finger row and a 0.58 lane
-ROW         = 1.63      # row pitch, tap strips shared by neighbouring rows
-ROW_ACTIV   = 8.02
-FINGER_STEP = 1.93
-GATE_L      = 1.55
-TAP_H       = 0.30
-WELL_X      = 0.54      # NWell to the first row Activ
-WELL_Y      = 0.87
-XK_MARGIN   = 1.60      # last row Activ to NWell, holds the Xk spine
-SWITCH_ROW  = 3.20
-FINGERS     = 11        # switch fingers per row, 2.3 um each
-RES_PITCH   = 1.40
-RING        = 0.50      # substrate tap strip width
-RING_GAP    = 0.95      # tap strip to NWell, Activ or resistor
-SPINE_W     = 3.00      # TANK strip on the left edge
-CHANNEL     = 2.60      # pitch of the gate lines to the bottom edge
+FINGER_STEP  = GATE_L + 0.38   # S/D pitch of the kit's pmos
+TAP_H        = 0.30
+GAP_OPEN     = 0.33            # pSD enclosure of the gate, then pSD to the tap
+GATE_EXT     = 0.41            # poly beyond the active under the gate contacts
+GAP_GATE     = 0.50            # TANK strap to the next row's S/D drops (M1.b)
+TAP_OVERHANG = 0.07            # tap strip beyond the row's active
+WELL_ACTIV   = 0.31            # NW.c
+WELL_TAP     = 0.24            # NW.e
+LANE         = 0.58            # between columns, holds a TANK lane
+ROW_X        = 0.54            # first row active, keeps the first lane under the TANK strip
+STRIPE_W     = 0.60            # Metal3 TANK stripe over a lane
+BAR_ROWS     = 8               # rows between Metal3 TANK bars
+SWITCH_ROW   = 3.20
+FINGERS      = 11              # switch fingers per row, 2.3 um each
+RES_PITCH    = 1.40
+RING         = 0.50            # substrate tap strip width
+RING_GAP     = 0.95            # tap strip to NWell, Activ or resistor
+TANK_W       = 3.00            # TANK strip on the left edge
+CHANNEL      = 2.60            # pitch of the gate lines to the bottom edge
 
-# Varactor rows and switch rows of each branch
-BRANCHES = [(2, 1), (4, 2), (8, 4), (16, 8), (32, 16)]
+ROW_ACTIV  = DEVICE_FINGERS * FINGER_STEP + 0.30
+COLUMN     = ROW_ACTIV + LANE
+ROW        = TAP_H + GAP_OPEN + FINGER_W + GAP_GATE
+ROW_LENGTH = (COLUMNS - 1) * COLUMN + ROW_ACTIV
+UNIT_ROWS  = UNIT_FINGERS // (DEVICE_FINGERS * COLUMNS)
+WELL_X     = max(WELL_ACTIV, TAP_OVERHANG + WELL_TAP)
+WELL_Y     = WELL_TAP + TAP_H + GAP_OPEN
+WELL_LEFT  = ROW_X - WELL_X
+WELL_RIGHT = ROW_X + ROW_LENGTH + WELL_X
+XK_SPINE   = (ROW_X + ROW_LENGTH + 0.05, ROW_X + ROW_LENGTH + 1.05)
+
+if UNIT_ROWS * DEVICE_FINGERS * COLUMNS != UNIT_FINGERS:
+    raise ValueError("a varactor unit must fill whole rows")
+
+# Switch rows of each branch, branch k holding 2^k units
+SWITCH_ROWS = [1, 2, 4, 8, 16]
 
 
 def via1(cell, x0, y0, x1, y1):
@@ -50,140 +78,182 @@ def substrate_tap(cell, x0, y0, x1, y1):
     box(cell, PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
     box(cell, METAL1, x0, y0, x1, y1)
     cuts(cell, CONT, x0, y0, x1, y1, 0.16, 0.20, 0.07)
+    DRAWN["taps"].append((x0, y0, x1, y1))
 
 
 def place(cell, device, x, y):
     cell.add(gdstk.Reference(device, (snap(x), snap(y))))
 
 
+def footprint(device, layer):
+    shapes = [p.bounding_box() for p in device.polygons if (p.layer, p.datatype) == layer]
+    return (min(b[0][0] for b in shapes), min(b[0][1] for b in shapes),
+            max(b[1][0] for b in shapes), max(b[1][1] for b in shapes))
+
+
 # ----------------------------------------------------------------------------
 # Varactor well
 # ----------------------------------------------------------------------------
-# Rows of four 0.5 um fingers, two columns wide. Each S/D finger drops onto
-# the tap strip below its row with one contact and goes up to a Metal2 Xk
-# strap through a via in the open gap. The gate contacts carry a Metal1
-# TANK strap, taken up in the two lanes to Metal3 stripes that join the
-# TANK strip on the left. Metal1 runs along the tap strips only on the top
-# one, because a continuous Xk line beside each TANK strap doubled the
-# TANK to Xk wiring capacitance.
+# Rows of COLUMNS devices side by side, each row between two n-well tap
+# strips that neighbouring rows share. Each S/D finger drops onto the tap
+# strip below its row with one contact and goes up to a Metal2 Xk strap
+# through a via in the open gap. The straps stay in that gap, off the gates,
+# and end on the Xk spine beside the well. The gate contacts carry a Metal1
+# TANK strap, taken up to Metal2 and Metal3 in a lane left of every device.
+# The first lane lies under the TANK strip, and the others rise to narrow
+# Metal3 stripes joined to the strip by bars. Metal1 runs along a tap strip
+# only on the top one, because a continuous Xk line beside each TANK strap
+# doubled the TANK to Xk wiring capacitance.
+#
+# The n-well edge keeps the kit's minimum enclosure of the row actives and
+# tap strips. Metal needs no well under it, so the Xk spine sits outside.
+
+DRAWN = {"wells": {}, "switches": {}, "taps": [], "unit": None}
+
+
+def draw_row(cell, device, yr, dummy, shapes):
+    xa, last = ROW_X, ROW_X + ROW_LENGTH
+    gate = yr + FINGER_W + 0.26
+    tap = yr - GAP_OPEN - TAP_H / 2
+    box(cell, PSD, xa - 0.18, yr - 0.30, last + 0.18, gate + 0.17)
+    box(cell, METAL1, xa - 0.435, gate - 0.08, last - 0.2, gate + 0.08)
+    for c in range(COLUMNS):
+        xc = xa + c * COLUMN
+        place(cell, device, xc, yr)
+        shapes["activ"].append((xc, yr, xc + ROW_ACTIV, yr + FINGER_W))
+        for f in range(DEVICE_FINGERS):
+            xg = xc + 0.34 + f * FINGER_STEP
+            box(cell, POLY, xg, yr + FINGER_W, xg + GATE_L, yr + FINGER_W + GATE_EXT)
+            count = cuts(cell, CONT, xg, gate - 0.08, xg + GATE_L, gate + 0.08, 0.16, 0.18, 0.07)
+            shapes["gates"].append(((xg, yr, xg + GATE_L, yr + FINGER_W), count))
+        for s in range(DEVICE_FINGERS + 1):
+            xs = xc + 0.07 + s * FINGER_STEP
+            box(cell, METAL1, xs, tap - 0.13, xs + 0.16, yr)
+            if not dummy:
+                box(cell, CONT, xs, tap - 0.08, xs + 0.16, tap + 0.08)
+                box(cell, METAL1, xs - 0.065, yr - 0.30, xs + 0.225, yr - 0.08)
+                box(cell, VIA1, xs - 0.015, yr - 0.285, xs + 0.175, yr - 0.095)
+
+
+def draw_well(cell, device, y0, rows, dummy=False):
+    xa, last = ROW_X, ROW_X + ROW_LENGTH
+    ya = y0 + WELL_Y
+    x0, x1 = WELL_LEFT, WELL_RIGHT
+    y1 = y0 + rows * ROW + 2 * WELL_TAP + TAP_H
+    box(cell, NWELL, x0, y0, x1, y1)
+    shapes = {"activ": [], "gates": [], "taps": [], "well": (x0, y0, x1, y1)}
+    for r in range(rows):
+        draw_row(cell, device, ya + r * ROW, dummy, shapes)
+
+    # n-well tap strips
+    fingers = [xa + c * COLUMN + 0.07 + s * FINGER_STEP
+               for c in range(COLUMNS) for s in range(DEVICE_FINGERS + 1)]
+    for j in range(rows + 1):
+        yt = ya - GAP_OPEN - TAP_H + j * ROW
+        box(cell, ACTIV, xa - TAP_OVERHANG, yt, last + TAP_OVERHANG, yt + TAP_H)
+        shapes["taps"].append((xa - TAP_OVERHANG, yt, last + TAP_OVERHANG, yt + TAP_H))
+        if dummy:
+            box(cell, METAL1, xa - 0.435, yt + 0.07, last + 0.435, yt + 0.23)
+            cuts(cell, CONT, xa, yt + 0.07, last, yt + 0.23, 0.16, 0.20)
+    lanes = [xa + c * COLUMN - 0.29 for c in range(COLUMNS)]
+    if dummy:
+        # gate, S/D and well all on one net
+        bottom, top = shapes["taps"][0][1], shapes["taps"][-1][1]
+        for xl in lanes + [last + 0.29]:
+            box(cell, METAL1, xl - 0.145, bottom + 0.07, xl + 0.145, top + 0.23)
+        return shapes
+
+    # top tap strip, tied to the Xk spine
+    yt = ya - GAP_OPEN - TAP_H + rows * ROW
+    middle = sum(XK_SPINE) / 2
+    for xs in fingers:
+        box(cell, CONT, xs, yt + 0.07, xs + 0.16, yt + 0.23)
+    box(cell, METAL1, fingers[0] - 0.05, yt + 0.07, middle + 0.145, yt + 0.23)
+    box(cell, METAL1, middle - 0.145, yt + 0.045, middle + 0.145, yt + 0.255)
+    box(cell, VIA1, middle - 0.095, yt + 0.055, middle + 0.095, yt + 0.245)
+
+    # Xk straps and spine
+    for r in range(rows):
+        yr = ya + r * ROW
+        box(cell, METAL2, xa - 0.05, yr - 0.335, XK_SPINE[1], yr - 0.045)
+    box(cell, METAL2, XK_SPINE[0], y0 + 0.3, XK_SPINE[1], y1 - 0.15)
+    box(cell, METAL3, XK_SPINE[0], y0 + 0.3, XK_SPINE[1], y1 - 0.3)
+    via2(cell, XK_SPINE[0], y0 + 0.3, XK_SPINE[1], y1 - 0.3)
+
+    # TANK lanes, stripes and bars
+    for r in range(rows):
+        gate = ya + r * ROW + FINGER_W + 0.26
+        for xl in lanes:
+            box(cell, METAL1, xl - 0.145, gate - 0.105, xl + 0.145, gate + 0.105)
+            box(cell, VIA1, xl - 0.095, gate - 0.095, xl + 0.095, gate + 0.095)
+            box(cell, METAL2, xl - 0.2, gate - 0.2, xl + 0.2, gate + 0.2)
+            box(cell, VIA2, xl - 0.095, gate - 0.095, xl + 0.095, gate + 0.095)
+    if COLUMNS > 1:
+        for xl in lanes[1:]:
+            box(cell, METAL3, xl - STRIPE_W / 2, y0 + 0.5, xl + STRIPE_W / 2, y1 - 0.5)
+        for r in list(range(0, rows, BAR_ROWS)) + [rows - 1]:
+            gate = ya + r * ROW + FINGER_W + 0.26
+            box(cell, METAL3, 0, gate - 0.25, lanes[-1] + STRIPE_W / 2, gate + 0.35)
+    return shapes
+
 
 # ----------------------------------------------------------------------------
 # Unit series resistance
 # ----------------------------------------------------------------------------
 # The compact model takes the accumulation charge out through an ideal bulk
-# pin. Each 0.5 um finger is an n-well line shorted at both ends (R/12), and
-# the charge then dips under the trench to the tap strips on both sides of
-# its row, 0.33 um away on the open side and 0.50 um on the gate-contact
-# side, plus an estimated 0.30 um of trench. The kit gives no n-well sheet
-# resistance, so 1 kohm/sq is taken. The gate adds salicided poly fed from
-# one end (R/3), four contacts a finger and the Metal1 strap. A unit is two
-# rows of two four-finger devices.
+# pin, so the unit's tap carries the n-well path, taken here from the well
+# of branch 0 as drawn. A finger with a tap strip along both ends is an
+# n-well line shorted at both ends (R/12 of its W/L squares), one fed from
+# one end only is R/3. The charge then dips under the trench to each tap
+# strip along the row's active, across the gap plus an estimated 0.30 um
+# of trench. The kit gives no n-well sheet resistance, so 1 kohm/sq is
+# taken. The gate adds salicided poly fed from one end (R/3), the contacts
+# drawn on each finger and the Metal1 strap.
 
-WELLS = {}
-
-RSH_WELL   = 1000.0
-RSH_POLY   = 7.0
-R_CONTACT  = 15.0
-R_STRAP    = 0.25
-FINGER_W   = 0.5
-UNIT_ROWS  = 4
-GAP_OPEN   = 0.33
-GAP_GATE   = ROW - FINGER_W - TAP_H - GAP_OPEN
-TRENCH     = 0.30
-GATE_CUTS  = 4
+RSH_WELL  = 1000.0
+RSH_POLY  = 7.0
+R_CONTACT = 15.0
+R_STRAP   = 0.25
+TRENCH    = 0.30
+REACH     = 1.0      # largest active to tap strip gap that still feeds
 
 
-def unit_resistance():
-    fingers = 16
-    d_open, d_gate = GAP_OPEN + TRENCH, GAP_GATE + TRENCH
-    r_well = RSH_WELL * (FINGER_W / (12 * GATE_L * fingers)
-                         + d_open * d_gate / (d_open + d_gate) / (UNIT_ROWS * ROW_ACTIV))
-    r_gate = (RSH_POLY * FINGER_W / (3 * GATE_L) + R_CONTACT / GATE_CUTS) / fingers + R_STRAP
-    return r_well + r_gate
+def parallel(values):
+    return 1.0 / sum(1.0 / value for value in values)
 
 
-def well_size(rows):
-    width = WELL_X + (COLUMNS - 1) * COLUMN + ROW_ACTIV + XK_MARGIN
-    return width, rows * ROW + 0.78
+def facing(edge, taps, x0, x1, below):
+    # Gap from an active edge to the tap strip that runs along it
+    gaps = []
+    for tx0, ty0, tx1, ty1 in taps:
+        if tx0 <= x0 and tx1 >= x1:
+            gap = edge - ty1 if below else ty0 - edge
+            if 0 < gap <= REACH:
+                gaps.append(gap)
+    return min(gaps) if gaps else None
 
 
-def draw_row(cell, device, xa, yr, dummy):
-    last = xa + (COLUMNS - 1) * COLUMN + ROW_ACTIV
-    box(cell, PSD, xa - 0.18, yr - 0.30, last + 0.18, yr + 0.93)
-    box(cell, METAL1, xa - 0.435, yr + 0.68, last - 0.2, yr + 0.84)
-    for c in range(COLUMNS):
-        xc = xa + c * COLUMN
-        place(cell, device, xc, yr)
-        for f in range(4):
-            xg = xc + 0.34 + f * FINGER_STEP
-            box(cell, POLY, xg, yr + 0.5, xg + GATE_L, yr + 0.91)
-            for k in range(4):
-                xk = xg + 0.185 + 0.34 * k
-                box(cell, CONT, xk, yr + 0.68, xk + 0.16, yr + 0.84)
-        for s in range(5):
-            xs = xc + 0.07 + s * FINGER_STEP
-            box(cell, METAL1, xs, yr - 0.61, xs + 0.16, yr)
-            if not dummy:
-                box(cell, CONT, xs, yr - 0.56, xs + 0.16, yr - 0.40)
-                box(cell, METAL1, xs - 0.065, yr - 0.30, xs + 0.225, yr - 0.08)
-                box(cell, VIA1, xs - 0.015, yr - 0.285, xs + 0.175, yr - 0.095)
+def unit_resistance(shapes, units):
+    taps = shapes["taps"]
+    fingers, gates = [], []
+    for (x0, y0, x1, y1), count in shapes["gates"]:
+        fed = [facing(y0, taps, x0, x1, True), facing(y1, taps, x0, x1, False)]
+        ends = sum(gap is not None for gap in fed)
+        if ends == 0:
+            raise ValueError(f"varactor finger at ({x0:.2f}, {y0:.2f}) has no n-well tap")
+        squares = (y1 - y0) / (x1 - x0)
+        fingers.append(RSH_WELL * squares / (12 if ends == 2 else 3))
+        gates.append(RSH_POLY * squares / 3 + R_CONTACT / count)
 
+    paths = []
+    for x0, y0, x1, y1 in shapes["activ"]:
+        for gap in (facing(y0, taps, x0, x1, True), facing(y1, taps, x0, x1, False)):
+            if gap is not None:
+                paths.append(RSH_WELL * (gap + TRENCH) / (x1 - x0))
 
-def draw_well(cell, device, x0, y0, rows, dummy=False):
-    xa, ya = x0 + WELL_X, y0 + WELL_Y
-    width, height = well_size(rows)
-    x1, y1 = x0 + width, y0 + height
-    last = xa + (COLUMNS - 1) * COLUMN + ROW_ACTIV
-    box(cell, NWELL, x0, y0, x1, y1)
-    for r in range(rows):
-        draw_row(cell, device, xa, ya + r * ROW, dummy)
-
-    # n-well tap strips
-    fingers = [xa + c * COLUMN + 0.07 + s * FINGER_STEP for c in range(COLUMNS) for s in range(5)]
-    for j in range(rows + 1):
-        yt = ya - 0.63 + j * ROW
-        box(cell, ACTIV, xa - 0.30, yt, last + 0.30, yt + TAP_H)
-        if dummy:
-            box(cell, METAL1, xa - 0.435, yt + 0.07, last + 0.30, yt + 0.23)
-            cuts(cell, CONT, xa - 0.23, yt + 0.07, last + 0.23, yt + 0.23, 0.16, 0.20)
-    lanes = [xa + c * COLUMN - 0.29 for c in range(COLUMNS)]
-    if dummy:
-        # gate, S/D and well all on one net
-        for xl in lanes + [last + 0.29]:
-            box(cell, METAL1, xl - 0.145, ya - 0.56, xl + 0.145, ya - 0.63 + rows * ROW + 0.23)
-        return x1, y1
-
-    # top tap strip, tied to the Xk spine
-    yt = ya - 0.63 + rows * ROW
-    for xs in fingers:
-        box(cell, CONT, xs, yt + 0.07, xs + 0.16, yt + 0.23)
-    box(cell, METAL1, fingers[0] - 0.05, yt + 0.07, x1 - 0.455, yt + 0.23)
-    box(cell, METAL1, x1 - 0.745, yt + 0.045, x1 - 0.455, yt + 0.255)
-    box(cell, VIA1, x1 - 0.695, yt + 0.055, x1 - 0.505, yt + 0.245)
-
-    # Xk straps and spine
-    spine = (last + 0.35, x1 - 0.15)
-    for r in range(rows):
-        yr = ya + r * ROW
-        box(cell, METAL2, xa - 0.05, yr - 0.45, spine[1], yr + 0.35)
-    box(cell, METAL2, spine[0], y0 + 0.3, spine[1], y1 - 0.15)
-    box(cell, METAL3, spine[0], y0 + 0.3, spine[1], y1 - 0.3)
-    via2(cell, spine[0], y0 + 0.3, spine[1], y1 - 0.3)
-
-    # TANK lanes, stripes and bars
-    for r in range(rows):
-        yr = ya + r * ROW
-        for xl in lanes:
-            box(cell, METAL1, xl - 0.145, yr + 0.655, xl + 0.145, yr + 0.865)
-            box(cell, VIA1, xl - 0.095, yr + 0.665, xl + 0.095, yr + 0.855)
-            box(cell, METAL2, xl - 0.2, yr + 0.56, xl + 0.2, yr + 0.96)
-            box(cell, VIA2, xl - 0.095, yr + 0.665, xl + 0.095, yr + 0.855)
-    stripe = lanes[-1] + 1.25
-    box(cell, METAL3, lanes[-1] - 1.25, y0 + 0.5, stripe, y1 - 0.5)
-    for r in list(range(0, rows, 8)) + [rows - 1]:
-        yr = ya + r * ROW
-        box(cell, METAL3, 0, yr + 0.42, stripe, yr + 1.16)
-    return x1, y1
+    r_well = units * (parallel(fingers) + parallel(paths))
+    r_gate = units * parallel(gates) + R_STRAP
+    return {"r_unit": r_well + r_gate, "r_well": r_well, "r_gate": r_gate}
 
 
 # ----------------------------------------------------------------------------
@@ -260,23 +330,25 @@ def draw_switch(cell, device, xs, ys, count, vss_end, gate_end):
 def draw_varbank(pcell):
     cell = gdstk.Cell("pirf_varbank")
     device = kit.devices(pcell, "pirf_varbank")
+    DRAWN.update(wells={}, switches={}, taps=[], unit=None)
 
-    varactor = device("pmos", {"w": "2u", "l": "1.55u", "ng": 4})
+    varactor = device("pmos", {"w": f"{FINGER_W * DEVICE_FINGERS:g}u", "l": f"{GATE_L:g}u",
+                               "ng": DEVICE_FINGERS})
     hold = device("rhigh", {"w": "0.5u", "l": "7.62u", "b": 0})
     switch = device("nmos", {"w": f"{2.3 * FINGERS:.1f}u", "l": "0.13u", "ng": FINGERS})
+    switch_activ = footprint(switch, ACTIV)
 
-    well_width = well_size(1)[0]
-    xs = well_width + RING_GAP + RING + 1.65
+    xs = WELL_RIGHT + RING_GAP + RING + 1.65
     spine_left, spine_right = xs + 2.95, xs + 12.5
-    ring_left = SPINE_W + 0.5
+    ring_left = TANK_W + 0.5
     rings = []
 
     # bottom dummy
     y = 0.5
     rings.append(y)
     y += RING + RING_GAP
-    top = draw_well(cell, varactor, 0, y, 1, dummy=True)[1]
-    box(cell, METAL1, ring_left + 0.1, y - RING_GAP - 0.1, ring_left + 0.6, y + 0.54)
+    top = draw_well(cell, varactor, y, 1, dummy=True)["well"][3]
+    box(cell, METAL1, ring_left + 0.1, y - RING_GAP - 0.1, ring_left + 0.6, y + WELL_TAP + TAP_H)
     y = top + RING_GAP
     rings.append(y)
     y += RING + RING_GAP
@@ -284,22 +356,29 @@ def draw_varbank(pcell):
     # branches, largest first
     tank_bottom = y
     gates = []
-    for k in reversed(range(len(BRANCHES))):
-        rows, count = BRANCHES[k]
-        well_top = draw_well(cell, varactor, 0, y, rows)[1]
-        WELLS[k] = (rows // 2, *well_size(rows))
+    for k in reversed(range(len(SWITCH_ROWS))):
+        units, count = 2**k, SWITCH_ROWS[k]
+        shapes = draw_well(cell, varactor, y, units * UNIT_ROWS)
+        well_top = shapes["well"][3]
+        DRAWN["wells"][k] = {"units": units, "box": shapes["well"]}
+        if k == 0:
+            DRAWN["unit"] = unit_resistance(shapes, units)
         ys = y + 0.3
         gate_end = spine_right + 1.9 + CHANNEL * k
         gates.append((k, draw_switch(cell, switch, xs, ys, count, spine_right, gate_end)))
+        top = ys + (count - 1) * SWITCH_ROW
+        DRAWN["switches"][k] = {"fingers": FINGERS * count, "finger_w": 2.3,
+                                "box": (xs + switch_activ[0], ys + switch_activ[1],
+                                        xs + switch_activ[2], top + switch_activ[3])}
         draw_hold(cell, hold, xs + 6.4, ys + 0.83, y - RING_GAP)
         box(cell, METAL2, xs + 5.0, ys + 0.1, xs + 6.9, ys + 1.0)
-        switch_top = ys + (count - 1) * SWITCH_ROW + 2.85
+        switch_top = top + 2.85
         band_top = max(well_top, ys + 9.06, switch_top)
 
         # Xk from the spine to the switch
-        box(cell, METAL3, well_width - 1.25, min(y + 0.3, ys), xs + 2.45, max(well_top - 0.3, switch_top))
+        box(cell, METAL3, XK_SPINE[0], min(y + 0.3, ys), xs + 2.45, max(well_top - 0.3, switch_top))
 
-        substrate_tap(cell, well_width + RING_GAP, y - RING_GAP, well_width + RING_GAP + RING,
+        substrate_tap(cell, WELL_RIGHT + RING_GAP, y - RING_GAP, WELL_RIGHT + RING_GAP + RING,
                       band_top + RING_GAP)
         y = band_top + RING_GAP
         rings.append(y)
@@ -307,8 +386,8 @@ def draw_varbank(pcell):
     tank_top = well_top
 
     # top dummy
-    top = draw_well(cell, varactor, 0, y, 1, dummy=True)[1]
-    box(cell, METAL1, ring_left + 0.1, y - RING_GAP - 0.1, ring_left + 0.6, y + 0.54)
+    top = draw_well(cell, varactor, y, 1, dummy=True)["well"][3]
+    box(cell, METAL1, ring_left + 0.1, y - RING_GAP - 0.1, ring_left + 0.6, y + WELL_TAP + TAP_H)
     y = top + RING_GAP
     rings.append(y)
 
@@ -320,12 +399,12 @@ def draw_varbank(pcell):
         via2(cell, spine_left + 0.3, yr - 0.05, spine_right - 0.3, yr + RING + 0.05)
 
     # TANK strip and VSS spine
-    box(cell, METAL3, 0, tank_bottom, SPINE_W, tank_top)
+    box(cell, METAL3, 0, tank_bottom, TANK_W, tank_top)
     box(cell, METAL3, spine_left, 0, spine_right, rings[-1] + RING)
     box(cell, METAL3, 0, 0, spine_right, 2.0)
 
     # gate lines to the bottom edge
-    ports = {"TANK": (0, tank_bottom, SPINE_W, tank_top), "VSS": (0, 0, spine_right, 2.0)}
+    ports = {"TANK": (0, tank_bottom, TANK_W, tank_top), "VSS": (0, 0, spine_right, 2.0)}
     for k, (low, high) in gates:
         xc = spine_right + 1.6 + CHANNEL * k
         box(cell, VIA2, xc - 0.095, low + 0.09, xc + 0.095, low + 0.28)
