@@ -17,8 +17,7 @@ from drive import draw_drive      # noqa: E402
 from rbank import draw_rbank      # noqa: E402
 import varbank                    # noqa: E402
 
-import kit                        # noqa: E402
-from kit import METAL3, METAL4, METAL5, VIA3  # noqa: E402
+from kit import METAL3, METAL4, METAL5, VIA3, box, cuts, snap  # noqa: E402
 
 # ============================================================================
 # Layers
@@ -34,7 +33,6 @@ TEXT   = {3: (30, 25), 4: (50, 25), 5: (67, 25)}
 # channel carries the gate lines, and the row above holds the resistor bank
 # at the RFIN side, the coupling block and the varactor bank on TANK.
 
-GRID      = 0.005
 CHANNEL   = 16.0      # drivers' top to the row of blocks
 ROW_FIRST = 3.0       # first channel row above the drivers
 ROW_PITCH = 2.0
@@ -44,27 +42,10 @@ GAP_CV    = 5.0       # coupling block to varactor bank, holds the TANK straps
 STRAP     = 2.0
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def cuts(cell, layer, x0, y0, x1, y1, size=0.19, space=0.22, margin=0.06):
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    kit.cuts(cell, layer, x0, y0, x1, y1, size, space, margin)
-
-
 def via34(cell, x, y, half=0.4):
     box(cell, METAL3, x - half, y - half, x + half, y + half)
     box(cell, METAL4, x - half, y - half, x + half, y + half)
-    cuts(cell, VIA3, x - half, y - half, x + half, y + half)
+    cuts(cell, VIA3, x - half, y - half, x + half, y + half, 0.19, 0.22, 0.06)
 
 
 def label(cell, name, level, x0, y0, x1, y1):
@@ -238,16 +219,32 @@ def draw_pirf(pcell):
 
 
 # ============================================================================
-# Well geometry for the extracted netlist
+# Drawn records for the extracted netlist
 # ============================================================================
 # Extraction is capacitance only, and Magic leaves the well taps out, so the
-# varactor unit's series resistance and each well's junction and substrate
-# branch are computed here from what was drawn and written beside the GDS.
+# varactor unit's series resistance, the wells, the switch diffusions and the
+# substrate taps of the bank are written beside the GDS as drawn. Each row
+# starts with its kind, then the branch ("-" for none), then its fields.
+# Boxes are x0 y0 x1 y1 in um in the pirf_varbank cell's own frame.
 
 def write_wells(path):
-    rows = ["# branch  units  well_w_um  well_l_um  r_unit_ohm"]
-    for branch, (units, width, height) in sorted(varbank.WELLS.items()):
-        rows.append(f"{branch}  {units}  {width:.3f}  {height:.3f}  {varbank.unit_resistance():.3f}")
+    drawn = varbank.DRAWN
+    unit = drawn["unit"]
+
+    def corners(values):
+        return "  ".join(f"{value:.3f}" for value in values)
+
+    rows = ["# kind    branch  fields",
+            f"unit      -       fingers={varbank.UNIT_FINGERS} finger_w={varbank.FINGER_W:g} "
+            f"l={varbank.GATE_L:g} r_unit={unit['r_unit']:.3f} r_well={unit['r_well']:.3f} "
+            f"r_gate={unit['r_gate']:.3f}"]
+    for branch, well in sorted(drawn["wells"].items()):
+        rows.append(f"well      {branch}       units={well['units']}  {corners(well['box'])}")
+    for branch, switch in sorted(drawn["switches"].items()):
+        rows.append(f"switch    {branch}       fingers={switch['fingers']} "
+                    f"finger_w={switch['finger_w']:g}  {corners(switch['box'])}")
+    for tap in drawn["taps"]:
+        rows.append(f"tap       -       {corners(tap)}")
     with open(path, "w") as handle:
         handle.write("\n".join(rows) + "\n")
 
