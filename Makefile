@@ -97,9 +97,15 @@ stress: setup
 	signoff sim $(STRESS)/pirf_stress.toml p1db_1g5 p1db_2g0 -j 1 \
 	    --corner tt --out $(STRESS)/p1db
 
-crossings: setup
+crossings: extract
 	$(PYTHON) design/configs.py crossings $(CROSSINGS)
+	$(PYTHON) design/configs.py substrate $(CROSSINGS)/substrate
 	status=0; \
+	for config in $(CROSSINGS)/substrate/*/pirf_*.toml; do \
+	    run=$$(dirname $$config); \
+	    signoff sim $$config tune ac -j 1 --corner tt,ff_cold --samples 0 \
+	        --out $$run/runs || status=$$?; \
+	done; \
 	signoff sim $(CROSSINGS)/pirf_crossings.toml tune ac loss -j 1 \
 	    --corner $(CROSSED) --samples 0 --out $(CROSSINGS)/benches || status=$$?; \
 	signoff sim $(CROSSINGS)/pirf_crossings.toml mismatch -j 1 \
