@@ -89,3 +89,26 @@ The first model took the drawn core's own loads from core runs with the varactor
 ## 19. Runner stopped on a recovered operating point
 
 The shared ngspice runner first treated "singular matrix" and "stepping failed" as failures. At ff_hot_cmax the LNA stand-in's block run printed a singular-matrix warning on its gate feed, and dynamic gmin stepping then converged, so the operating point was sound but the model bench exited 1 (signoff sim, model, five corners). The runner now fails on an ngspice error and on a fallback to a transient operating point, which ngspice prints once every stepping method has failed.
+
+## 20. Substrate paths of the Xk junctions inconsistent
+
+The off Xk wells had a substrate path from the kit's cap_rfcmim equations (534 to 585 ohm), which are fitted to MIM plates over field oxide, while the drains of the varactor switches, about 80 um2 of n+ junction on X4, had their bulk on an ideal VSS. Every junction on an Xk node now has its path from one estimate in `layout/extracted.py`: sideways through the 3.75 um epitaxial layer of 20 ohm cm to the nearest substrate tap strip facing each side of the drawn footprint, in parallel with the spreading path into the 50 ohm cm substrate, each with its dielectric current beside it. The switch's bulk sits on its own node, so its source junction and gate see the same body. With today's bank this gives 2.6 to 4.5 kohm for the wells and 3.2 to 10 kohm for the switches. A loss run of the extracted core with the estimate written in by hand (tt, every code 0, 2 GHz) gave 0.323 mS against 0.373 mS before: 0.201 mS with the switch paths left ideal, so the wells lose less than before (about 0.08 against 0.26 mS) and the switch drains take about 0.12 mS. The tune bench put f_high 108 MHz higher at tt (2.196 GHz), because the drain junction now reaches VSS through the source junction in series.
+
+## 21. 1.5 GHz resistor trim short with the switch drains' path
+
+With the estimate of section 20 the settings search on the same core left 0.185 mS of resistor trim at the 1.5 GHz setting (design/table.py, tt block runs), under the 0.2 mS that bw_1g5 needs at ss_hot, and put the 2.0 GHz setting at 242.2 MHz. The off branches at 1.5 GHz now lose through their switch drains as well.
+
+Candidate units were then scored on the 1.5 GHz trim, the 1.0 GHz setting and bw_2g0 together, each by settings-table runs (tt) of the extracted core with the candidate's unit resistance, well junction and TANK-to-Xk wiring written in by scaling. The scaling factors are estimates from the drawing rules, not drawn candidates. The results are given in the following table.
+
+| Unit | Unit R (ohm) | Junction | Wiring | Switch width | 1.5 GHz trim (mS) | bw_2g0 (MHz) | f_high at ss_hot (GHz) |
+|---|---|---|---|---|---|---|---|
+| 16 x 0.5 um (before) | 13.2 | 1.00 | 1.00 | 1.00 | 0.185 | 242.2 | 2.180 |
+| 16 x 0.5 um, well at minimum enclosure | 13.2 | 0.94 | 1.00 | 1.00 | 0.186 | 241.6 | |
+| 10 x 0.8 um | 22.6 | 0.78 | 0.70 | 1.00 | 0.193 | 236.2 | |
+| 10 x 0.8 um | 22.6 | 0.78 | 0.70 | 1.15 | 0.207 | 231.8 | |
+| 8 x 1.0 um | 29.6 | 0.67 | 0.55 | 1.00 | 0.190 | 233.0 | 2.213 |
+| 8 x 1.0 um | 29.6 | 0.67 | 0.55 | 1.25 | 0.210 | 229.7 | 2.163 |
+| 8 x 1.0 um | 29.6 | 0.67 | 0.55 | 1.50 | 0.224 | 228.7 | 2.120 |
+| 4 x 2.0 um | 72 | 0.50 | 0.30 | 1.00 | 0.079 | 235.9 | |
+
+Wider fingers cut the n-well per unit of gate and the TANK-to-Xk wiring, which rides mostly on the poly over the well, so the off Xk nodes swing less. Their series resistance costs trim at 1.0 and 1.5 GHz, where 26 to 31 units are on, and wider switches pay that back while they also lower the swing of each off node. Eight 1.0 um fingers with switches 1.27 times wider (rows of fourteen fingers) were drawn.
