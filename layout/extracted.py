@@ -290,6 +290,41 @@ def path_lines(name, node, vss, path, junction, substrate):
 
 
 # ============================================================================
+# Schematic values
+# ============================================================================
+# The schematic carries the unit's resistance on its ntap1 and each switch's
+# substrate path on a ptap1 from its bulk, as numbers, because the kit's taps
+# take no expression. Both must be the values computed here from the drawing.
+
+TOLERANCE = 0.01
+
+
+def schematic_values(path):
+    try:
+        text = open(path).read()
+    except OSError:
+        raise NetlistError(f"{path}: cannot read the schematic") from None
+    unit = re.findall(r"^XT\s+WELL\s+X\s+ntap1\s+R=([\d.eE+-]+)\s*$", text, re.M)
+    taps = re.findall(r"^XB(\d)\s+SB\1\s+VSS\s+ptap1\s+R=([\d.eE+-]+)\s*$", text, re.M)
+    if len(unit) != 1:
+        raise NetlistError(f"{path}: expected one unit tap XT WELL X ntap1 R=...")
+    return float(unit[0]), {int(k): float(value) for k, value in taps}
+
+
+def check_schematic(path, unit, paths):
+    r_unit, bulks = schematic_values(path)
+    wanted = [("unit tap", r_unit, unit["r_unit"])]
+    if set(bulks) != set(paths):
+        raise NetlistError(f"{path}: switch substrate taps of branches {sorted(bulks)}, "
+                           f"drawn switches of {sorted(paths)}")
+    wanted += [(f"XB{k}", bulks[k], paths[k]["r"]) for k in sorted(paths)]
+    for name, written, computed in wanted:
+        if abs(written - computed) > TOLERANCE * computed:
+            raise NetlistError(f"{path}: {name} R={written:g} but the drawing gives "
+                               f"{computed:.6g}")
+
+
+# ============================================================================
 # Varactor units
 # ============================================================================
 
@@ -329,7 +364,7 @@ def unit_cell(device, unit, branch, units):
 # ============================================================================
 
 def build(magic_path, records_path, vss="VSS", unit_cells=None, substrate=1.0,
-          well_sheet=1.0, well_tc=0.0):
+          well_sheet=1.0, well_tc=0.0, schematic=None):
     name, ports, devices, capacitors, others = read_magic(magic_path)
     records = read_records(records_path)
     unit = records.unit
@@ -403,9 +438,11 @@ def build(magic_path, records_path, vss="VSS", unit_cells=None, substrate=1.0,
     missing = sorted(set(xk) - set(switched))
     if missing:
         raise NetlistError(f"no switch on the Xk nodes of branches {missing}")
+    paths = {k: substrate_path(records.switches[k]["box"], records.taps) for k in switched}
+    if schematic is not None:
+        check_schematic(schematic, unit, paths)
     for k, device in sorted(switched.items()):
-        path = substrate_path(records.switches[k]["box"], records.taps)
-        out += path_lines(f"B{k}", f"SB{k}", vss, path, drain_junction(device, xk[k]),
+        out += path_lines(f"B{k}", f"SB{k}", vss, paths[k], drain_junction(device, xk[k]),
                           substrate)
 
     for device in rest:
@@ -437,6 +474,8 @@ def main():
     parser.add_argument("--records", required=True, help="drawn records written by layout/pirf.py")
     parser.add_argument("--out", required=True)
     parser.add_argument("--units", help="file for one unit of each branch, as extracted")
+    parser.add_argument("--schematic", help="varactor bank schematic whose tap values must "
+                                             "match the drawing")
     parser.add_argument("--substrate", type=substrate_scale, default=1.0,
                         help="factor on every substrate path, or worst for 1/(w Cj) at 2 GHz")
     parser.add_argument("--well-sheet", type=float, default=1.0,
@@ -448,7 +487,7 @@ def main():
     try:
         text, capacitors = build(args.magic, args.records, unit_cells=unit_cells,
                                  substrate=args.substrate, well_sheet=args.well_sheet,
-                                 well_tc=args.well_tc)
+                                 well_tc=args.well_tc, schematic=args.schematic)
     except NetlistError as error:
         print(f"extracted.py: {error}", file=sys.stderr)
         return 1
