@@ -5,11 +5,15 @@
 * ----------------------------------------------------------------------------
 * Varactor unit
 * ----------------------------------------------------------------------------
-* Sixteen 0.5 um fingers, drawn as two rows of two four-finger devices. Every
-* row has an n-well tap strip along both finger ends, one 0.33 um from the
-* active edge and one beyond the gate contacts, 0.50 um away. Short fingers
-* keep the well path short, and 1.55 um of gate length gives a swing of 4.4
-* over VTUNE.
+* Eight 1.0 um fingers, drawn as one row of two four-finger devices. The row
+* has an n-well tap strip along both finger ends, one 0.33 um from the active
+* edge and one beyond the gate contacts, 0.50 um away. 1.55 um of gate
+* length gives a swing of 4.4 over VTUNE.
+*
+* Against sixteen 0.5 um fingers in two rows, the unit takes a third less
+* n-well (36.7 um2 and 4.3 um of well edge a unit) and 39% less TANK to Xk
+* wiring, at 2.2 times the series resistance. The wider switches pay that
+* back at the 1.0 and 1.5 GHz settings.
 *
 * The compact model takes the accumulation charge out through an ideal bulk
 * pin, so the well tap carries the n-well path that it leaves out, in series
@@ -17,23 +21,21 @@
 * a wire in LVS. Its R holds for the drawn gate length only.
 
 .subckt pirf_varunit G X l=1.55u
-XM   X     G     X     WELL  sg13_lv_pmos  w=8u  l={l}  ng=16
-+    as=2.12p  ad=1.52p  ps=20.48u  pd=14.08u
+XM   X     G     X     WELL  sg13_lv_pmos  w=8u  l={l}  ng=8
++    as=2.12p  ad=1.52p  ps=16.24u  pd=11.04u
 * r_unit of the drawn unit, computed by layout/varbank.py
-XT   WELL  X     ntap1  R=13.198
+XT   WELL  X     ntap1  R=29.600
 .ends pirf_varunit
 
 * ----------------------------------------------------------------------------
 * Bank
 * ----------------------------------------------------------------------------
 * Each branch k holds 2^k units in one n-well on node Xk, an NMOS switch
-* sized for Ron x Cmax of 3.6 ps at the typical corner (0.65 kohm um), and a
-* 100 kohm rhigh that holds Xk at VSS while the switch is off. The switches
-* are wider than 5 ps would need because the bank ratio has more margin
-* than the on-state loss. The extracted core left 0.188 mS of resistor trim
-* at 1.5 GHz with 4 ps, under the 0.2 mS that bw_1g5 needs at ss_hot, so
-* each switch row has eleven 2.3 um fingers, not ten: 0.015 mS less loss
-* at 1.5 GHz, for 16 fF more at RFIN with every branch off (block run, tt).
+* sized for Ron x Cmax of 2.9 ps at the typical corner (0.65 kohm um), and a
+* 100 kohm rhigh that holds Xk at VSS while the switch is off. The switch rows
+* have fourteen 2.3 um fingers, not eleven, to restore the 1.5 GHz resistor
+* trim that the unit's higher series resistance takes. Their drain junctions
+* have a substrate path in the extracted netlist.
 *
 * The hold resistor is drawn as four 25 kohm pieces. A single rhigh of this
 * length is a distributed RC line at 2 GHz, and the kit's model lumps its
@@ -45,38 +47,38 @@ XT   WELL  X     ntap1  R=13.198
 
 .subckt pirf_varbank TANK VG0 VG1 VG2 VG3 VG4 VSS
 
-* branch 0, well 17.24 x 4.04 um as drawn
+* branch 0, well 17.24 x 2.91 um as drawn
 XV0_0   TANK  X0    pirf_varunit
-XS0     X0    VG0   VSS   VSS   sg13_lv_nmos  w=25.3u   l=0.13u  ng=11
-+       as=5.152p   ad=5.152p   ps=32.08u   pd=32.08u
+XS0     X0    VG0   VSS   VSS   sg13_lv_nmos  w=32.2u   l=0.13u  ng=14
++       as=6.808p   ad=6.118p   ps=42.72u   pd=37.52u
 XH0A    X0    H0A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH0B    H0A   H0B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH0C    H0B   H0C   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH0D    H0C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
 
-* branch 1, well 17.24 x 7.30 um as drawn
+* branch 1, well 17.24 x 5.04 um as drawn
 XV1_0   TANK  X1    pirf_varunit
 XV1_1   TANK  X1    pirf_varunit
-XS1     X1    VG1   VSS   VSS   sg13_lv_nmos  w=50.6u   l=0.13u  ng=22
-+       as=10.304p  ad=9.614p   ps=64.16u   pd=58.96u
+XS1     X1    VG1   VSS   VSS   sg13_lv_nmos  w=64.4u   l=0.13u  ng=28
++       as=13.616p  ad=12.236p  ps=85.44u   pd=75.04u
 XH1A    X1    H1A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH1B    H1A   H1B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH1C    H1B   H1C   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH1D    H1C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
 
-* branch 2, well 17.24 x 13.82 um as drawn
+* branch 2, well 17.24 x 9.30 um as drawn
 XV2_0   TANK  X2    pirf_varunit
 XV2_1   TANK  X2    pirf_varunit
 XV2_2   TANK  X2    pirf_varunit
 XV2_3   TANK  X2    pirf_varunit
-XS2     X2    VG2   VSS   VSS   sg13_lv_nmos  w=101.2u  l=0.13u  ng=44
-+       as=19.918p  ad=19.228p  ps=123.12u  pd=117.92u
+XS2     X2    VG2   VSS   VSS   sg13_lv_nmos  w=128.8u  l=0.13u  ng=56
++       as=27.232p  ad=24.472p  ps=170.88u  pd=150.08u
 XH2A    X2    H2A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH2B    H2A   H2B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH2C    H2B   H2C   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH2D    H2C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
 
-* branch 3, well 17.24 x 26.86 um as drawn
+* branch 3, well 17.24 x 17.82 um as drawn
 XV3_0   TANK  X3    pirf_varunit
 XV3_1   TANK  X3    pirf_varunit
 XV3_2   TANK  X3    pirf_varunit
@@ -85,14 +87,14 @@ XV3_4   TANK  X3    pirf_varunit
 XV3_5   TANK  X3    pirf_varunit
 XV3_6   TANK  X3    pirf_varunit
 XV3_7   TANK  X3    pirf_varunit
-XS3     X3    VG3   VSS   VSS   sg13_lv_nmos  w=202.4u  l=0.13u  ng=88
-+       as=39.146p  ad=38.456p  ps=241.04u  pd=235.84u
+XS3     X3    VG3   VSS   VSS   sg13_lv_nmos  w=257.6u  l=0.13u  ng=112
++       as=54.464p  ad=48.944p  ps=341.76u  pd=300.16u
 XH3A    X3    H3A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH3B    H3A   H3B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH3C    H3B   H3C   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH3D    H3C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
 
-* branch 4, well 17.24 x 52.94 um as drawn
+* branch 4, well 17.24 x 34.86 um as drawn
 XV4_0   TANK  X4    pirf_varunit
 XV4_1   TANK  X4    pirf_varunit
 XV4_2   TANK  X4    pirf_varunit
@@ -109,8 +111,8 @@ XV4_12  TANK  X4    pirf_varunit
 XV4_13  TANK  X4    pirf_varunit
 XV4_14  TANK  X4    pirf_varunit
 XV4_15  TANK  X4    pirf_varunit
-XS4     X4    VG4   VSS   VSS   sg13_lv_nmos  w=404.8u  l=0.13u  ng=176
-+       as=77.602p  ad=76.912p  ps=476.88u  pd=471.68u
+XS4     X4    VG4   VSS   VSS   sg13_lv_nmos  w=515.2u  l=0.13u  ng=224
++       as=108.928p ad=97.888p  ps=683.52u  pd=600.32u
 XH4A    X4    H4A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH4B    H4A   H4B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH4C    H4B   H4C   VSS   rhigh  w=0.5u  l=7.62u  b=0

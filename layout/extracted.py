@@ -368,17 +368,10 @@ def build(magic_path, records_path, vss="VSS", unit_cells=None, substrate=1.0,
                                 ng=int(unit["fingers"])))
             out.append(unit_resistor(f"RW{k}_{j}", bulk, node, unit, well_sheet, well_tc))
 
-        # Magic books the n-well's area capacitance straight to VSS. The
-        # junction from the drawn well, which is larger, takes its place in
-        # series with the substrate path.
+        # The kit's extraction rules give the n-well no capacitance, so
+        # Magic's capacitance from Xk to VSS is all wiring and stays. The
+        # drawn well's junction goes in series with its substrate path.
         junction = well_junction(well)
-        to_vss = [c for c in capacitors if {c[1], c[2]} == {node, vss}]
-        magic = sum(c[3] for c in to_vss)
-        if magic > junction:
-            raise NetlistError(f"{node}: Magic's {magic * 1e15:.1f} fF to {vss} exceeds the "
-                               f"drawn well's junction of {junction * 1e15:.1f} fF")
-        capacitors = [c for c in capacitors if c not in to_vss]
-        out.append(f"* {node}: {magic * 1e15:.2f} fF of Magic's well capacitance replaced")
         out.append(f"CJ{k} {node} SUB{k} {junction:.6g}")
         out += path_lines(f"S{k}", f"SUB{k}", vss,
                           substrate_path(well["box"], records.taps), junction, substrate)

@@ -18,8 +18,8 @@ from kit import M3_TEXT as M3TEXT
 # these. A unit fills whole rows of COLUMNS devices of DEVICE_FINGERS each.
 
 GATE_L         = 1.55
-FINGER_W       = 0.5
-UNIT_FINGERS   = 16
+FINGER_W       = 1.0
+UNIT_FINGERS   = 8
 DEVICE_FINGERS = 4
 COLUMNS        = 2
 
@@ -40,7 +40,9 @@ ROW_X        = 0.54            # first row active, keeps the first lane under th
 STRIPE_W     = 0.60            # Metal3 TANK stripe over a lane
 BAR_ROWS     = 8               # rows between Metal3 TANK bars
 SWITCH_ROW   = 3.20
-FINGERS      = 11              # switch fingers per row, 2.3 um each
+SWITCH_XK    = 2.45            # switch Xk Metal3 from the rows' left end
+SWITCH_VSS   = 3.05            # switch VSS Metal3, M3.f space to the Xk Metal3
+FINGERS      = 14              # switch fingers per row, 2.3 um each
 RES_PITCH    = 1.40
 RING         = 0.50            # substrate tap strip width
 RING_GAP     = 0.95            # tap strip to NWell, Activ or resistor
@@ -51,6 +53,8 @@ ROW_ACTIV  = DEVICE_FINGERS * FINGER_STEP + 0.30
 COLUMN     = ROW_ACTIV + LANE
 ROW        = TAP_H + GAP_OPEN + FINGER_W + GAP_GATE
 ROW_LENGTH = (COLUMNS - 1) * COLUMN + ROW_ACTIV
+SWITCH_W   = 0.30 + 0.51 * FINGERS
+HOLD_X     = SWITCH_W + 0.49   # hold resistor beside the switch rows
 UNIT_ROWS  = UNIT_FINGERS // (DEVICE_FINGERS * COLUMNS)
 WELL_X     = max(WELL_ACTIV, TAP_OVERHANG + WELL_TAP)
 WELL_Y     = WELL_TAP + TAP_H + GAP_OPEN
@@ -282,13 +286,13 @@ def draw_hold(cell, device, x, y, ring_top):
 # ----------------------------------------------------------------------------
 # Switch
 # ----------------------------------------------------------------------------
-# Rows of eleven 2.3 um fingers. The drains carry Xk on a Metal2 bus along the
-# lower half of each row, the sources VSS along the upper half. Metal3 takes
-# Xk from the left part of the rows and VSS from the right part. The gate
-# straps meet a Metal2 line on the left, which leaves over the top row.
+# Rows of fourteen 2.3 um fingers. The drains carry Xk on a Metal2 bus along
+# the lower half of each row, the sources VSS along the upper half. Metal3
+# takes Xk from the left part of the rows and VSS from the right part. The
+# gate straps meet a Metal2 line on the left, which leaves over the top row.
 
 def draw_switch(cell, device, xs, ys, count, vss_end, gate_end):
-    width = 0.3 + 0.51 * FINGERS
+    width = SWITCH_W
     for i in range(count):
         ry = ys + i * SWITCH_ROW
         place(cell, device, xs, ry)
@@ -309,13 +313,13 @@ def draw_switch(cell, device, xs, ys, count, vss_end, gate_end):
         box(cell, METAL1, xs - 0.84, ry + 2.52, xs + width - 0.275, ry + 2.73)
         box(cell, VIA1, xs - 0.79, ry + 2.53, xs - 0.60, ry + 2.72)
 
-        via2(cell, xs, ry + 0.1, xs + 2.45, ry + 1.0)
-        via2(cell, xs + 2.95, ry + 1.3, xs + width, ry + 2.2)
+        via2(cell, xs, ry + 0.1, xs + SWITCH_XK, ry + 1.0)
+        via2(cell, xs + SWITCH_VSS, ry + 1.3, xs + width, ry + 2.2)
 
     top = ys + (count - 1) * SWITCH_ROW
     box(cell, METAL2, xs - 0.95, ys + 2.45, xs - 0.45, top + 2.85)
     box(cell, METAL2, xs - 0.95, top + 2.48, gate_end, top + 2.85)
-    box(cell, METAL3, xs + 2.95, ys, vss_end, top + 2.85)
+    box(cell, METAL3, xs + SWITCH_VSS, ys, vss_end, top + 2.85)
     return top + 2.48, top + 2.85
 
 
@@ -325,7 +329,8 @@ def draw_switch(cell, device, xs, ys, count, vss_end, gate_end):
 # The wells form one column along the TANK strip on the left edge, with the
 # largest branch nearest the VSS edge at the bottom. Each band holds a well
 # with its Xk spine, a substrate tap strip, the switch and the hold
-# resistor, and substrate tap strips run between the bands.
+# resistor, and substrate tap strips run between the bands. From branch 2
+# up the switch rows are taller than the well and set the band's height.
 
 def draw_varbank(pcell):
     cell = gdstk.Cell("pirf_varbank")
@@ -339,7 +344,7 @@ def draw_varbank(pcell):
     switch_activ = footprint(switch, ACTIV)
 
     xs = WELL_RIGHT + RING_GAP + RING + 1.65
-    spine_left, spine_right = xs + 2.95, xs + 12.5
+    spine_left, spine_right = xs + SWITCH_VSS, xs + HOLD_X + 6.10
     ring_left = TANK_W + 0.5
     rings = []
 
@@ -370,13 +375,14 @@ def draw_varbank(pcell):
         DRAWN["switches"][k] = {"fingers": FINGERS * count, "finger_w": 2.3,
                                 "box": (xs + switch_activ[0], ys + switch_activ[1],
                                         xs + switch_activ[2], top + switch_activ[3])}
-        draw_hold(cell, hold, xs + 6.4, ys + 0.83, y - RING_GAP)
-        box(cell, METAL2, xs + 5.0, ys + 0.1, xs + 6.9, ys + 1.0)
+        draw_hold(cell, hold, xs + HOLD_X, ys + 0.83, y - RING_GAP)
+        box(cell, METAL2, xs + HOLD_X - 1.4, ys + 0.1, xs + HOLD_X + 0.5, ys + 1.0)
         switch_top = top + 2.85
         band_top = max(well_top, ys + 9.06, switch_top)
 
         # Xk from the spine to the switch
-        box(cell, METAL3, XK_SPINE[0], min(y + 0.3, ys), xs + 2.45, max(well_top - 0.3, switch_top))
+        box(cell, METAL3, XK_SPINE[0], min(y + 0.3, ys), xs + SWITCH_XK,
+            max(well_top - 0.3, switch_top))
 
         substrate_tap(cell, WELL_RIGHT + RING_GAP, y - RING_GAP, WELL_RIGHT + RING_GAP + RING,
                       band_top + RING_GAP)

@@ -233,18 +233,11 @@ def test_missing_files(tmp_path):
         extracted.build(magic, str(tmp_path / "none.txt"))
 
 
-def test_magic_well_capacitance_replaced(tmp_path):
+def test_magic_xk_wiring_kept(tmp_path):
     magic, records = write(tmp_path, BANK + ["Cw5 VSS X1 9e-15"])
-    text, capacitors = extracted.build(magic, records)
-    assert "Cw5" not in text
-    assert all({a, b} != {"X1", "VSS"} for _, a, b, _ in capacitors)
-    assert "9.00 fF of Magic's well capacitance replaced" in text
-
-
-def test_magic_well_capacitance_too_large(tmp_path):
-    magic, records = write(tmp_path, BANK + ["Cw5 X1 VSS 2e-14"])
-    with pytest.raises(NetlistError, match="exceeds the drawn well's junction of 15.8 fF"):
-        extracted.build(magic, records)
+    text, _ = extracted.build(magic, records)
+    assert "Cw5 VSS X1 9e-15" in text
+    assert element(text, "CJ1")[0] == ["X1", "SUB1"]
 
 
 def test_shorted_dummies_dropped(tmp_path):

@@ -60,12 +60,12 @@ The extracted netlist that every row is judged on is the project's own, written 
 |---|---|
 | wiring capacitance of every net, plate and shield | extracted by Magic |
 | fingers of a drawn transistor | merged into one device, as drawn |
-| varactor unit's well and gate resistance (13.2 ohm) | computed from the drawn unit by layout/varbank.py |
-| Xk well junction and its substrate branch | computed from the drawn well (junction from the isolation-box figures, substrate path from the kit's cap_rfcmim equations), in place of Magic's well capacitance |
+| varactor unit's well and gate resistance (29.6 ohm) | computed from the drawn unit by layout/varbank.py |
+| Xk well junction and its substrate branch | computed from the drawn well (junction from the isolation-box figures, substrate path from the kit's cap_rfcmim equations), beside Magic's wiring on Xk |
 | output block's substrate branch | the kit's cap_rfcmim model |
 | wiring resistance | not extracted |
 
-The extracted wiring (216 fF at RFIN and 412 fF at TANK, as `make extract` prints them) is written as fixed capacitors and does not follow the cap corner, so the project row `tune_high_wiring` holds f_high at the two corners with cap wcs (ss_hot and ff_hot_cmax) 3.7% above 2.0 GHz, the effect of 10% more wiring. `make unitq` prints the varactor unit's Q at 1 and 2 GHz on the schematic and on the extracted netlist. Both carry the same computed series resistance, so they agree to 0.01% (Q of 89 at 1 GHz and 45 at 2 GHz at VTUNE 1.2 V, tt).
+The extracted wiring (216 fF at RFIN and 255 fF at TANK, as `make extract` prints them) is written as fixed capacitors and does not follow the cap corner, so the project row `tune_high_wiring` holds f_high at the two corners with cap wcs (ss_hot and ff_hot_cmax) 3.7% above 2.0 GHz, the effect of 10% more wiring. `make unitq` prints the varactor unit's Q at 1 and 2 GHz on the schematic and on the extracted netlist. Both carry the same computed series resistance, so they agree to 0.02% (Q of 40 at 1 GHz and 20 at 2 GHz at VTUNE 1.2 V, tt).
 
 ## 5. Results
 

@@ -89,3 +89,7 @@ The first model took the drawn core's own loads from core runs with the varactor
 ## 19. Runner stopped on a recovered operating point
 
 The shared ngspice runner first treated "singular matrix" and "stepping failed" as failures. At ff_hot_cmax the LNA stand-in's block run printed a singular-matrix warning on its gate feed, and dynamic gmin stepping then converged, so the operating point was sound but the model bench exited 1 (signoff sim, model, five corners). The runner now fails on an ngspice error and on a fallback to a transient operating point, which ngspice prints once every stepping method has failed.
+
+## 20. Magic's Xk wiring taken for well capacitance
+
+Section 13 took Magic's capacitance from each Xk to VSS for the n-well's area capacitance and removed it from the own netlist. The kit's Magic extraction rules give the n-well no capacitance (the values are marked TBD). With every well drawn 3.4 um wider, Magic's figure on Xk4 fell by 1.0 fF, and it grows with the switch fingers instead (77.4 fF with eleven fingers a row and 102.0 fF with fourteen, make extract). It is wiring, and with the shorter wells of the eight-finger unit it exceeded the drawn junction on Xk2, so the own netlist stopped. The own netlist now keeps Magic's capacitance on every Xk and adds the drawn well's junction in series with its substrate path, 8.7 fF (Xk0) to 102 fF (Xk4) more to VSS than the core runs before carried.
