@@ -112,3 +112,7 @@ Candidate units were then scored on the 1.5 GHz trim, the 1.0 GHz setting and bw
 | 4 x 2.0 um | 72 | 0.50 | 0.30 | 1.00 | 0.079 | 235.9 | |
 
 Wider fingers cut the n-well per unit of gate and the TANK-to-Xk wiring, which rides mostly on the poly over the well, so the off Xk nodes swing less. Their series resistance costs trim at 1.0 and 1.5 GHz, where 26 to 31 units are on, and wider switches pay that back while they also lower the swing of each off node. Eight 1.0 um fingers with switches 1.27 times wider (rows of fourteen fingers) were drawn.
+
+## 22. Magic's Xk wiring taken for well capacitance
+
+Section 13 took Magic's capacitance from each Xk to VSS for the n-well's area capacitance and removed it from the own netlist. The kit's Magic extraction rules give the n-well no capacitance (the values are marked TBD). With every well drawn 3.4 um wider, Magic's figure on Xk4 fell by 1.0 fF, and it grows with the switch fingers instead (77.4 fF with eleven fingers a row and 102.0 fF with fourteen, make extract). It is wiring, and with the shorter wells of the eight-finger unit it exceeded the drawn junction on Xk2, so the own netlist stopped. The own netlist now keeps Magic's capacitance on every Xk and adds the drawn well's junction in series with its substrate path, 8.7 fF (Xk0) to 102 fF (Xk4) more to VSS than the core runs before carried.
