@@ -34,8 +34,13 @@ XT   WELL  X     ntap1  R=29.600
 * sized for Ron x Cmax of 2.9 ps at the typical corner (0.65 kohm um), and a
 * 100 kohm rhigh that holds Xk at VSS while the switch is off. The switch rows
 * have fourteen 2.3 um fingers, not eleven, to restore the 1.5 GHz resistor
-* trim that the unit's higher series resistance takes. Their drain junctions
-* have a substrate path in the extracted netlist.
+* trim that the unit's higher series resistance takes.
+*
+* Each switch's bulk reaches VSS through its own substrate path, because its
+* drain swings with Xk when off and its body is tied only by the tap strips
+* beside it. The ptap1 carries that path's resistance as layout/extracted.py
+* computes it from the drawn footprint, and is a wire in LVS. The extracted
+* netlist adds the path's dielectric current.
 *
 * The hold resistor is drawn as four 25 kohm pieces. A single rhigh of this
 * length is a distributed RC line at 2 GHz, and the kit's model lumps its
@@ -49,8 +54,9 @@ XT   WELL  X     ntap1  R=29.600
 
 * branch 0, well 17.24 x 2.91 um as drawn
 XV0_0   TANK  X0    pirf_varunit
-XS0     X0    VG0   VSS   VSS   sg13_lv_nmos  w=32.2u   l=0.13u  ng=14
+XS0     X0    VG0   VSS   SB0   sg13_lv_nmos  w=32.2u   l=0.13u  ng=14
 +       as=6.808p   ad=6.118p   ps=42.72u   pd=37.52u
+XB0     SB0   VSS   ptap1  R=8353.4
 XH0A    X0    H0A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH0B    H0A   H0B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH0C    H0B   H0C   VSS   rhigh  w=0.5u  l=7.62u  b=0
@@ -59,8 +65,9 @@ XH0D    H0C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
 * branch 1, well 17.24 x 5.04 um as drawn
 XV1_0   TANK  X1    pirf_varunit
 XV1_1   TANK  X1    pirf_varunit
-XS1     X1    VG1   VSS   VSS   sg13_lv_nmos  w=64.4u   l=0.13u  ng=28
+XS1     X1    VG1   VSS   SB1   sg13_lv_nmos  w=64.4u   l=0.13u  ng=28
 +       as=13.616p  ad=12.236p  ps=85.44u   pd=75.04u
+XB1     SB1   VSS   ptap1  R=7906.6
 XH1A    X1    H1A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH1B    H1A   H1B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH1C    H1B   H1C   VSS   rhigh  w=0.5u  l=7.62u  b=0
@@ -71,8 +78,9 @@ XV2_0   TANK  X2    pirf_varunit
 XV2_1   TANK  X2    pirf_varunit
 XV2_2   TANK  X2    pirf_varunit
 XV2_3   TANK  X2    pirf_varunit
-XS2     X2    VG2   VSS   VSS   sg13_lv_nmos  w=128.8u  l=0.13u  ng=56
+XS2     X2    VG2   VSS   SB2   sg13_lv_nmos  w=128.8u  l=0.13u  ng=56
 +       as=27.232p  ad=24.472p  ps=170.88u  pd=150.08u
+XB2     SB2   VSS   ptap1  R=6442.7
 XH2A    X2    H2A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH2B    H2A   H2B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH2C    H2B   H2C   VSS   rhigh  w=0.5u  l=7.62u  b=0
@@ -87,8 +95,9 @@ XV3_4   TANK  X3    pirf_varunit
 XV3_5   TANK  X3    pirf_varunit
 XV3_6   TANK  X3    pirf_varunit
 XV3_7   TANK  X3    pirf_varunit
-XS3     X3    VG3   VSS   VSS   sg13_lv_nmos  w=257.6u  l=0.13u  ng=112
+XS3     X3    VG3   VSS   SB3   sg13_lv_nmos  w=257.6u  l=0.13u  ng=112
 +       as=54.464p  ad=48.944p  ps=341.76u  pd=300.16u
+XB3     SB3   VSS   ptap1  R=5258.6
 XH3A    X3    H3A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH3B    H3A   H3B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH3C    H3B   H3C   VSS   rhigh  w=0.5u  l=7.62u  b=0
@@ -111,8 +120,9 @@ XV4_12  TANK  X4    pirf_varunit
 XV4_13  TANK  X4    pirf_varunit
 XV4_14  TANK  X4    pirf_varunit
 XV4_15  TANK  X4    pirf_varunit
-XS4     X4    VG4   VSS   VSS   sg13_lv_nmos  w=515.2u  l=0.13u  ng=224
+XS4     X4    VG4   VSS   SB4   sg13_lv_nmos  w=515.2u  l=0.13u  ng=224
 +       as=108.928p ad=97.888p  ps=683.52u  pd=600.32u
+XB4     SB4   VSS   ptap1  R=3365.9
 XH4A    X4    H4A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH4B    H4A   H4B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH4C    H4B   H4C   VSS   rhigh  w=0.5u  l=7.62u  b=0

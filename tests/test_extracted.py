@@ -247,3 +247,48 @@ def test_shorted_dummies_dropped(tmp_path):
     text, _ = extracted.build(magic, records)
     assert " VSS VSS VSS VSS " not in text
     assert len(lines_of(text, "XV1_")) == 2
+
+
+# ============================================================================
+# Schematic tap values
+# ============================================================================
+
+def schematic(tmp_path, unit="12.5", bulk="17780.0"):
+    path = tmp_path / "bank.sp"
+    path.write_text(f".subckt pirf_varunit G X\nXT   WELL  X     ntap1  R={unit}\n.ends\n"
+                    f"XS1  X1 G1 VSS SB1 sg13_lv_nmos w=2u l=0.13u\n"
+                    f"XB1     SB1   VSS   ptap1  R={bulk}\n")
+    return str(path)
+
+
+def test_schematic_taps_match(tmp_path):
+    magic, records = write(tmp_path, BANK)
+    text, _ = extracted.build(magic, records)
+    r_side = 1 / (1 / element(text, "RB1L")[1] + 1 / element(text, "RB1D")[1])
+    extracted.build(magic, records, schematic=schematic(tmp_path, bulk=f"{r_side:.1f}"))
+
+
+@pytest.mark.parametrize("unit, bulk, message", [
+    ("13.0", None, "unit tap R=13 but the drawing gives 12.5"),
+    ("12.5", "1000", "XB1 R=1000 but the drawing gives"),
+])
+def test_schematic_taps_differ(tmp_path, unit, bulk, message):
+    magic, records = write(tmp_path, BANK)
+    text, _ = extracted.build(magic, records)
+    r_side = 1 / (1 / element(text, "RB1L")[1] + 1 / element(text, "RB1D")[1])
+    with pytest.raises(NetlistError, match=message):
+        extracted.build(magic, records,
+                        schematic=schematic(tmp_path, unit, bulk or f"{r_side:.1f}"))
+
+
+def test_schematic_taps_missing(tmp_path):
+    magic, records = write(tmp_path, BANK)
+    path = tmp_path / "bank.sp"
+    path.write_text("XT   WELL  X     ntap1  R=12.5\n")
+    with pytest.raises(NetlistError, match=r"switch substrate taps of branches \[\]"):
+        extracted.build(magic, records, schematic=str(path))
+    path.write_text("")
+    with pytest.raises(NetlistError, match="expected one unit tap"):
+        extracted.build(magic, records, schematic=str(path))
+    with pytest.raises(NetlistError, match="cannot read the schematic"):
+        extracted.build(magic, records, schematic=str(tmp_path / "none.sp"))
