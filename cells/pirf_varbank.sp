@@ -33,7 +33,7 @@ XT   WELL  X     ntap1  R=29.600
 * Each branch k holds 2^k units in one n-well on node Xk, an NMOS switch
 * sized for Ron x Cmax of 2.9 ps at the typical corner (0.65 kohm um), and a
 * 100 kohm rhigh that holds Xk at VSS while the switch is off. The switch rows
-* have fourteen 2.3 um fingers, not eleven, to restore the 1.5 GHz resistor
+* have thirteen 2.3 um fingers, not eleven, to restore the 1.5 GHz resistor
 * trim that the unit's higher series resistance takes.
 *
 * Each switch's bulk reaches VSS through its own substrate path, because its
@@ -54,9 +54,9 @@ XT   WELL  X     ntap1  R=29.600
 
 * branch 0, well 17.24 x 2.91 um as drawn
 XV0_0   TANK  X0    pirf_varunit
-XS0     X0    VG0   VSS   SB0   sg13_lv_nmos  w=32.2u   l=0.13u  ng=14
-+       as=6.808p   ad=6.118p   ps=42.72u   pd=37.52u
-XB0     SB0   VSS   ptap1  R=8353.4
+XS0     X0    VG0   VSS   SB0   sg13_lv_nmos  w=29.9u   l=0.13u  ng=13
++       as=6.026p    ad=6.026p    ps=37.44u   pd=37.44u
+XB0     SB0   VSS   ptap1  R=50075.7
 XH0A    X0    H0A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH0B    H0A   H0B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH0C    H0B   H0C   VSS   rhigh  w=0.5u  l=7.62u  b=0
@@ -65,9 +65,9 @@ XH0D    H0C   VSS   VSS   rhigh  w=0.5u  l=7.62u  b=0
 * branch 1, well 17.24 x 5.04 um as drawn
 XV1_0   TANK  X1    pirf_varunit
 XV1_1   TANK  X1    pirf_varunit
-XS1     X1    VG1   VSS   SB1   sg13_lv_nmos  w=64.4u   l=0.13u  ng=28
-+       as=13.616p  ad=12.236p  ps=85.44u   pd=75.04u
-XB1     SB1   VSS   ptap1  R=7906.6
+XS1     X1    VG1   VSS   SB1   sg13_lv_nmos  w=59.8u   l=0.13u  ng=26
++       as=12.052p   ad=12.052p   ps=74.88u   pd=74.88u
+XB1     SB1   VSS   ptap1  R=23292.9
 XH1A    X1    H1A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH1B    H1A   H1B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH1C    H1B   H1C   VSS   rhigh  w=0.5u  l=7.62u  b=0
@@ -78,9 +78,9 @@ XV2_0   TANK  X2    pirf_varunit
 XV2_1   TANK  X2    pirf_varunit
 XV2_2   TANK  X2    pirf_varunit
 XV2_3   TANK  X2    pirf_varunit
-XS2     X2    VG2   VSS   SB2   sg13_lv_nmos  w=128.8u  l=0.13u  ng=56
-+       as=27.232p  ad=24.472p  ps=170.88u  pd=150.08u
-XB2     SB2   VSS   ptap1  R=6442.7
+XS2     X2    VG2   VSS   SB2   sg13_lv_nmos  w=119.6u  l=0.13u  ng=52
++       as=24.104p   ad=24.104p   ps=149.76u  pd=149.76u
+XB2     SB2   VSS   ptap1  R=11620.7
 XH2A    X2    H2A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH2B    H2A   H2B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH2C    H2B   H2C   VSS   rhigh  w=0.5u  l=7.62u  b=0
@@ -95,9 +95,9 @@ XV3_4   TANK  X3    pirf_varunit
 XV3_5   TANK  X3    pirf_varunit
 XV3_6   TANK  X3    pirf_varunit
 XV3_7   TANK  X3    pirf_varunit
-XS3     X3    VG3   VSS   SB3   sg13_lv_nmos  w=257.6u  l=0.13u  ng=112
-+       as=54.464p  ad=48.944p  ps=341.76u  pd=300.16u
-XB3     SB3   VSS   ptap1  R=5258.6
+XS3     X3    VG3   VSS   SB3   sg13_lv_nmos  w=239.2u  l=0.13u  ng=104
++       as=48.208p   ad=48.208p   ps=299.52u  pd=299.52u
+XB3     SB3   VSS   ptap1  R=5937.8
 XH3A    X3    H3A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH3B    H3A   H3B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH3C    H3B   H3C   VSS   rhigh  w=0.5u  l=7.62u  b=0
@@ -120,9 +120,9 @@ XV4_12  TANK  X4    pirf_varunit
 XV4_13  TANK  X4    pirf_varunit
 XV4_14  TANK  X4    pirf_varunit
 XV4_15  TANK  X4    pirf_varunit
-XS4     X4    VG4   VSS   SB4   sg13_lv_nmos  w=515.2u  l=0.13u  ng=224
-+       as=108.928p ad=97.888p  ps=683.52u  pd=600.32u
-XB4     SB4   VSS   ptap1  R=3365.9
+XS4     X4    VG4   VSS   SB4   sg13_lv_nmos  w=478.4u  l=0.13u  ng=208
++       as=96.416p   ad=96.416p   ps=599.04u  pd=599.04u
+XB4     SB4   VSS   ptap1  R=3048.3
 XH4A    X4    H4A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH4B    H4A   H4B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH4C    H4B   H4C   VSS   rhigh  w=0.5u  l=7.62u  b=0

@@ -42,10 +42,11 @@ BAR_ROWS     = 8               # rows between Metal3 TANK bars
 SWITCH_ROW   = 3.20
 SWITCH_XK    = 2.45            # switch Xk Metal3 from the rows' left end
 SWITCH_VSS   = 3.05            # switch VSS Metal3, M3.f space to the Xk Metal3
-FINGERS      = 14              # switch fingers per row, 2.3 um each
+FINGERS      = 13              # switch fingers per row, 2.3 um each
 RES_PITCH    = 1.40
 RING         = 0.50            # substrate tap strip width
 RING_GAP     = 0.95            # tap strip to NWell, Activ or resistor
+TAP_CLEAR    = 10.0            # NWell to the nearest substrate tap strip
 TANK_W       = 3.00            # TANK strip on the left edge
 CHANNEL      = 2.60            # pitch of the gate lines to the bottom edge
 
@@ -54,7 +55,7 @@ COLUMN     = ROW_ACTIV + LANE
 ROW        = TAP_H + GAP_OPEN + FINGER_W + GAP_GATE
 ROW_LENGTH = (COLUMNS - 1) * COLUMN + ROW_ACTIV
 SWITCH_W   = 0.30 + 0.51 * FINGERS
-HOLD_X     = SWITCH_W + 0.49   # hold resistor beside the switch rows
+HOLD_X     = SWITCH_W + 0.49 + RING + 2 * RING_GAP   # hold resistor past the switch's tap strip
 UNIT_ROWS  = UNIT_FINGERS // (DEVICE_FINGERS * COLUMNS)
 WELL_X     = max(WELL_ACTIV, TAP_OVERHANG + WELL_TAP)
 WELL_Y     = WELL_TAP + TAP_H + GAP_OPEN
@@ -346,6 +347,10 @@ def draw_varbank(pcell):
     xs = WELL_RIGHT + RING_GAP + RING + 1.65
     spine_left, spine_right = xs + SWITCH_VSS, xs + HOLD_X + 6.10
     ring_left = TANK_W + 0.5
+    strip_x = xs + SWITCH_W + RING_GAP
+    clear_x = WELL_RIGHT + TAP_CLEAR
+    if strip_x < clear_x:
+        raise ValueError("the switch's tap strip would lie within TAP_CLEAR of the well")
     rings = []
 
     # bottom dummy
@@ -376,7 +381,7 @@ def draw_varbank(pcell):
                                 "box": (xs + switch_activ[0], ys + switch_activ[1],
                                         xs + switch_activ[2], top + switch_activ[3])}
         draw_hold(cell, hold, xs + HOLD_X, ys + 0.83, y - RING_GAP)
-        box(cell, METAL2, xs + HOLD_X - 1.4, ys + 0.1, xs + HOLD_X + 0.5, ys + 1.0)
+        box(cell, METAL2, xs + SWITCH_W - 0.5, ys + 0.1, xs + HOLD_X + 0.5, ys + 1.0)
         switch_top = top + 2.85
         band_top = max(well_top, ys + 9.06, switch_top)
 
@@ -384,8 +389,10 @@ def draw_varbank(pcell):
         box(cell, METAL3, XK_SPINE[0], min(y + 0.3, ys), xs + SWITCH_XK,
             max(well_top - 0.3, switch_top))
 
-        substrate_tap(cell, WELL_RIGHT + RING_GAP, y - RING_GAP, WELL_RIGHT + RING_GAP + RING,
-                      band_top + RING_GAP)
+        # The switch's tap strip lies on its far side from the well, because
+        # a strip beside the well puts the well's substrate path near the
+        # resistance of most loss at 2 GHz.
+        substrate_tap(cell, strip_x, y - RING_GAP, strip_x + RING, band_top + RING_GAP)
         y = band_top + RING_GAP
         rings.append(y)
         y += RING + RING_GAP
@@ -398,8 +405,11 @@ def draw_varbank(pcell):
     rings.append(y)
 
     # substrate tap strips, tied to the VSS spine
+    # Alongside the wells the strips are Metal1 alone, which ties the
+    # dummies, so that no substrate tap lies within TAP_CLEAR of a well.
     for yr in rings:
-        substrate_tap(cell, ring_left, yr, spine_right, yr + RING)
+        box(cell, METAL1, ring_left, yr, clear_x, yr + RING)
+        substrate_tap(cell, clear_x, yr, spine_right, yr + RING)
         box(cell, METAL2, spine_left + 0.3, yr, spine_right - 0.3, yr + RING)
         via1(cell, spine_left + 0.3, yr + 0.05, spine_right - 0.3, yr + RING - 0.05)
         via2(cell, spine_left + 0.3, yr - 0.05, spine_right - 0.3, yr + RING + 0.05)
