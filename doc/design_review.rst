@@ -355,3 +355,98 @@ alone, on the model as it stood before the fix of M1. The model then moved
 by 3.5 to 3.9% at settings s13 to s17 and by 1.0% at the 1.0 GHz setting,
 which no row caught, because 10% is the only limit on the model. The case
 was not run again after the fix, and it is not covered.
+
+6. Review of the drawn core and the bank amendment
+---------------------------------------------------
+
+The drawn core was reviewed on its netlists, its extracted netlist and a
+whole sign-off run, and the plan's section on the off-state loss of the Xk
+wells was amended. One reviewer, who had the specification, the plan, the
+bank's netlist and the review runs, worked cases through the amendment by
+hand. The findings, their fixes and the runs that cover them are given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 20 5
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - E1
+     - A unit with less n-well per unit of gate has longer or fewer-fed
+       well paths. With 1 um fingers the series resistance roughly
+       doubles, and with 2 um fingers it reaches about 70 ohm, which at
+       the 1.5 GHz setting costs more than the 0.2 mS of trim that
+       bw_1g5 at ss_hot needs. A Q taken at 2 GHz scores the wrong
+       setting, because two units are on there.
+     - risks bw_1g5, bw_1g0
+     - Candidate units were scored on the 1.5 GHz trim, the 1.0 GHz
+       setting and bw_2g0 together, in settings-table runs of the
+       extracted core (doc/failures.md, section 21). Four 2.0 um fingers
+       left 0.079 mS of trim. Eight 1.0 um fingers (29.6 ohm) were drawn,
+       with switch rows widened to pay the resistance back.
+     - design/table.py stops when the 1.5 GHz trim is under 0.2 mS; ac
+       bw_1g0 and bw_1g5 at every corner on the extracted core
+     - yes
+   * - E2
+     - The loss outside the wells was already 0.11 mS at tt, so
+       offstate_2g0 (0.08 mS) cannot close by the wells alone, and a
+       100 fF junction budget follows from no row.
+     - offstate_2g0 stays open
+     - The loss outside the wells is split by item in loss runs of the
+       extracted core with the well paths open (doc/failures.md,
+       section 24). The fixed items alone (LNA stand-in, output block,
+       tuning feed, gate feeds, resistor bank) come to about 0.08 mS, so
+       the row is shown out of reach with three recorded attempts.
+     - loss bench at every corner (offstate_2g0, listed in
+       signoff/pending); the item split in doc/failures.md
+     - yes
+   * - E3
+     - Reaching 0.9 GHz at ss_cold_cmin needs about 15% more bank, which
+       puts about 40 fF back on the all-off bank and misses
+       tune_high_wiring at ss_hot again.
+     - tune_high_wiring
+     - The capacitance freed at the top goes to tune_high_wiring first.
+       The stretch row gates nothing and was not built; the best pair
+       reached is recorded (doc/failures.md, section 25).
+     - tune at ss_hot and ss_cold_cmin (tune_high_wiring,
+       tune_low_stretch)
+     - yes
+   * - E4
+     - The switch drains on each Xk see the same swing as the wells, but
+       their bulk was an ideal VSS while the wells had 534 to 585 ohm
+       from the cap_rfcmim equations. The kit's rfmode=1 extrapolates its
+       bulk resistance far outside its range for a merged device of many
+       fingers.
+     - bw_2g0 estimate inconsistent
+     - Every junction on an Xk node gets its substrate path from one
+       estimate in layout/extracted.py (the drawn distance to the nearest
+       tap strip facing each side, the kit's epitaxial layer and
+       substrate resistivity, and their dielectric current). The switch's
+       bulk sits on its own node, in the schematic through a ptap1 of the
+       same resistance. rfmode=1 is not used.
+     - ``make crossings``: substrate paths of wells and switch drains at
+       half and twice the estimate and at 1/(w Cj), bw_2g0, bw_1g0,
+       rl_2g0 and f_high at tt and ff_cold (doc/crossings.md);
+       tests/test_extracted.py known answers
+     - yes
+   * - E5
+     - The unit's Q only reads back the assumed series resistance. With
+       fewer tap strips a finger is fed from one end (R/3, not R/12), and
+       the extracted netlist wrote every unit with sixteen fingers
+       whatever was drawn. A 30 ohm error moves bw_1g0 by 8 to 12%.
+     - extracted rows and model agreement
+     - The unit's resistance is computed once in layout/varbank.py from
+       the drawing, with each finger's feeding as drawn, and written in
+       the drawn records, from which the extracted netlist takes the
+       finger count and width. The own netlist stops when the
+       schematic's tap values differ from the drawing by more than 1%.
+       The n-well sheet resistance is swept from half to twice its value
+       with a temperature coefficient.
+     - ``make crossings``, n-well sweep; ``make unitq``;
+       tests/test_extracted.py
+     - yes
