@@ -9,6 +9,10 @@ import sys
 from collections import OrderedDict
 from typing import NamedTuple
 
+import numpy as np
+from scipy import sparse
+from scipy.sparse import linalg as sparse_linalg
+
 MOS_MODELS   = ("sg13_lv_nmos", "sg13_lv_pmos")
 UNIT_MODEL   = "sg13_lv_pmos"
 SWITCH_MODEL = "sg13_lv_nmos"
@@ -216,55 +220,156 @@ def size(box):
 # Substrate paths
 # ============================================================================
 # A junction's current reaches the substrate taps two ways, in parallel.
-# Sideways it runs in the epitaxial layer to the nearest strip facing each
-# side of the footprint, an injected sheet that is fed from one side (a
-# third of its depth) or from two (a sixth). Down it spreads into the
-# substrate and comes back up under the strips, taken as twice the spreading
-# resistance of a disc of the footprint's area. Each path carries its
-# dielectric current beside it, C = rho eps / R.
+# Sideways it runs in the epitaxial layer, solved as a sheet of 53.3 kohm/sq
+# on a grid over the drawn footprints and tap strips, with the strips held
+# at VSS and the sheet open a margin beyond the bank. Each footprint injects
+# its current evenly and sees the mean potential under it, so the solve
+# gives every junction's own path and its coupling to the others. Down, the
+# current spreads into the substrate and comes back up under the strips,
+# taken as twice the spreading resistance of a disc of the footprint's area.
+# Each path carries its dielectric current beside it, C = rho eps / R.
 
-def facing(box, taps):
-    # side: (distance, facing length) of the nearest strip, um
+GRID   = 0.5        # um
+MARGIN = 20.0       # um of epitaxial layer round the bank
+COUPLED = 1e9       # ohm, couplings above this are left out
+
+
+def cells_in(box, xs, ys):
     x0, y0, x1, y1 = box
-    found = {}
-    for tx0, ty0, tx1, ty1 in taps:
-        overlap_x = min(x1, tx1) - max(x0, tx0)
-        overlap_y = min(y1, ty1) - max(y0, ty0)
-        if overlap_x > 0 and overlap_y > 0:
-            raise NetlistError(f"substrate tap {tx0:g} {ty0:g} {tx1:g} {ty1:g} lies inside a "
-                               f"junction footprint")
-        candidates = []
-        if overlap_y > 0:
-            candidates += [("left", x0 - tx1), ("right", tx0 - x1)]
-        if overlap_x > 0:
-            candidates += [("bottom", y0 - ty1), ("top", ty0 - y1)]
-        for side, distance in candidates:
-            length = overlap_y if side in ("left", "right") else overlap_x
-            if distance >= 0 and (side not in found or distance < found[side][0]):
-                found[side] = (distance, length)
-    return found
+    return np.ix_((ys > y0) & (ys < y1), (xs > x0) & (xs < x1))
 
 
-def substrate_path(box, taps):
-    width, height = size(box)
-    sides = facing(box, taps)
+def sheet_matrix(footprints, taps, grid=GRID, margin=MARGIN):
+    # Sideways paths between the footprints (ohm): each footprint's own path
+    # with its current injected evenly, and the matrix between the
+    # footprints taken as equipotential, which a resistor network can hold
+    boxes = list(footprints) + list(taps)
+    left = min(b[0] for b in boxes) - margin
+    bottom = min(b[1] for b in boxes) - margin
+    right = max(b[2] for b in boxes) + margin
+    top = max(b[3] for b in boxes) + margin
+    xs = left + grid * (np.arange(int(math.ceil((right - left) / grid))) + 0.5)
+    ys = bottom + grid * (np.arange(int(math.ceil((top - bottom) / grid))) + 0.5)
+    shape = (len(ys), len(xs))
+
+    tapped = np.zeros(shape, bool)
+    for box in taps:
+        tapped[cells_in(box, xs, ys)] = True
+    owner = -np.ones(shape, int)
+    for k, box in enumerate(footprints):
+        inside = np.zeros(shape, bool)
+        inside[cells_in(box, xs, ys)] = True
+        if not inside.any():
+            raise NetlistError(f"footprint {box} is smaller than the substrate grid")
+        if (inside & tapped).any():
+            raise NetlistError(f"a substrate tap lies inside the junction footprint {box}")
+        owner[inside] = k
+    if not tapped.any():
+        raise NetlistError("no substrate tap strip on the substrate grid")
+
+    # Free cells: unit conductance to each free neighbour, twice that to a
+    # strip, whose potential holds at the strip's edge
+    free = ~tapped
+    index = -np.ones(shape, int)
+    index[free] = np.arange(free.sum())
+    count = int(free.sum())
+    rows, cols, values = [], [], []
+    diagonal = np.zeros(count)
+    for dy, dx in ((0, 1), (1, 0)):
+        a = (slice(0, shape[0] - dy), slice(0, shape[1] - dx))
+        b = (slice(dy, shape[0]), slice(dx, shape[1]))
+        both = free[a] & free[b]
+        ia, ib = index[a][both], index[b][both]
+        rows += [ia, ib]
+        cols += [ib, ia]
+        values += [-np.ones(len(ia)), -np.ones(len(ia))]
+        np.add.at(diagonal, ia, 1.0)
+        np.add.at(diagonal, ib, 1.0)
+        for one, other in ((a, b), (b, a)):
+            edge = free[one] & tapped[other]
+            np.add.at(diagonal, index[one][edge], 2.0)
+    rows.append(np.arange(count))
+    cols.append(np.arange(count))
+    values.append(diagonal)
     sheet = EPI_RHO / EPI_T
-    g_side = 0.0
-    for pair, depth in ((("left", "right"), width), (("bottom", "top"), height)):
-        share = 6 if all(side in sides for side in pair) else 3
-        for side in pair:
-            if side in sides:
-                distance, length = sides[side]
-                g_side += length / (sheet * (distance + depth / share))
-    if g_side == 0:
-        raise NetlistError(f"no substrate tap faces the footprint {box}")
+    conductance = sparse.csc_matrix((np.concatenate(values) / sheet,
+                                     (np.concatenate(rows), np.concatenate(cols))),
+                                    shape=(count, count))
+    members = [index[owner == k] for k in range(len(footprints))]
 
+    # Even injection, each footprint alone
+    solve = sparse_linalg.splu(conductance).solve
+    even = np.zeros(len(footprints))
+    for k, cells in enumerate(members):
+        injected = np.zeros(count)
+        injected[cells] = 1.0 / len(cells)
+        even[k] = solve(injected)[cells].mean()
+
+    # Equipotential footprints: their cells merged into one node each
+    merged = np.arange(count)
+    loose = np.ones(count, bool)
+    for cells in members:
+        loose[cells] = False
+    merged[loose] = np.arange(loose.sum())
+    for k, cells in enumerate(members):
+        merged[cells] = loose.sum() + k
+    spread = sparse.csc_matrix((np.ones(count), (np.arange(count), merged)))
+    reduced = (spread.T @ conductance @ spread).tocsc()
+    solve = sparse_linalg.splu(reduced).solve
+    electrode = np.zeros((len(footprints), len(footprints)))
+    for k in range(len(footprints)):
+        injected = np.zeros(reduced.shape[0])
+        injected[loose.sum() + k] = 1.0
+        electrode[:, k] = solve(injected)[loose.sum():]
+    electrode = (electrode + electrode.T) / 2
+    return even, electrode
+
+
+def down_path(box):
+    width, height = size(box)
     area = width * height * 1e-12
-    r_down = EPI_RHO * EPI_T / area + SUB_RHO / (2 * math.sqrt(area / math.pi))
-    r_side = 1 / g_side
-    return {"r_side": r_side, "c_side": EPI_RHO * PERMITTIVITY / r_side,
-            "r_down": r_down, "c_down": SUB_RHO * PERMITTIVITY / r_down,
-            "r": r_side * r_down / (r_side + r_down)}
+    return EPI_RHO * EPI_T / area + SUB_RHO / (2 * math.sqrt(area / math.pi))
+
+
+def substrate_network(footprints, taps, **grid):
+    # Each junction reaches its footprint's equipotential node on the sheet
+    # through the rest of its own even-injection path, and the nodes meet
+    # VSS and each other through the sheet's conductance matrix (S). Also
+    # each junction's own resistance with the other nodes at VSS.
+    even, electrode = sheet_matrix(footprints, taps, **grid)
+    under = np.maximum(even - np.diag(electrode), 0.0)
+    lateral = np.linalg.inv(electrode)
+    down = np.array([1 / down_path(box) for box in footprints])
+    own = 1 / (1 / (under + 1 / np.diag(lateral)) + down)
+    return under, lateral, down, own
+
+
+def network_lines(nodes, under, lateral, down, vss, substrate):
+    # Resistors with their dielectric current: each junction node to its
+    # sheet node and down to VSS, each sheet node to VSS by its row sum, and
+    # sheet node to sheet node
+    out = []
+
+    def branch(name, a, b, g, rho):
+        return [f"R{name} {a} {b} {substrate / g:.6g}",
+                f"C{name} {a} {b} {rho * PERMITTIVITY * g / substrate:.6g}"]
+
+    sheet = [node + "E" for node in nodes]
+    for i, node in enumerate(nodes):
+        if under[i] > 0:
+            out += branch(f"{node}U", node, sheet[i], 1 / under[i], EPI_RHO)
+        else:
+            out.append(f"R{node}U {node} {sheet[i]} 0")
+        out += branch(f"{node}D", node, vss, down[i], SUB_RHO)
+        g = lateral[i].sum()
+        if g < -1e-6 * lateral[i, i]:
+            raise NetlistError(f"{node}: the substrate sheet gives a negative path to VSS")
+        if g * COUPLED > 1:
+            out += branch(f"{node}L", sheet[i], vss, g, EPI_RHO)
+        for j in range(i + 1, len(nodes)):
+            if -lateral[i, j] * COUPLED > 1:
+                out += branch(f"{node}_{nodes[j]}", sheet[i], sheet[j], -lateral[i, j], EPI_RHO)
+    return out
 
 
 def well_junction(well):
@@ -276,17 +381,6 @@ def drain_junction(device, node):
     side = "d" if device["drain"] == node else "s"
     return (NSD_CJ_AREA * device["a" + side] * 1e12 + NSD_CJ_EDGE * device["p" + side] * 1e6
             + NSD_CJ_GATE * device["w"] * 1e6)
-
-
-def path_lines(name, node, vss, path, junction, substrate):
-    # substrate: a factor on the estimate, or "worst" for 1/(w Cj) at 2 GHz
-    if substrate == "worst":
-        r = 1 / (2 * math.pi * F_WORST * junction)
-        return [f"R{name} {node} {vss} {r:.6g}"]
-    return [f"R{name}L {node} {vss} {path['r_side'] * substrate:.6g}",
-            f"C{name}L {node} {vss} {path['c_side'] / substrate:.6g}",
-            f"R{name}D {node} {vss} {path['r_down'] * substrate:.6g}",
-            f"C{name}D {node} {vss} {path['c_down'] / substrate:.6g}"]
 
 
 # ============================================================================
@@ -312,12 +406,13 @@ def schematic_values(path):
 
 
 def check_schematic(path, unit, paths):
+    # paths: each switch's own substrate resistance, the other nodes at VSS
     r_unit, bulks = schematic_values(path)
     wanted = [("unit tap", r_unit, unit["r_unit"])]
     if set(bulks) != set(paths):
         raise NetlistError(f"{path}: switch substrate taps of branches {sorted(bulks)}, "
                            f"drawn switches of {sorted(paths)}")
-    wanted += [(f"XB{k}", bulks[k], paths[k]["r"]) for k in sorted(paths)]
+    wanted += [(f"XB{k}", bulks[k], paths[k]) for k in sorted(paths)]
     for name, written, computed in wanted:
         if abs(written - computed) > TOLERANCE * computed:
             raise NetlistError(f"{path}: {name} R={written:g} but the drawing gives "
@@ -377,6 +472,7 @@ def build(magic_path, records_path, vss="VSS", unit_cells=None, substrate=1.0,
 
     # Varactor units, each with its well and gate resistance
     xk = {}
+    junctions = {}
     kept = []
     for device in merged:
         # Dummies with every terminal on one net carry nothing, as in LVS
@@ -406,10 +502,8 @@ def build(magic_path, records_path, vss="VSS", unit_cells=None, substrate=1.0,
         # The kit's extraction rules give the n-well no capacitance, so
         # Magic's capacitance from Xk to VSS is all wiring and stays. The
         # drawn well's junction goes in series with its substrate path.
-        junction = well_junction(well)
-        out.append(f"CJ{k} {node} SUB{k} {junction:.6g}")
-        out += path_lines(f"S{k}", f"SUB{k}", vss,
-                          substrate_path(well["box"], records.taps), junction, substrate)
+        junctions[f"SUB{k}"] = well_junction(well)
+        out.append(f"CJ{k} {node} SUB{k} {junctions[f'SUB{k}']:.6g}")
 
     missing = sorted(set(records.wells) - set(xk))
     if missing:
@@ -431,12 +525,22 @@ def build(magic_path, records_path, vss="VSS", unit_cells=None, substrate=1.0,
     missing = sorted(set(xk) - set(switched))
     if missing:
         raise NetlistError(f"no switch on the Xk nodes of branches {missing}")
-    paths = {k: substrate_path(records.switches[k]["box"], records.taps) for k in switched}
-    if schematic is not None:
-        check_schematic(schematic, unit, paths)
     for k, device in sorted(switched.items()):
-        out += path_lines(f"B{k}", f"SB{k}", vss, paths[k], drain_junction(device, xk[k]),
-                          substrate)
+        junctions[f"SB{k}"] = drain_junction(device, xk[k])
+
+    # Substrate under every well and switch, as one network
+    nodes = [f"SUB{k}" for k in sorted(xk)] + [f"SB{k}" for k in sorted(xk)]
+    boxes = ([records.wells[k]["box"] for k in sorted(xk)]
+             + [records.switches[k]["box"] for k in sorted(xk)])
+    under, lateral, down, own = substrate_network(boxes, records.taps)
+    if schematic is not None:
+        check_schematic(schematic, unit, {k: own[len(xk) + i] for i, k in enumerate(sorted(xk))})
+    if substrate == "worst":
+        # 1/(w Cj) at 2 GHz, where each junction's path loses most
+        out += [f"R{node} {node} {vss} {1 / (2 * math.pi * F_WORST * junctions[node]):.6g}"
+                for node in nodes]
+    else:
+        out += network_lines(nodes, under, lateral, down, vss, substrate)
 
     for device in rest:
         params = " ".join(f"{key}={value}" for key, value in device["params"].items())

@@ -5,6 +5,7 @@
 import os
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -91,8 +92,10 @@ def test_units_get_taps_and_well_branch(tmp_path):
 
     # 17.2 x 7.0 um: 8.43 + 7.36 fF of junction
     assert element(text, "CJ1") == (["X1", "SUB1"], pytest.approx(15.79e-15, rel=1e-3))
-    assert element(text, "RS1L")[0] == ["SUB1", "VSS"]
-    assert element(text, "RS1D")[0] == ["SUB1", "VSS"]
+    assert element(text, "RSUB1L")[0] == ["SUB1E", "VSS"]
+    assert element(text, "RSUB1D")[0] == ["SUB1", "VSS"]
+    assert element(text, "RSUB1U")[0] == ["SUB1", "SUB1E"]
+    assert element(text, "RSUB1_SB1")[0] == ["SUB1E", "SB1E"]
     assert extracted.wiring(capacitors, ["TANK"])["TANK"] == pytest.approx(17e-15)
 
 
@@ -110,7 +113,7 @@ def test_switch_bulk_on_its_own_path(tmp_path):
     text, _ = extracted.build(magic, records)
     [switch] = [line for line in lines_of(text, "XM") if " G1 " in line]
     assert switch.split()[1:5] == ["X1", "G1", "VSS", "SB1"]
-    assert element(text, "RB1L")[0] == ["SB1", "VSS"]
+    assert element(text, "RSB1L")[0] == ["SB1E", "VSS"]
     [other] = [line for line in lines_of(text, "XM") if " A " in line]
     assert other.split()[4] == "VSS"
 
@@ -118,59 +121,90 @@ def test_switch_bulk_on_its_own_path(tmp_path):
 # ============================================================================
 # Substrate paths
 # ============================================================================
-# A 10 x 4 um footprint: the epitaxial sheet is 53.33 kohm/sq, so a strip
-# 1 um off its right side gives 53.33k (1 + 10/3) / 4 = 57.78 kohm, and
-# strips on both sides 53.33k (1 + 10/6) / 4 / 2 = 17.78 kohm. Down, the
-# epitaxial layer under 40 um2 is 18.75 kohm and the substrate
-# 0.5 / (2 x 3.568 um) = 70.06 kohm.
+# A 10 x 4 um footprint in a channel of its own width, no margin: the
+# epitaxial sheet is 53.33 kohm/sq, so a strip 1 um off its right end gives
+# 53.33k (1 + 10/3) / 4 = 57.78 kohm, and strips at both ends
+# 53.33k (1 + 10/6) / 4 / 2 = 17.78 kohm. Down, the epitaxial layer under
+# 40 um2 is 18.75 kohm and the substrate 0.5 / (2 x 3.568 um) = 70.06 kohm.
 
 FOOTPRINT = (0.0, 0.0, 10.0, 4.0)
+RIGHT = (11.0, 0.0, 11.5, 4.0)
+LEFT = (-1.5, 0.0, -1.0, 4.0)
 
 
-def test_path_one_side():
-    path = extracted.substrate_path(FOOTPRINT, [(11.0, 0.0, 11.5, 4.0)])
-    assert path["r_side"] == pytest.approx(57.78e3, rel=1e-3)
-    assert path["r_down"] == pytest.approx(88.81e3, rel=1e-3)
-    assert path["r"] == pytest.approx(35.01e3, rel=1e-3)
-    assert path["r_side"] * path["c_side"] == pytest.approx(0.2 * 11.9 * 8.854e-12)
+def test_sheet_one_end():
+    [r], _ = extracted.sheet_matrix([FOOTPRINT], [RIGHT], grid=0.25, margin=0.0)
+    assert r == pytest.approx(57.78e3, rel=0.02)
 
 
-def test_path_two_sides_and_nearest_strip():
-    taps = [(11.0, 0.0, 11.5, 4.0), (-1.5, 0.0, -1.0, 4.0), (-5.0, 0.0, -4.5, 4.0)]
-    path = extracted.substrate_path(FOOTPRINT, taps)
-    assert path["r_side"] == pytest.approx(17.78e3, rel=1e-3)
-    # in the other order too
-    assert extracted.substrate_path(FOOTPRINT, taps[::-1])["r_side"] == pytest.approx(17.78e3,
-                                                                                      rel=1e-3)
+def test_sheet_both_ends_in_either_order():
+    [r], _ = extracted.sheet_matrix([FOOTPRINT], [RIGHT, LEFT], grid=0.25, margin=0.0)
+    assert r == pytest.approx(17.78e3, rel=0.02)
+    [other], _ = extracted.sheet_matrix([FOOTPRINT], [LEFT, RIGHT], grid=0.25, margin=0.0)
+    assert other == pytest.approx(r, rel=1e-9)
 
 
-def test_path_facing_length():
-    # a strip under the footprint that faces only 5 of its 10 um
-    path = extracted.substrate_path(FOOTPRINT, [(5.0, -1.5, 20.0, -1.0)])
-    assert path["r_side"] == pytest.approx(53.33e3 * (1 + 4 / 3) / 5, rel=1e-3)
+def test_sheet_spreads_beyond_the_footprint():
+    # with room round it the current spreads, so the path is shorter
+    [r], _ = extracted.sheet_matrix([FOOTPRINT], [RIGHT], grid=0.25, margin=5.0)
+    assert r < 0.8 * 57.78e3
 
 
-def test_path_without_tap():
-    with pytest.raises(NetlistError, match="no substrate tap faces"):
-        extracted.substrate_path(FOOTPRINT, [(20.0, 20.0, 21.0, 21.0)])
-    with pytest.raises(NetlistError, match="lies inside a junction footprint"):
-        extracted.substrate_path(FOOTPRINT, [(2.0, 1.0, 3.0, 2.0)])
+def test_down_path():
+    assert extracted.down_path(FOOTPRINT) == pytest.approx(88.81e3, rel=1e-3)
+
+
+def test_network_of_two_footprints():
+    # Two 2 x 4 um footprints in a 4 um channel, one strip beyond the
+    # second. Evenly injected: far 13.33k (2/3 + 2 + 2 + 1) = 75.56k, near
+    # 13.33k (2/3 + 1) = 22.22k. As equipotential nodes: far 13.33k (2 + 1)
+    # = 40k, near and the coupling 13.33k.
+    near = (2.0, 0.0, 4.0, 4.0)
+    far = (-2.0, 0.0, 0.0, 4.0)
+    strip = (5.0, 0.0, 5.5, 4.0)
+    even, electrode = extracted.sheet_matrix([far, near], [strip], grid=0.05, margin=0.0)
+    assert even == pytest.approx([75.56e3, 22.22e3], rel=0.02)
+    assert electrode[0, 0] == pytest.approx(40.0e3, rel=0.04)
+    assert electrode[1, 1] == pytest.approx(13.33e3, rel=0.04)
+    assert electrode[0, 1] == pytest.approx(electrode[1, 0])
+    assert electrode[0, 1] == pytest.approx(13.33e3, rel=0.04)
+
+    under, lateral, down, own = extracted.substrate_network([far, near], [strip], grid=0.05,
+                                                            margin=0.0)
+    assert under == pytest.approx(even - np.diag(electrode))
+    lines = extracted.network_lines(["A", "B"], under, lateral, down, "VSS", 1.0)
+    names = [line.split()[0] for line in lines]
+    # the far node reaches VSS only through the near one
+    assert "RAL" not in names and "RBL" in names
+    [coupling] = [line for line in lines if line.startswith("RA_B ")]
+    assert coupling.split()[1:3] == ["AE", "BE"]
+    assert float(coupling.split()[3]) == pytest.approx(26.67e3, rel=0.05)
+    assert own[1] == pytest.approx(1 / (1 / (under[1] + 1 / lateral[1, 1]) + down[1]))
+
+
+def test_sheet_without_tap():
+    with pytest.raises(NetlistError, match="no substrate tap strip"):
+        extracted.sheet_matrix([FOOTPRINT], [])
+    with pytest.raises(NetlistError, match="lies inside the junction footprint"):
+        extracted.sheet_matrix([FOOTPRINT], [(2.0, 1.0, 3.0, 2.0)])
 
 
 def test_path_scaled_and_worst(tmp_path):
     magic, records = write(tmp_path, SWITCH + BANK)
     text, _ = extracted.build(magic, records)
     double, _ = extracted.build(magic, records, substrate=2.0)
-    assert element(double, "RS1L")[1] == pytest.approx(2 * element(text, "RS1L")[1], rel=1e-5)
-    assert element(double, "CS1D")[1] == pytest.approx(element(text, "CS1D")[1] / 2, rel=1e-5)
+    for name in ("RSUB1L", "RSUB1D", "RSUB1U", "RSB1L", "RSUB1_SB1"):
+        assert element(double, name)[1] == pytest.approx(2 * element(text, name)[1], rel=1e-5)
+    assert element(double, "CSUB1D")[1] == pytest.approx(element(text, "CSUB1D")[1] / 2,
+                                                         rel=1e-5)
 
     # 15.79 fF of well: 1 / (2 pi 2 GHz 15.79 fF) = 5.04 kohm
     worst, _ = extracted.build(magic, records, substrate="worst")
-    assert element(worst, "RS1")[1] == pytest.approx(5.04e3, rel=2e-3)
-    assert not lines_of(worst, "RS1L")
+    assert element(worst, "RSUB1")[1] == pytest.approx(5.04e3, rel=2e-3)
+    assert not lines_of(worst, "RSUB1L")
     # drain of 0.8 um2, 6 um and 4 um of gate edge: 0.78 + 0.15 + 0.12 fF
-    assert element(worst, "RB1")[1] == pytest.approx(1 / (2 * 3.14159265 * 2e9 * 1.053e-15),
-                                                     rel=2e-3)
+    assert element(worst, "RSB1")[1] == pytest.approx(1 / (2 * 3.14159265 * 2e9 * 1.053e-15),
+                                                      rel=2e-3)
 
 
 def test_well_sheet_and_temperature():
@@ -261,10 +295,15 @@ def schematic(tmp_path, unit="12.5", bulk="17780.0"):
     return str(path)
 
 
+def own_switch_path(records):
+    drawn = extracted.read_records(records)
+    boxes = [drawn.wells[1]["box"], drawn.switches[1]["box"]]
+    return extracted.substrate_network(boxes, drawn.taps)[3][1]
+
+
 def test_schematic_taps_match(tmp_path):
     magic, records = write(tmp_path, BANK)
-    text, _ = extracted.build(magic, records)
-    r_side = 1 / (1 / element(text, "RB1L")[1] + 1 / element(text, "RB1D")[1])
+    r_side = own_switch_path(records)
     extracted.build(magic, records, schematic=schematic(tmp_path, bulk=f"{r_side:.1f}"))
 
 
@@ -274,8 +313,7 @@ def test_schematic_taps_match(tmp_path):
 ])
 def test_schematic_taps_differ(tmp_path, unit, bulk, message):
     magic, records = write(tmp_path, BANK)
-    text, _ = extracted.build(magic, records)
-    r_side = 1 / (1 / element(text, "RB1L")[1] + 1 / element(text, "RB1D")[1])
+    r_side = own_switch_path(records)
     with pytest.raises(NetlistError, match=message):
         extracted.build(magic, records,
                         schematic=schematic(tmp_path, unit, bulk or f"{r_side:.1f}"))
