@@ -47,6 +47,7 @@ RES_PITCH    = 1.40
 RING         = 0.50            # substrate tap strip width
 RING_GAP     = 0.95            # tap strip to NWell, Activ or resistor
 TAP_CLEAR    = 10.0            # NWell to the nearest substrate tap strip
+LATCH_UP     = 20.0            # LU.b, N+ active to the nearest substrate tie
 TANK_W       = 3.00            # TANK strip on the left edge
 CHANNEL      = 2.60            # pitch of the gate lines to the bottom edge
 
@@ -55,7 +56,8 @@ COLUMN     = ROW_ACTIV + LANE
 ROW        = TAP_H + GAP_OPEN + FINGER_W + GAP_GATE
 ROW_LENGTH = (COLUMNS - 1) * COLUMN + ROW_ACTIV
 SWITCH_W   = 0.30 + 0.51 * FINGERS
-HOLD_X     = SWITCH_W + 0.49 + RING + 2 * RING_GAP   # hold resistor past the switch's tap strip
+HOLD_X     = SWITCH_W + 0.49   # hold resistor beside the switch rows
+HOLD_W     = 3 * RES_PITCH + 0.50
 UNIT_ROWS  = UNIT_FINGERS // (DEVICE_FINGERS * COLUMNS)
 WELL_X     = max(WELL_ACTIV, TAP_OVERHANG + WELL_TAP)
 WELL_Y     = WELL_TAP + TAP_H + GAP_OPEN
@@ -347,10 +349,12 @@ def draw_varbank(pcell):
     xs = WELL_RIGHT + RING_GAP + RING + 1.65
     spine_left, spine_right = xs + SWITCH_VSS, xs + HOLD_X + 6.10
     ring_left = TANK_W + 0.5
-    strip_x = xs + SWITCH_W + RING_GAP
-    clear_x = WELL_RIGHT + TAP_CLEAR
-    if strip_x < clear_x:
+    strip_x = xs + HOLD_X + HOLD_W + RING_GAP
+    clear_x = max(WELL_RIGHT + TAP_CLEAR, strip_x)
+    if strip_x < WELL_RIGHT + TAP_CLEAR:
         raise ValueError("the switch's tap strip would lie within TAP_CLEAR of the well")
+    if strip_x - xs > LATCH_UP:
+        raise ValueError("the switch's far fingers would lie beyond LU.b of its tap strip")
     rings = []
 
     # bottom dummy
@@ -381,7 +385,7 @@ def draw_varbank(pcell):
                                 "box": (xs + switch_activ[0], ys + switch_activ[1],
                                         xs + switch_activ[2], top + switch_activ[3])}
         draw_hold(cell, hold, xs + HOLD_X, ys + 0.83, y - RING_GAP)
-        box(cell, METAL2, xs + SWITCH_W - 0.5, ys + 0.1, xs + HOLD_X + 0.5, ys + 1.0)
+        box(cell, METAL2, xs + HOLD_X - 1.4, ys + 0.1, xs + HOLD_X + 0.5, ys + 1.0)
         switch_top = top + 2.85
         band_top = max(well_top, ys + 9.06, switch_top)
 
@@ -389,9 +393,9 @@ def draw_varbank(pcell):
         box(cell, METAL3, XK_SPINE[0], min(y + 0.3, ys), xs + SWITCH_XK,
             max(well_top - 0.3, switch_top))
 
-        # The switch's tap strip lies on its far side from the well, because
-        # a strip beside the well puts the well's substrate path near the
-        # resistance of most loss at 2 GHz.
+        # The switch's tap strip lies beyond the hold resistor, away from the
+        # well and the switch, because a strip beside either puts its
+        # junction's substrate path near the resistance of most loss at 2 GHz.
         substrate_tap(cell, strip_x, y - RING_GAP, strip_x + RING, band_top + RING_GAP)
         y = band_top + RING_GAP
         rings.append(y)
