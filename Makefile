@@ -106,6 +106,8 @@ crossings: extract
 	    run=$$(dirname $$config); \
 	    signoff sim $$config tune ac -j 1 --corner tt,ff_cold --samples 0 \
 	        --out $$run/runs || status=$$?; \
+	    signoff sim $$config tune -j 1 --corner ss_hot,ff_hot_cmax --samples 0 \
+	        --out $$run/hot || status=$$?; \
 	done; \
 	signoff sim $(CROSSINGS)/pirf_crossings.toml tune ac loss -j 1 \
 	    --corner $(CROSSED) --samples 0 --out $(CROSSINGS)/benches || status=$$?; \

@@ -58,8 +58,10 @@ SUBSTRATE_RUNS = [
     ("nwell_half",       {"well_sheet": 0.5, "well_tc": WELL_TC}),
     ("nwell_double",     {"well_sheet": 2.0, "well_tc": WELL_TC}),
 ]
-SUBSTRATE_CORNERS = ["tt", "ff_cold"]
-SUBSTRATE_ROWS = ["bw_2g0", "bw_1g0", "rl_2g0", "tune_high"]
+# tune and ac at tt and ff_cold; tune alone at the corners with cap wcs,
+# where the wells' paths move f_high most
+SUBSTRATE_CORNERS = ["tt", "ff_cold", "ss_hot", "ff_hot_cmax"]
+SUBSTRATE_ROWS = ["bw_2g0", "bw_1g0", "rl_2g0", "tune_high", "tune_high_wiring"]
 MAGIC_NETLIST = "build/extracted/pirf.spice"
 RECORDS = "build/gds/pirf.wells"
 
@@ -251,7 +253,8 @@ def substrate_configs(folder):
     project, limits = load(PROJECT), load(LIMITS)
     scalars, tables, cells = common(project, limits)
     corners = [corner for corner in limits["corner"] if corner["name"] in SUBSTRATE_CORNERS]
-    specs = [row for row in limits["spec"] if row["name"] in SUBSTRATE_ROWS]
+    specs = [row for row in limits["spec"] + project.get("spec", [])
+             if row["name"] in SUBSTRATE_ROWS]
     if len(corners) != len(SUBSTRATE_CORNERS) or len(specs) != len(SUBSTRATE_ROWS):
         raise SystemExit(f"{LIMITS}: corners {SUBSTRATE_CORNERS} or rows {SUBSTRATE_ROWS} missing")
     benches = [bench for bench in project["bench"] if bench["name"] in ("tune", "ac")]
