@@ -263,7 +263,10 @@ last column whether the covering test or run exists now.
        kit's cap_rfcmim substrate equations for the well's footprint, in
        the schematic estimate and in the extracted netlist (where it
        replaces Magic's well capacitance to VSS); a substrate tap ring
-       beside each well.
+       beside each well. Superseded by E4 (one substrate estimate for
+       every Xk junction), by section 7 (strips 10 um or more from the
+       wells) and by doc/failures.md, section 22 (Magic's Xk capacitance
+       is wiring and stays).
      - loss bench and ac bw_2g0 on the extracted core at every corner
      - yes
    * - D5
@@ -449,4 +452,87 @@ below.
        with a temperature coefficient.
      - ``make crossings``, n-well sweep; ``make unitq``;
        tests/test_extracted.py
+     - yes
+
+7. Review of the substrate taps moved from the wells
+----------------------------------------------------
+
+The first drawn bank of eight-finger units kept a substrate tap strip
+0.95 um from each well, as the plan's layout section asked, and its wells'
+paths came out near the resistance of most loss. The change put every
+strip 10 um or more from the n-wells, on the switch's far side, and cut the
+switch rows to thirteen fingers. One reviewer, who had only the
+specification, the plan and the change with the figures of the drawn bank,
+worked cases through it by hand before it was built. The findings are given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 20 5
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - F1
+     - With the wells' paths alone f_high at ss_hot stays under the
+       2.075 GHz of tune_high_wiring at half, once and twice the estimate
+       (2.064 to 2.071 GHz), and it is lowest at half the estimate, which
+       the plan swept for bw_2g0 only.
+     - tune_high_wiring
+     - The substrate sweep runs tune at ss_hot and ff_hot_cmax as well,
+       with tune_high_wiring. The drawn change gives 2.091 GHz at ss_hot
+       at the estimate.
+     - ``make crossings``, substrate sweep (doc/crossings.md); tune at
+       ss_hot and ff_hot_cmax in the sign-off run
+     - yes
+   * - F2
+     - A row of thirteen fingers keeps seven drains, one on the row end,
+       so the drain junction on Xk may not shrink and the 0.006 mS of
+       trim may buy nothing.
+     - tune_high_wiring, 1.5 GHz trim
+     - Measured rather than assumed: the drawn rows of thirteen fingers
+       carry 6.03 um2 of drain a row against 6.12 um2 with fourteen, and
+       with the strips moved f_high at ss_hot rose from 2.070 to 2.088 GHz
+       (tune bench, extracted core, the same strip formula).
+     - tune at ss_hot on the extracted core; trim check of design/table.py
+     - yes
+   * - F3
+     - The one-sided strip formula ignores spreading beyond the footprint.
+       At 10 um it overstates the wells' paths by 2 to 14 times (a 2-D
+       solve of the sheet gives 12 to 21 kohm against 24 to 289 kohm), and
+       it leaves out the coupling between wells on untapped epitaxial
+       layer.
+     - bw_2g0 and the 1.5 GHz trim optimistic
+     - layout/extracted.py now solves the epitaxial sheet on a 0.5 um
+       grid over the drawn footprints and strips, with even injection for
+       each junction's own path and the couplings between all wells and
+       switches as a resistor network. It gives 13 to 21 kohm for the
+       wells' own sideways paths, as the review did.
+     - tests/test_extracted.py (strip cases with known answers, spreading,
+       two coupled footprints); loss bench and ac on the extracted core
+     - yes
+   * - F4
+     - With the well paths opened 0.190 mS remained, against the 0.11 mS
+       booked outside the wells. The switch bulk paths that the change
+       moves were neither recomputed nor reported.
+     - offstate_2g0, bw_2g0 margin
+     - The switch paths come from the same network as the wells. The loss
+       is split by item on the final core (doc/failures.md, section 24),
+       and the switch strip was moved beyond the hold resistor, 13 um from
+       the far fingers, which cut the loss at RFIN from 0.325 to 0.241 mS
+       (loss bench, tt).
+     - loss bench at every corner; substrate sweep at half and twice
+     - yes
+   * - F5
+     - Strips between bands that face the switch rows would lie within
+       10 um of the neighbouring well corners.
+     - layout and estimate disagree
+     - The strips between bands carry Activ only from the switch's tap
+       strip outwards and are Metal1 alone beside the wells and switches.
+       layout/varbank.py stops if a strip lies within 10 um of a well or
+       if the switch's far fingers lie more than 20 um from it (LU.b).
+     - layout/varbank.py checks; KLayout DRC and LVS of the drawn core
      - yes
