@@ -287,8 +287,8 @@ def report(units, corners):
                        f"{y[0].imag / y[0].real:.0f}",
                        f"{y[-1].imag / y[-1].real:.0f}"])
     out.append(table(
-        "Unit against gate length, tt, 1 GHz (16 fingers of 0.5 um, well and "
-        "gate resistance included)",
+        "Unit against gate length, tt, 1 GHz (8 fingers of 1.0 um, with the "
+        "series resistance drawn for 1.55 um at every length)",
         ["L", "C0V/fF", "C0.4V", "C0.8V", "C1.2V", "r", "Q0V", "Q1.2V"], rows))
 
     rows = []
