@@ -116,3 +116,43 @@ Wider fingers cut the n-well per unit of gate and the TANK-to-Xk wiring, which r
 ## 22. Magic's Xk wiring taken for well capacitance
 
 Section 13 took Magic's capacitance from each Xk to VSS for the n-well's area capacitance and removed it from the own netlist. The kit's Magic extraction rules give the n-well no capacitance (the values are marked TBD). With every well drawn 3.4 um wider, Magic's figure on Xk4 fell by 1.0 fF, and it grows with the switch fingers instead (77.4 fF with eleven fingers a row and 102.0 fF with fourteen, make extract). It is wiring, and with the shorter wells of the eight-finger unit it exceeded the drawn junction on Xk2, so the own netlist stopped. The own netlist now keeps Magic's capacitance on every Xk and adds the drawn well's junction in series with its substrate path, 8.7 fF (Xk0) to 102 fF (Xk4) more to VSS than the core runs before carried.
+
+## 23. First drawn eight-finger bank lost more than its scoring runs
+
+The first drawing of the chosen bank, with a substrate tap strip 0.95 um beside each well and switch rows of fourteen fingers, loaded RFIN with 0.367 mS at 2 GHz (loss bench, tt, extracted core), put the 2.0 GHz setting at 246.8 MHz (design/table.py, tt) and f_high at 2.053 GHz at ss_hot (signoff sim, tune), under the 2.075 GHz of tune_high_wiring. With the wells' junctions opened the loss fell to 0.190 mS, so the wells took 0.177 mS where the scoring runs of section 21 had put them near 0.05 mS.
+
+Cause: the scoring runs had kept the cap_rfcmim substrate capacitance (50 to 70 fF) beside each well's path from the old netlist, which shunted the substrate node, while the new estimate's dielectric capacitance is a few fF. Magic's Xk wiring, kept since section 22, also took f_high down.
+
+Fix, in three steps, each on the extracted core at tt (loss bench; settings table; tune at ss_hot), given in the following table.
+
+| Step | Loss at 2 GHz (mS) | bw_2g0 (MHz) | 1.5 GHz trim (mS) | f_high at ss_hot (GHz) |
+|---|---|---|---|---|
+| as first drawn | 0.367 | 246.8 | 0.213 | 2.053 |
+| strips 10 um or more from the wells, switch rows of thirteen fingers | 0.269 | 229.7 | 0.207 | 2.088 |
+| the same, substrate from the grid solve of the epitaxial sheet (design review, F3) | 0.325 | 237.9 | 0.207 | 2.084 |
+| switch strip beyond the hold resistor, 13 um from the far fingers | 0.241 | 225.9 | 0.207 | 2.091 |
+
+The last row is the drawn bank. Its 2.0 GHz setting is 227.3 MHz at ff_cold (signoff sim, ac).
+
+## 24. Off-state loss out of reach
+
+The off-state loss at RFIN at 2 GHz (every code 0, VTUNE 0) of the drawn core was split by item in loss runs of the extracted netlist at tt, each with one item removed, given in the following table. The items outside the wells were removed with the wells' junctions opened.
+
+| Item | Loss (mS) |
+|---|---|
+| whole filter and LNA stand-in | 0.241 |
+| n-well junctions and their substrate paths | 0.077 |
+| switch drains' substrate paths | 0.045 |
+| hold resistors | 0.033 |
+| LNA stand-in | 0.029 |
+| tuning feed | 0.017 |
+| output block's substrate branch (cap_rfcmim against cap_cmim) | 0.015 |
+| series resistance of the off varactor units | 0.010 |
+| drivers' gate feeds | 0.010 |
+| resistor bank, every branch off | 0.007 |
+
+With no loss at all in the wells and switch drains, the other items still come to 0.121 mS, against the 0.08 mS budget of the project row offstate_2g0, and the LNA stand-in, the output block and the tuning feed at the plan's 50 kohm or more give 0.061 mS of that alone. Three attempts are recorded: the redrawn unit and bank of sections 21 to 23 (0.373 to 0.241 mS), the tap strips moved away from the wells and switches (0.367 to 0.241 mS, section 23), and hold resistors of 200 kohm on the drawn core (0.237 mS, a run with the hold pieces lengthened in the extracted netlist, not kept). The row stays in signoff/pending as out of reach.
+
+## 25. Stretch row of 0.9 GHz not tried in layout
+
+The drawn core reaches 0.960 GHz with the lowest code at ss_cold_cmin and 2.091 GHz with the highest at ss_hot (signoff sim, tune, extracted core). The 0.9 GHz stretch row needs about 15% more bank, which would add about 15% to the all-off bank capacitance as well and put f_high near 2.0 GHz at ss_hot, under the 2.075 GHz of tune_high_wiring, which takes the freed capacitance first (design review, E3). It was not drawn, and the best pair is the one above.
