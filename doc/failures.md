@@ -151,7 +151,7 @@ The off-state loss at RFIN at 2 GHz (every code 0, VTUNE 0) of the drawn core wa
 | drivers' gate feeds | 0.010 |
 | resistor bank, every branch off | 0.007 |
 
-With no loss at all in the wells and switch drains, the other items still come to 0.121 mS, against the 0.08 mS budget of the project row offstate_2g0, and the LNA stand-in, the output block and the tuning feed at the plan's 50 kohm or more give 0.061 mS of that alone. Three attempts are recorded: the redrawn unit and bank of sections 21 to 23 (0.373 to 0.241 mS), the tap strips moved away from the wells and switches (0.367 to 0.241 mS, section 23), and hold resistors of 200 kohm on the drawn core (0.237 mS, a run with the hold pieces lengthened in the extracted netlist, not kept). The row stays in signoff/pending as out of reach.
+With no loss at all in the wells and switch drains, the other items still come to 0.121 mS, against the 0.08 mS budget of the project row offstate_2g0, and the LNA stand-in, the output block and the tuning feed at the plan's 50 kohm or more give 0.061 mS of that alone. Three attempts are recorded. The unit of eight 1.0 um fingers, as first drawn, gave 0.367 mS, against 0.323 mS for the old bank under the estimate of section 20, so it gained nothing alone. The tap strips moved away from the wells and switches then gave 0.241 mS (section 23, kept). Hold resistors of 200 kohm on the drawn core gave 0.237 mS, in a run with the hold pieces lengthened in the extracted netlist, and were not kept. The row stays in signoff/pending as out of reach.
 
 ## 25. Stretch row of 0.9 GHz not tried in layout
 
