@@ -22,7 +22,7 @@ The input block's plates lie over a grounded Metal1 shield, so their bottom-plat
 | Block | Contents |
 |---|---|
 | pirf_rbank | five rsil branches, R = 3.09 kohm and a = 1.18 with their switches, sg13_lv NMOS on RFIN |
-| pirf_varbank | five binary branches of a PMOS varactor unit (16 fingers, L = 1.55 um), each node Xk switched to VSS by an sg13_lv NMOS and held there by 100 kohm of rhigh |
+| pirf_varbank | five binary branches of a PMOS varactor unit (eight 1.0 um fingers, L = 1.55 um), each node Xk switched to VSS by an sg13_lv NMOS of thirteen-finger rows and held there by 100 kohm of rhigh |
 | pirf_couple | 20 pF input block (three cap_cmim plates over a grounded shield), 2 pF cap_rfcmim output block, 67 kohm rhigh tuning feed |
 | pirf_drive | ten two-inverter buffers with 200 kohm rhigh gate feeds and 4.8 pF of VDD decoupling |
 
@@ -43,43 +43,43 @@ The pins are listed in the following table.
 
 A setting is a varactor code, a VTUNE voltage and a resistor code. The 31 settings are spaced 33.3 MHz apart from 1.0 to 2.0 GHz. They come from one table made at the typical corner by `design/table.py` from block runs of the extracted core and committed as `design/table.sp`, and no corner has its own table. A retune settles through the tuning feed in about 11 us to 1 mV, because TANK charges through 67 kohm into the input block and the bank. Static current is leakage alone, since no resistor carries DC.
 
-The following table gives every setting with the model's figures at the typical corner (tt, 1.2 V, 27 C). It is printed by `doc/plot_model.py` from the model runs of `make model` on 2026-12-23, which use the extracted core for the drawn core's own loads (section 5). NF is the noise figure from the network's loss, and IIP3 and P1dB come from the varactors' C(V) polynomial alone.
+The following table gives every setting with the model's figures at the typical corner (tt, 1.2 V, 27 C). It is printed by `doc/plot_model.py` from the model runs of the five corners made on 2026-12-23 with the commands of `make model` (build/model), which use the extracted core for the drawn core's own loads (section 5). NF is the noise figure from the network's loss, and IIP3 and P1dB come from the varactors' C(V) polynomial alone.
 
 | Setting | f0 (GHz) | V4..V0 | VTUNE (V) | R4..R0 | Peak (GHz) | BW (MHz) | Gain (dB) | RL (dB) | NF (dB) | IIP3 (dBm) | P1dB (dBm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| s00 | 1.0000 | 11110 | 0.9439 | 01101 | 1.0009 | 200.3 | 9.34 | 20.7 | 2.87 | -3.8 | -5.3 |
-| s01 | 1.0333 | 11111 | 0.8794 | 11001 | 1.0339 | 199.4 | 9.66 | 20.2 | 2.83 | -4.4 | -5.9 |
-| s02 | 1.0667 | 11111 | 0.8393 | 11010 | 1.0668 | 199.9 | 9.91 | 20.1 | 2.82 | -3.4 | -5.0 |
-| s03 | 1.1000 | 11111 | 0.8069 | 00011 | 1.0999 | 199.7 | 10.18 | 19.9 | 2.80 | -2.3 | -4.0 |
-| s04 | 1.1333 | 11111 | 0.7714 | 00101 | 1.1333 | 200.2 | 10.42 | 19.9 | 2.79 | 5.7 | -3.6 |
-| s05 | 1.1667 | 11111 | 0.7358 | 10001 | 1.1667 | 199.3 | 10.72 | 19.3 | 2.76 | -2.6 | -6.9 |
-| s06 | 1.2000 | 11111 | 0.6998 | 10010 | 1.2001 | 198.7 | 10.99 | 19.0 | 2.73 | -4.9 | -8.2 |
-| s07 | 1.2333 | 11111 | 0.6584 | 01100 | 1.2330 | 200.2 | 11.16 | 19.4 | 2.75 | -6.4 | -9.2 |
-| s08 | 1.2667 | 11111 | 0.6094 | 11000 | 1.2662 | 198.5 | 11.46 | 18.7 | 2.70 | -6.3 | -8.9 |
-| s09 | 1.3000 | 11111 | 0.5511 | 11000 | 1.2998 | 201.0 | 11.58 | 19.4 | 2.74 | -5.1 | -7.6 |
-| s10 | 1.3333 | 11111 | 0.4933 | 00001 | 1.3320 | 198.3 | 11.91 | 18.4 | 2.68 | -4.2 | -6.6 |
-| s11 | 1.3667 | 11111 | 0.4036 | 00001 | 1.3654 | 200.5 | 12.03 | 19.1 | 2.71 | -2.2 | -4.6 |
-| s12 | 1.4000 | 11111 | 0.2837 | 00010 | 1.3986 | 198.5 | 12.32 | 18.3 | 2.66 | -0.8 | -3.1 |
-| s13 | 1.4333 | 11111 | 0.1175 | 00010 | 1.4319 | 200.7 | 12.43 | 18.9 | 2.70 | 0.9 | -1.4 |
-| s14 | 1.4667 | 11101 | 0.0394 | 00100 | 1.4665 | 201.3 | 12.62 | 19.0 | 2.70 | 0.8 | -1.4 |
-| s15 | 1.5000 | 11010 | 0.0514 | 10000 | 1.5012 | 201.2 | 12.83 | 18.7 | 2.68 | 0.7 | -1.5 |
-| s16 | 1.5333 | 10111 | 0.1162 | 10000 | 1.5334 | 205.7 | 12.83 | 20.1 | 2.77 | 0.7 | -1.5 |
-| s17 | 1.5667 | 10101 | 0.0796 | 10000 | 1.5683 | 210.8 | 12.82 | 21.6 | 2.87 | 1.0 | -1.1 |
-| s18 | 1.6000 | 10100 | 0.0074 | 00000 | 1.6009 | 192.9 | 13.76 | 15.8 | 2.46 | -0.4 | -2.6 |
-| s19 | 1.6333 | 10010 | 0.0042 | 00000 | 1.6344 | 196.8 | 13.78 | 16.8 | 2.54 | -0.3 | -2.4 |
-| s20 | 1.6667 | 10000 | 0.0114 | 00000 | 1.6686 | 201.7 | 13.75 | 18.2 | 2.64 | 0.1 | -2.0 |
-| s21 | 1.7000 | 01110 | 0.1058 | 00000 | 1.6960 | 204.8 | 13.77 | 19.1 | 2.70 | 0.3 | -1.8 |
-| s22 | 1.7333 | 01100 | 0.1516 | 00000 | 1.7309 | 210.6 | 13.71 | 20.8 | 2.81 | 0.3 | -1.7 |
-| s23 | 1.7667 | 01011 | 0.0759 | 00000 | 1.7636 | 213.2 | 13.77 | 21.5 | 2.85 | 1.0 | -1.0 |
-| s24 | 1.8000 | 01001 | 0.1698 | 00000 | 1.7984 | 220.1 | 13.68 | 22.8 | 2.98 | 0.9 | -1.1 |
-| s25 | 1.8333 | 01000 | 0.0910 | 00000 | 1.8328 | 224.7 | 13.67 | 23.0 | 3.06 | 2.0 | 0.0 |
-| s26 | 1.8667 | 00111 | 0.0838 | 00000 | 1.8612 | 226.9 | 13.72 | 22.9 | 3.10 | 2.4 | 0.4 |
-| s27 | 1.9000 | 00101 | 0.2610 | 00000 | 1.8970 | 235.8 | 13.57 | 21.4 | 3.25 | 1.7 | -0.2 |
-| s28 | 1.9333 | 00100 | 0.2319 | 00000 | 1.9316 | 241.5 | 13.53 | 20.2 | 3.35 | 2.9 | 1.0 |
-| s29 | 1.9667 | 00011 | 0.2622 | 00000 | 1.9626 | 245.8 | 13.52 | 19.3 | 3.42 | 3.6 | 1.7 |
-| s30 | 2.0000 | 00010 | 0.2555 | 00000 | 1.9982 | 252.4 | 13.46 | 18.0 | 3.52 | 5.3 | 3.4 |
+| s00 | 1.0000 | 11111 | 0.9517 | 11010 | 1.0010 | 200.0 | 9.36 | 20.2 | 2.86 | -3.9 | -5.5 |
+| s01 | 1.0333 | 11111 | 0.9073 | 00011 | 1.0344 | 200.1 | 9.64 | 20.1 | 2.84 | -4.8 | -6.5 |
+| s02 | 1.0667 | 11111 | 0.8669 | 00101 | 1.0675 | 200.4 | 9.90 | 20.0 | 2.83 | -4.8 | -6.5 |
+| s03 | 1.1000 | 11111 | 0.8306 | 10001 | 1.1006 | 199.4 | 10.21 | 19.5 | 2.79 | -3.5 | -5.4 |
+| s04 | 1.1333 | 11111 | 0.7970 | 10010 | 1.1345 | 198.8 | 10.50 | 19.1 | 2.76 | 0.4 | -3.4 |
+| s05 | 1.1667 | 11111 | 0.7639 | 01100 | 1.1681 | 200.1 | 10.70 | 19.4 | 2.77 | 1.3 | -5.5 |
+| s06 | 1.2000 | 11111 | 0.7301 | 11000 | 1.2011 | 198.4 | 11.01 | 18.7 | 2.72 | -4.0 | -8.0 |
+| s07 | 1.2333 | 11111 | 0.6956 | 11000 | 1.2345 | 200.4 | 11.16 | 19.3 | 2.75 | -5.5 | -8.8 |
+| s08 | 1.2667 | 11111 | 0.6633 | 00001 | 1.2666 | 198.1 | 11.48 | 18.4 | 2.69 | -6.9 | -9.7 |
+| s09 | 1.3000 | 11111 | 0.6198 | 00001 | 1.2998 | 199.9 | 11.63 | 19.0 | 2.72 | -6.6 | -9.3 |
+| s10 | 1.3333 | 11111 | 0.5684 | 00010 | 1.3331 | 197.9 | 11.93 | 18.2 | 2.67 | -6.0 | -8.6 |
+| s11 | 1.3667 | 11111 | 0.5054 | 00010 | 1.3673 | 199.7 | 12.07 | 18.7 | 2.70 | -4.6 | -7.1 |
+| s12 | 1.4000 | 11111 | 0.4267 | 00100 | 1.4005 | 198.0 | 12.35 | 18.0 | 2.65 | -3.4 | -5.9 |
+| s13 | 1.4333 | 11111 | 0.3279 | 00100 | 1.4341 | 199.8 | 12.48 | 18.5 | 2.68 | -1.9 | -4.3 |
+| s14 | 1.4667 | 11111 | 0.1968 | 01000 | 1.4678 | 198.6 | 12.74 | 18.0 | 2.64 | -0.7 | -3.0 |
+| s15 | 1.5000 | 11111 | 0.0135 | 01000 | 1.5012 | 200.3 | 12.86 | 18.5 | 2.67 | -0.1 | -2.3 |
+| s16 | 1.5333 | 11100 | 0.0068 | 10000 | 1.5359 | 203.9 | 12.91 | 19.6 | 2.73 | -0.1 | -2.3 |
+| s17 | 1.5667 | 11001 | 0.0375 | 10000 | 1.5697 | 208.1 | 12.92 | 21.0 | 2.82 | 0.2 | -1.9 |
+| s18 | 1.6000 | 10111 | 0.0675 | 00000 | 1.6011 | 188.3 | 13.95 | 14.6 | 2.37 | -1.2 | -3.4 |
+| s19 | 1.6333 | 10101 | 0.0294 | 00000 | 1.6357 | 192.2 | 13.97 | 15.6 | 2.44 | -1.1 | -3.2 |
+| s20 | 1.6667 | 10011 | 0.0200 | 00000 | 1.6682 | 194.8 | 14.02 | 16.4 | 2.50 | -1.0 | -3.1 |
+| s21 | 1.7000 | 01111 | 0.2436 | 00000 | 1.6998 | 198.2 | 14.04 | 17.3 | 2.57 | -2.0 | -4.2 |
+| s22 | 1.7333 | 01111 | 0.0515 | 00000 | 1.7333 | 198.7 | 14.18 | 17.5 | 2.57 | -0.6 | -2.7 |
+| s23 | 1.7667 | 01101 | 0.0691 | 00000 | 1.7683 | 203.3 | 14.16 | 18.9 | 2.66 | -0.3 | -2.4 |
+| s24 | 1.8000 | 01011 | 0.1226 | 00000 | 1.8019 | 206.7 | 14.18 | 20.0 | 2.73 | -0.1 | -2.2 |
+| s25 | 1.8333 | 01010 | 0.0158 | 00000 | 1.8365 | 210.1 | 14.21 | 21.1 | 2.79 | 0.4 | -1.7 |
+| s26 | 1.8667 | 00111 | 0.3078 | 00000 | 1.8665 | 213.9 | 14.19 | 22.2 | 2.86 | -1.1 | -3.2 |
+| s27 | 1.9000 | 00111 | 0.0821 | 00000 | 1.9000 | 214.0 | 14.34 | 22.2 | 2.86 | 1.2 | -0.8 |
+| s28 | 1.9333 | 00101 | 0.2193 | 00000 | 1.9353 | 220.2 | 14.26 | 23.6 | 2.97 | 1.1 | -0.9 |
+| s29 | 1.9667 | 00100 | 0.1749 | 00000 | 1.9688 | 224.4 | 14.25 | 23.8 | 3.05 | 2.4 | 0.4 |
+| s30 | 2.0000 | 00011 | 0.1700 | 00000 | 2.0003 | 224.8 | 14.37 | 23.8 | 3.05 | 3.4 | 1.4 |
 
-From s18 upwards no resistor branch is on, so the bandwidth grows with the filter's own loss and is not trimmed. The jump of VTUNE and code at s14 and s18 comes from the table search, which keeps the varactor code with the most resistor trim at each setting.
+From s18 upwards no resistor branch is on, so the bandwidth grows with the filter's own loss and is not trimmed. The jumps of VTUNE and code at s16 and s18 come from the table search, which keeps the varactor code with the most resistor trim at each setting.
 
 ## 4. Electrical characteristics
 
@@ -117,15 +117,15 @@ The model's figures over all 31 settings and five corners are summarised in the 
 
 | Figure | Lowest | Highest |
 |---|---|---|
-| bandwidth | 192.7 MHz (ff_cold, s18) | 255.9 MHz (ff_cold, s30) |
-| return loss | 15.7 dB (ff_cold, s18) | 23.6 dB (ff_cold, s00) |
-| gain | 9.00 dB (ff_cold, s00) | 13.78 dB (tt, s19) |
-| noise figure | 2.29 dB (ff_cold, s18) | 4.04 dB (ff_hot_cmax, s30) |
-| IIP3, varactors | -6.5 dBm (ss_cold_cmin, s07) | 5.7 dBm (ss_cold_cmin, s30) |
-| P1dB, varactors | -9.2 dBm (tt, s07) | 3.9 dBm (ss_cold_cmin, s30) |
-| centre error, typical table | -4.58% (ff_hot_cmax, s05) | +2.94% (ss_cold_cmin, s03) |
+| bandwidth | 187.99 MHz (ff_cold, s18) | 227.50 MHz (ff_hot_cmax, s30) |
+| return loss | 14.56 dB (ff_cold, s18) | 23.89 dB (ff_hot_cmax, s28) |
+| gain | 9.07 dB (ff_cold, s00) | 14.37 dB (tt, s30) |
+| noise figure | 2.19 dB (ff_cold, s18) | 3.53 dB (ff_hot_cmax, s29) |
+| IIP3, varactors | -7.03 dBm (ss_cold_cmin, s08) | 5.01 dBm (ff_hot_cmax, s06) |
+| P1dB, varactors | -9.76 dBm (ss_cold_cmin, s08) | 1.69 dBm (ss_cold_cmin, s30) |
+| centre error, typical table | -4.62% (ff_hot_cmax, s06) | 3.14% (ss_cold_cmin, s04) |
 
-In the model only s30 exceeds 250 MHz of bandwidth, at every corner, and s29 comes within 1.3 MHz of it (248.7 MHz, ff_cold). s30 exceeds it on the extracted core too (section 8).
+In the model no setting exceeds 250 MHz of bandwidth at any corner; the widest is s30 at ff_hot_cmax (227.5 MHz).
 
 ### 4.1 Large signal
 
@@ -133,13 +133,13 @@ Input compression has two sources. The MOS varactors' C(V) detunes the tank, and
 
 | Setting | Extracted core | Model, varactors alone |
 |---|---|---|
-| 1.0 GHz | -2.24 dBm | -5.3 dBm |
-| 1.5 GHz | -8.36 dBm | -1.5 dBm |
-| 2.0 GHz | -4.87 dBm | +3.4 dBm |
+| 1.0 GHz | -2.24 dBm | -5.5 dBm |
+| 1.5 GHz | -8.36 dBm | -2.3 dBm |
+| 2.0 GHz | -4.87 dBm | +1.4 dBm |
 
-At 1.5 and 2.0 GHz the junctions set the compression, which the model does not hold. The model's P1dB is a third-order estimate from the C(V) polynomial, which is fitted over VTUNE +/- 0.2 V, while the linear tank swing at its 1 dB point is 0.38 to 2.3 V over the settings (0.45 V at 1.0 GHz, `settings.csv`). Every model P1dB therefore lies outside its own fit and is an indication only. A harmonic balance of the same cubic, made in the model's review and not kept in the project, gave -7.1 dBm at 1.0 GHz against the estimate's -5.3 dBm. The transistor figures are the ones that count, and p1db_1g0 is judged on them. Note that the two do not describe the same state. The model takes TANK's bias as restored by the tuning feed, while the p1db bench runs each level for 17 ns, far shorter than the feed's 1.6 us, so TANK keeps the charge offset of the ring-up. That offset adds -(4/3) k2^2 / C_low to the model's k3'. This was confirmed once in a single-tone ngspice run of the small tank of `tests/test_distortion.py`, made while that test was written and not kept in it.
+At 1.5 and 2.0 GHz the junctions set the compression, which the model does not hold. The model's P1dB is a third-order estimate from the C(V) polynomial, which is fitted over VTUNE +/- 0.2 V, while the linear tank swing at its 1 dB point is 0.37 to 2.1 V over the settings and corners (0.44 V at 1.0 GHz, tt, `settings.csv`). Every model P1dB therefore lies outside its own fit and is an indication only. A harmonic balance of the same cubic, made in the model's review and not kept in the project, gave -7.1 dBm at 1.0 GHz against the estimate's -5.3 dBm for the bank of that time (-5.5 dBm now). The transistor figures are the ones that count, and p1db_1g0 is judged on them. Note that the two do not describe the same state. The model takes TANK's bias as restored by the tuning feed, while the p1db bench runs each level for 17 ns, far shorter than the feed's 1.6 us, so TANK keeps the charge offset of the ring-up. That offset adds -(4/3) k2^2 / C_low to the model's k3'. This was confirmed once in a single-tone ngspice run of the small tank of `tests/test_distortion.py`, made while that test was written and not kept in it.
 
-IIP3 is given by the model alone, for two tones 1 to some tens of MHz apart at the setting's centre. Its closed forms for the intercept, with the second-order terms that return through TANK at the sum and difference frequencies, and for the second harmonic are checked against ngspice transients of a small tank with a polynomial charge in `tests/test_distortion.py`, within 0.06 dB. Its lowest figure is -6.5 dBm (s07, ss_cold_cmin). In the model's review, two-tone transients of a schematic stand-in of the core gave -3.66 and -3.94 dBm at the 1.0 GHz setting and +4.9 and +4.8 dBm at 2.0 GHz, against the model's -3.87 and +4.23 dBm on the same stand-in (tt, runs not kept in the project). Near s04 the varactors' second- and third-order terms cancel, so the model's IIP3 peaks there.
+IIP3 is given by the model alone, for two tones 1 to some tens of MHz apart at the setting's centre. Its closed forms for the intercept, with the second-order terms that return through TANK at the sum and difference frequencies, and for the second harmonic are checked against ngspice transients of a small tank with a polynomial charge in `tests/test_distortion.py`, within 0.06 dB. Its lowest figure is -7.0 dBm (s08, ss_cold_cmin). In the model's review, two-tone transients of a schematic stand-in of the core gave -3.66 and -3.94 dBm at the 1.0 GHz setting and +4.9 and +4.8 dBm at 2.0 GHz, against the model's -3.87 and +4.23 dBm on the same stand-in (tt, runs not kept in the project). Near s05 and s06 the varactors' second- and third-order terms cancel, so the model's IIP3 peaks there.
 
 ### 4.2 Second harmonic of an octave-below blocker
 
@@ -147,14 +147,14 @@ A blocker at half the wanted frequency puts its second harmonic on the wanted ch
 
 | Blocker | Extracted core, tt | Model, varactors alone, tt |
 |---|---|---|
-| -15 dBm | -64.1 dBm | -67.7 dBm |
-| 0 dBm | -34.3 dBm | -37.7 dBm |
+| -15 dBm | -64.1 dBm | -67.1 dBm |
+| 0 dBm | -34.3 dBm | -37.1 dBm |
 
 The transistor figures come from `make harmonic` (doc/harmonic.md), run outside CI at tt alone. At 0 dBm the harmonic lies 4.3 dB under a -30 dBm wanted tone, and at the -15 dBm blocking level of the main bench it lies 34 dB under. The model, which holds the varactors' second-order charge alone, gives 3.4 dB less than the transistor run at both levels. That suggests that the varactors make most of the harmonic, but the shares of the varactors, the junctions on RFIN and the LNA stand-in were not separated in any run. The other corners were not run.
 
 ### 4.3 Noise
 
-The noise figure is that of a passive network at the corner's temperature, F = 1 + (T/290 K)(1/Ga - 1), from the model's available gain at the peak of each setting. The LNA stand-in's input capacitance stays in the network, because it tunes the tank, but its loss is the LNA's and is left out. The figure runs from 2.3 to 4.0 dB over the settings and corners, highest at 2.0 GHz and 85 C.
+The noise figure is that of a passive network at the corner's temperature, F = 1 + (T/290 K)(1/Ga - 1), from the model's available gain at the peak of each setting. The LNA stand-in's input capacitance stays in the network, because it tunes the tank, but its loss is the LNA's and is left out. The figure runs from 2.2 to 3.5 dB over the settings and corners, highest near 2.0 GHz at 85 C.
 
 ## 5. Model
 
@@ -163,22 +163,22 @@ The model in `model/` builds the filter from its parts as scikit-rf networks: th
 | Part | Block run | Fitted as |
 |---|---|---|
 | resistor bank | pirf_rbank schematic, all off and each branch alone | admittance per branch, G(f) and C(f) |
-| varactor unit and switch | pirf_varbank schematic, all off and each branch alone, TANK current and Xk voltages, VTUNE 0 to 1.2 V in 50 mV steps | C(V) and series R(V) per branch, Ron, Xk node when off |
+| varactor unit and switch | pirf_varbank schematic (switch substrate paths on ptap1), all off and each branch alone, TANK current and Xk voltages, VTUNE 0 to 1.2 V in 50 mV steps | C(V) and series R(V) per branch, Ron, Xk node when off |
 | coupling block | pirf_couple schematic, each port driven | 3 x 3 admittance matrix |
 | LNA input | LNA stand-in | admittance |
 | drawn core's own loads | extracted core at RFIN, every code 0, VTUNE 0 to 1.2 V | fixed load on RFIN (pad included), TANK and LNA, TANK-to-Xk wiring and well load per unit, each zero or above |
 
-Each admittance is fitted as G(f) + jwC(f) from 0.4 to 4.5 GHz. The drawn core's loads are fitted once, from the runs with every code 0, and are then the same at every setting. The whole filter is then run on the extracted core at the three table settings and at the lowest code, whose every varactor branch is on, and the model is compared with each (`compared.csv` in the run folder). None of these states is in the fit. The 1.0 GHz comparison is the specification's row model_bw_1g0, and the project row model_bw holds the worst of the four within the same 10%. The fitted TANK-to-Xk wiring comes out at 11.5 fF per unit (355 fF for the bank), the well load at 7.6 fF and 7 uS per unit at 1 GHz, and the fixed loads at 269 fF on RFIN (the 80 fF pad included) and 37 fF on TANK (typical run of `make model`, fitted from the extracted core). The project row model_fit holds the largest share of a node's admittance that the fitted loads leave at 5%.
+Each admittance is fitted as G(f) + jwC(f) from 0.4 to 4.5 GHz. The drawn core's loads are fitted once, from the runs with every code 0, and are then the same at every setting. The whole filter is then run on the extracted core at the three table settings and at the lowest code, whose every varactor branch is on, and the model is compared with each (`compared.csv` in the run folder). None of these states is in the fit. The 1.0 GHz comparison is the specification's row model_bw_1g0, and the project row model_bw holds the worst of the four within the same 10%. The fitted TANK-to-Xk wiring comes out at 5.9 fF per unit (184 fF for the bank), the load at Xk (well junction and its substrate path with Magic's Xk wiring) at 8.1 fF and 3.1 uS per unit at 1 GHz, and the fixed loads at 269 fF on RFIN (the 80 fF pad included) and 44 fF on TANK (typical model run of 2026-12-23, fitted from the extracted core). The schematic bank carries each switch's substrate path on a ptap1, so the varactor bank's block runs hold it. The project row model_fit holds the largest share of a node's admittance that the fitted loads leave at 5%.
 
-The model's resistor error per code is its code conductance at 1.5 GHz against the geometric bank that the table was searched for (R = 2971.7 ohm, a = 1.190). It takes the rsil value and temperature and the switch Ron. The following table gives its range at each corner (`doc/plot_model.py`, same model runs).
+The model's resistor error per code is its code conductance at 1.5 GHz against the geometric bank that the table was searched for (R = 3092.3 ohm, a = 1.180). It takes the rsil value and temperature and the switch Ron. The following table gives its range at each corner (`doc/plot_model.py`, same model runs).
 
 | Corner | Lowest | Highest |
 |---|---|---|
-| tt | -2.0% (code 00001) | +13.3% (code 10000) |
-| ss_hot | -26.3% (code 00001) | -8.6% (code 10000) |
-| ff_cold | +22.9% (code 00001) | +37.0% (code 10000) |
-| ss_cold_cmin | -6.2% (code 00001) | +9.4% (code 10000) |
-| ff_hot_cmax | -3.8% (code 00001) | +11.7% (code 10000) |
+| tt | +2.0% (code 00001) | +14.0% (code 10000) |
+| ss_hot | -23.3% (code 00001) | -8.0% (code 10000) |
+| ff_cold | +27.9% (code 00001) | +37.8% (code 10000) |
+| ss_cold_cmin | -2.4% (code 00001) | +10.1% (code 10000) |
+| ff_hot_cmax | +0.1% (code 00001) | +12.4% (code 10000) |
 
 The bank is only part of the tank's loss, so this spread moves the bandwidth far less (bw_1g0, section 4). The largest branch, code 10000, carries the distributed body of its rsil, which conducts more at 1.5 GHz than at DC.
 
@@ -198,7 +198,7 @@ The following plot gives noise figure and IIP3 against setting.
 
 ![noise figure and IIP3](model_nf_iip3.png)
 
-The following plot gives the varactors' third-order P1dB estimate, with the three transistor figures of section 4.1 as squares, and the centre-frequency error against setting. The centre error is the peak's distance from the setting's f0 at each corner with the typical table, which is within +2.9% and -4.6%.
+The following plot gives the varactors' third-order P1dB estimate, with the three transistor figures of section 4.1 as squares, and the centre-frequency error against setting. The centre error is the peak's distance from the setting's f0 at each corner with the typical table, which is within +3.1% and -4.6%.
 
 ![P1dB and centre error](model_p1db_ferror.png)
 
@@ -206,7 +206,7 @@ The following plot gives the varactors' third-order P1dB estimate, with the thre
 
 ## 7. Layout
 
-The whole on-chip filter is one drawn cell, `pirf`, 387.1 by 192.2 um (0.0744 mm2 of bounding box). The drivers lie along the bottom edge with the code and supply pads, the resistor bank, the coupling block and the varactor bank in a row above them. RFIN and LNA leave on Metal5 at the left edge and VTUNE on Metal3 at the bottom edge. The cell passes the kit's DRC and LVS, and every row of section 4 is judged on its extracted netlist.
+The whole on-chip filter is one drawn cell, `pirf`, 386.8 by 189.0 um (0.0731 mm2 of bounding box). The drivers lie along the bottom edge with the code and supply pads, the resistor bank, the coupling block and the varactor bank in a row above them. RFIN and LNA leave on Metal5 at the left edge and VTUNE on Metal3 at the bottom edge. The cell passes the kit's DRC and LVS, and every row of section 4 is judged on its extracted netlist.
 
 ![layout](layout.png)
 
