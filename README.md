@@ -22,7 +22,7 @@ The blocks are listed in the following table.
 | Block | File | Contents |
 |---|---|---|
 | pirf_rbank | cells/pirf_rbank.sp | five rsil branches, R = 3.09 kohm and a = 1.18 with their sg13_lv NMOS switches on RFIN |
-| pirf_varbank | cells/pirf_varbank.sp | five binary branches of one PMOS varactor unit (L = 1.55 um), each Xk switched to VSS and held there by rhigh |
+| pirf_varbank | cells/pirf_varbank.sp | five binary branches of one PMOS varactor unit (eight 1.0 um fingers, L = 1.55 um), each Xk switched to VSS by an NMOS of thirteen-finger rows and held there by rhigh |
 | pirf_couple | cells/pirf_couple.sp | 20 pF input block over a grounded shield, 2 pF block to the LNA, 67 kohm tuning feed |
 | pirf_drive | cells/pirf_drive.sp | ten two-inverter buffers, 200 kohm rhigh gate feeds, 4.8 pF of VDD decoupling |
 | pirf | cells/pirf.sp | the whole on-chip filter, drawn as one cell by layout/pirf.py |
@@ -50,7 +50,7 @@ The passband of every setting, computed from the typical-corner block runs of th
 
 ## 4. Layout
 
-The whole on-chip filter is one drawn cell, `pirf`, 387.1 by 192.2 um (0.0744 mm2 of bounding box). `layout/pirf.py` draws the top cell and its wiring, and places the four blocks that `layout/rbank.py`, `layout/couple.py`, `layout/varbank.py` and `layout/drive.py` draw, each device made from the kit's KLayout PCells. The drivers lie along the bottom edge with their code and supply pads. A 16 um channel above them carries the ten gate lines up to the row of the resistor bank, the coupling block and the varactor bank. RFIN and LNA leave on Metal5 at the left edge, and VTUNE on Metal3 at the bottom edge.
+The whole on-chip filter is one drawn cell, `pirf`, 386.8 by 189.0 um (0.0731 mm2 of bounding box). `layout/pirf.py` draws the top cell and its wiring, and places the four blocks that `layout/rbank.py`, `layout/couple.py`, `layout/varbank.py` and `layout/drive.py` draw, each device made from the kit's KLayout PCells. The drivers lie along the bottom edge with their code and supply pads. A 16 um channel above them carries the ten gate lines up to the row of the resistor bank, the coupling block and the varactor bank. RFIN and LNA leave on Metal5 at the left edge, and VTUNE on Metal3 at the bottom edge.
 
 ![layout](doc/layout.png)
 
@@ -61,11 +61,12 @@ The extracted netlist that every row is judged on is the project's own, written 
 | wiring capacitance of every net, plate and shield | extracted by Magic |
 | fingers of a drawn transistor | merged into one device, as drawn |
 | varactor unit's well and gate resistance (29.6 ohm) | computed from the drawn unit by layout/varbank.py |
-| Xk well junction and its substrate branch | computed from the drawn well (junction from the isolation-box figures, substrate path from the kit's cap_rfcmim equations), beside Magic's wiring on Xk |
+| Xk well junction | computed from the drawn well (isolation-box figures), beside Magic's wiring on Xk, which stays because the kit's extraction rules give the n-well no capacitance |
+| substrate paths of every Xk junction (wells and switch bodies) | one network from layout/extracted.py: the 3.75 um epitaxial layer of 20 ohm cm solved as a sheet on a 0.5 um grid over the drawn footprints and tap strips (each junction's own path with even injection, and the couplings between all ten), in parallel with a spreading path into the 50 ohm cm substrate, each element with its dielectric capacitance |
 | output block's substrate branch | the kit's cap_rfcmim model |
 | wiring resistance | not extracted |
 
-The extracted wiring (216 fF at RFIN and 255 fF at TANK, as `make extract` prints them) is written as fixed capacitors and does not follow the cap corner, so the project row `tune_high_wiring` holds f_high at the two corners with cap wcs (ss_hot and ff_hot_cmax) 3.7% above 2.0 GHz, the effect of 10% more wiring. `make unitq` prints the varactor unit's Q at 1 and 2 GHz on the schematic and on the extracted netlist. Both carry the same computed series resistance, so they agree to 0.02% (Q of 40 at 1 GHz and 20 at 2 GHz at VTUNE 1.2 V, tt).
+The extracted wiring (216 fF at RFIN and 255 fF at TANK, as `make extract` prints them) is written as fixed capacitors and does not follow the cap corner, so the project row `tune_high_wiring` holds f_high at the two corners with cap wcs (ss_hot and ff_hot_cmax) 3.7% above 2.0 GHz. That was the effect of 10% more wiring when TANK carried 412 fF, and it now covers about 13%. The substrate estimate is no kit model. `make crossings` sweeps it from half to twice, at the resistance of most loss of each junction, and with the n-well sheet resistance (assumed 1 kohm/sq) at half and twice with an assumed +3000 ppm/K, and `doc/crossings.md` records the figures. The schematic carries each switch's substrate path on a ptap1 (a wire in LVS), and `layout/extracted.py` stops when those values or the unit's tap differ from the drawing by more than 1%. `make unitq` prints the varactor unit's Q at 1 and 2 GHz on the schematic and on the extracted netlist. Both carry the same computed series resistance, so they agree to 0.02% (Q of 40 at 1 GHz and 20 at 2 GHz at VTUNE 1.2 V, tt).
 
 ## 5. Results
 
