@@ -70,31 +70,31 @@ The extracted wiring (216 fF at RFIN and 255 fF at TANK, as `make extract` print
 
 ## 5. Results
 
-The following table gives each row of the specification as the whole sign-off run in `.ci/run` gave it on 2026-12-23 (`signoff run signoff/pirf.toml`, on a clean clone). Every transistor figure comes from the extracted core, the project's own netlist of the drawn cell. model_bw_1g0 compares the model, built from block runs of the schematic blocks and of the extracted core, with the extracted core's whole-filter AC. The worst value over the five corners (tt, ss_hot, ff_cold, ss_cold_cmin, ff_hot_cmax) is given with the corner where it occurred, and the margin is its distance from the nearest limit. bw_sigma_1g0 and idd_static are judged at tt, as the specification sets them, and main_tt at tt alone.
+The following table gives each row of the specification as the whole sign-off run in `.ci/run` gave it on 2026-12-23 (`signoff run signoff/pirf.toml`, on a clean clone at commit 4ee43eb, 785 s). Every transistor figure comes from the extracted core, the project's own netlist of the drawn cell. model_bw_1g0 compares the model, built from block runs of the schematic blocks and of the extracted core, with the extracted core's whole-filter AC. The worst value over the five corners (tt, ss_hot, ff_cold, ss_cold_cmin, ff_hot_cmax) is given with the corner where it occurred, and the margin is its distance from the nearest limit. bw_sigma_1g0 and idd_static are judged at tt, as the specification sets them, and main_tt at tt alone.
 
 | Row | Limit | Worst (extracted core) | Corner | Margin |
 |---|---|---|---|---|
-| tune_low, lowest code | 1.0 GHz or below | 0.949 GHz | ss_cold_cmin | 0.051 GHz |
-| tune_high, highest code | 2.0 GHz or above | 2.067 GHz | ss_hot | 0.067 GHz |
-| bw_1g0 | 150 to 250 MHz | 196.0 to 208.1 MHz | ff_cold | 41.9 MHz |
-| bw_1g5 | 150 to 250 MHz | 199.3 to 203.4 MHz | ff_cold | 46.6 MHz |
-| bw_2g0 | 150 to 250 MHz | 252.2 to 258.0 MHz, missed | ff_cold | -8.0 MHz |
-| gain_1g0 | 5 dB or more | 9.00 dB | ff_cold | 4.00 dB |
-| gain_1g5 | 5 dB or more | 12.71 dB | ff_cold | 7.71 dB |
-| gain_2g0 | 5 dB or more | 13.30 dB | ff_hot_cmax | 8.30 dB |
-| rl_1g0 | 10 dB or more | 18.90 dB | ss_hot | 8.90 dB |
-| rl_1g5 | 10 dB or more | 18.02 dB | ss_hot | 8.02 dB |
-| rl_2g0 | 10 dB or more | 17.00 dB | ff_cold | 7.00 dB |
-| p1db_1g0 | -12 dBm or more | -3.87 dBm | ss_cold_cmin | 8.13 dB |
-| bw_sigma_1g0, 30 samples | 12 MHz or less | 0.082 MHz | tt | 11.9 MHz |
-| idd_static | 2 uA or less | 0.023 uA | tt | 1.98 uA |
-| main_tt, blocker rejection | 10 dB or more | 15.47 dB | tt | 5.47 dB |
-| main, blocker rejection | 10 dB or more | 15.10 dB | ff_hot_cmax | 5.10 dB |
-| model_bw_1g0, model against extracted core | 10% or less | 0.20% | ss_cold_cmin | 9.80% |
-| tune_low_stretch | 0.9 GHz or below | 0.949 GHz, missed | ss_cold_cmin | -0.049 GHz |
-| p1db_1g0_stretch | -6 dBm or more | -3.87 dBm | ss_cold_cmin | 2.13 dB |
+| tune_low, lowest code | 1.0 GHz or below | 0.960 GHz | ss_cold_cmin | 0.040 GHz |
+| tune_high, highest code | 2.0 GHz or above | 2.091 GHz | ss_hot | 0.091 GHz |
+| bw_1g0 | 150 to 250 MHz | 196.5 to 206.8 MHz | ff_cold | 43.2 MHz |
+| bw_1g5 | 150 to 250 MHz | 198.3 to 205.0 MHz | ff_cold | 45.0 MHz |
+| bw_2g0 | 150 to 250 MHz | 225.9 to 228.5 MHz | ff_hot_cmax | 21.5 MHz |
+| gain_1g0 | 5 dB or more | 9.06 dB | ff_cold | 4.06 dB |
+| gain_1g5 | 5 dB or more | 12.63 dB | ff_cold | 7.63 dB |
+| gain_2g0 | 5 dB or more | 14.23 dB | ff_hot_cmax | 9.23 dB |
+| rl_1g0 | 10 dB or more | 18.80 dB | ss_hot | 8.80 dB |
+| rl_1g5 | 10 dB or more | 17.79 dB | ss_hot | 7.79 dB |
+| rl_2g0 | 10 dB or more | 23.50 dB | ff_hot_cmax | 13.50 dB |
+| p1db_1g0 | -12 dBm or more | -4.49 dBm | ss_cold_cmin | 7.51 dB |
+| bw_sigma_1g0, 30 samples | 12 MHz or less | 0.074 MHz | tt | 11.9 MHz |
+| idd_static | 2 uA or less | 0.032 uA | tt | 1.97 uA |
+| main_tt, blocker rejection | 10 dB or more | 15.44 dB | tt | 5.44 dB |
+| main, blocker rejection | 10 dB or more | 15.02 dB | ff_hot_cmax | 5.02 dB |
+| model_bw_1g0, model against extracted core | 10% or less | 0.11% | ff_hot_cmax | 9.89% |
+| tune_low_stretch | 0.9 GHz or below | 0.960 GHz, missed | ss_cold_cmin | -0.060 GHz |
+| p1db_1g0_stretch | -6 dBm or more | -4.49 dBm | ss_cold_cmin | 1.51 dB |
 
-The project adds four rows of its own. `offstate_2g0` holds the loss at RFIN at 2.0 GHz with every code at 0 to the off-state budget of 0.08 mS; the same run gives 0.360 to 0.401 mS (worst at ff_hot_cmax), so it is not met. `tune_high_wiring` gives 2.078 GHz at ff_hot_cmax and 2.067 GHz at ss_hot against 2.075 GHz, missed at ss_hot. `model_bw` holds the model's bandwidth within 10% of the extracted core at the three table settings and at the lowest code (0.79 to 0.82%), and `model_fit` holds the largest share of a node's admittance that the model's fitted loads leave at 5% (0.35 to 0.37%). A planted fault in the varactor unit's schematic (tests/cases/fault_well_path.patch) is caught by model_bw. The loss of the off varactor wells through the substrate sets both bw_2g0 and offstate_2g0 (doc/failures.md, sections 16 and 17). The drawn core alone passes DRC, LVS, extraction, its own row (tune_high_core, f_high of 2.0 GHz or more at tt, ss_hot, ss_cold_cmin and ff_hot_cmax) and both planted faults in `signoff run signoff/pirf_core.toml` (SIGNOFF PASS in the same CI run). The whole CI run took 753 and 897 s on 8 cores in two runs on 2026-12-23, the model bench and its planted fault included. Everything not yet met or built is listed in `signoff/pending` with its reason.
+The project adds four rows of its own. `offstate_2g0` holds the loss at RFIN at 2.0 GHz with every code at 0 to the off-state budget of 0.08 mS; the same run gives 0.232 to 0.267 mS (worst at ff_hot_cmax), so it is not met and is shown out of reach in doc/failures.md (section 24). `tune_high_wiring` gives 2.091 GHz at ss_hot and 2.094 GHz at ff_hot_cmax against 2.075 GHz. `model_bw` holds the model's bandwidth within 10% of the extracted core at the three table settings and at the lowest code (0.43 to 0.54%), and `model_fit` holds the largest share of a node's admittance that the model's fitted loads leave at 5% (0.17 to 0.23%). A planted fault in the varactor unit's schematic resistance (tests/cases/fault_well_path.patch) is caught by model_bw. The drawn core alone passes DRC, LVS, extraction, its own row (tune_high_core) and both planted faults in `signoff run signoff/pirf_core.toml` (SIGNOFF PASS in the same CI run). The whole CI run took 785 s on 8 cores, with other runs sharing the machine. Everything not yet met or built is listed in `signoff/pending` with its reason.
 
 ## 6. Use
 

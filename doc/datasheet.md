@@ -87,29 +87,29 @@ The following table gives every row of the specification and of the project with
 
 | Row | Limit | Worst, extracted core | Corner | Model | Met |
 |---|---|---|---|---|---|
-| tune_low, lowest code | 1.0 GHz or below | 0.949 GHz | ss_cold_cmin | | yes |
-| tune_high, highest code | 2.0 GHz or above | 2.067 GHz | ss_hot | | yes |
-| bw_1g0 | 150 to 250 MHz | 196.0 to 208.1 MHz | ff_cold | 196.3 to 208.5 MHz | yes |
-| bw_1g5 | 150 to 250 MHz | 199.3 to 203.4 MHz | ff_cold | 200.7 to 204.9 MHz | yes |
-| bw_2g0 | 150 to 250 MHz | 252.2 to 258.0 MHz | ff_cold | 250.1 to 255.9 MHz | no |
-| gain_1g0 | 5 dB or more | 9.00 dB | ff_cold | 9.00 dB | yes |
-| gain_1g5 | 5 dB or more | 12.71 dB | ff_cold | 12.66 dB | yes |
-| gain_2g0 | 5 dB or more | 13.30 dB | ff_hot_cmax | 13.35 dB | yes |
-| rl_1g0 | 10 dB or more | 18.90 dB | ss_hot | 19.0 dB | yes |
-| rl_1g5 | 10 dB or more | 18.02 dB | ss_hot | 18.4 dB | yes |
-| rl_2g0 | 10 dB or more | 17.00 dB | ff_cold | 17.3 dB | yes |
-| p1db_1g0 | -12 dBm or more | -3.87 dBm | ss_cold_cmin | -5.7 dBm (third-order estimate, varactors alone) | yes |
-| bw_sigma_1g0, 30 samples | 12 MHz or less | 0.082 MHz | tt | | yes |
-| idd_static | 2 uA or less | 0.023 uA | tt | | yes |
-| main_tt, blocker rejection | 10 dB or more | 15.47 dB | tt | | yes |
-| main, blocker rejection | 10 dB or more | 15.10 dB | ff_hot_cmax | | yes |
-| model_bw_1g0, model against extracted core | 10% or less | | | 0.20% | yes |
-| tune_low_stretch | 0.9 GHz or below | 0.949 GHz | ss_cold_cmin | | no (stretch) |
-| p1db_1g0_stretch | -6 dBm or more | -3.87 dBm | ss_cold_cmin | | yes (stretch) |
-| offstate_2g0 (project) | 0.08 mS or less | 0.401 mS | ff_hot_cmax | | no |
-| tune_high_wiring (project) | 2.075 GHz or more | 2.067 GHz | ss_hot | | no |
-| model_bw (project), four states | 10% or less | | | 0.82% | yes |
-| model_fit (project) | 5% or less | | | 0.37% | yes |
+| tune_low, lowest code | 1.0 GHz or below | 0.960 GHz | ss_cold_cmin | | yes |
+| tune_high, highest code | 2.0 GHz or above | 2.091 GHz | ss_hot | | yes |
+| bw_1g0 | 150 to 250 MHz | 196.5 to 206.8 MHz | ff_cold | 196.6 to 207.0 MHz | yes |
+| bw_1g5 | 150 to 250 MHz | 198.3 to 205.0 MHz | ff_cold | see section 3 | yes |
+| bw_2g0 | 150 to 250 MHz | 225.9 to 228.5 MHz | ff_hot_cmax | up to 227.5 MHz | yes |
+| gain_1g0 | 5 dB or more | 9.06 dB | ff_cold | 9.07 dB | yes |
+| gain_1g5 | 5 dB or more | 12.63 dB | ff_cold | | yes |
+| gain_2g0 | 5 dB or more | 14.23 dB | ff_hot_cmax | | yes |
+| rl_1g0 | 10 dB or more | 18.80 dB | ss_hot | | yes |
+| rl_1g5 | 10 dB or more | 17.79 dB | ss_hot | | yes |
+| rl_2g0 | 10 dB or more | 23.50 dB | ff_hot_cmax | | yes |
+| p1db_1g0 | -12 dBm or more | -4.49 dBm | ss_cold_cmin | -5.9 dBm (third-order estimate, varactors alone) | yes |
+| bw_sigma_1g0, 30 samples | 12 MHz or less | 0.074 MHz | tt | | yes |
+| idd_static | 2 uA or less | 0.032 uA | tt | | yes |
+| main_tt, blocker rejection | 10 dB or more | 15.44 dB | tt | | yes |
+| main, blocker rejection | 10 dB or more | 15.02 dB | ff_hot_cmax | | yes |
+| model_bw_1g0, model against extracted core | 10% or less | | | 0.11% | yes |
+| tune_low_stretch | 0.9 GHz or below | 0.960 GHz | ss_cold_cmin | | no (stretch) |
+| p1db_1g0_stretch | -6 dBm or more | -4.49 dBm | ss_cold_cmin | | yes (stretch) |
+| offstate_2g0 (project) | 0.08 mS or less | 0.267 mS | ff_hot_cmax | | no |
+| tune_high_wiring (project) | 2.075 GHz or more | 2.091 GHz | ss_hot | | yes |
+| model_bw (project), four states | 10% or less | | | 0.54% | yes |
+| model_fit (project) | 5% or less | | | 0.23% | yes |
 
 bw_sigma_1g0 and idd_static are judged at tt, as the specification sets them, and main_tt at tt alone. The model's figures for bw_1g0, bw_1g5 and bw_2g0 are the bandwidth of rows s00, s15 and s30 at the five corners. Sign-off lists the model bench's netlist as schematic, because three of the four cells that it names (pirf_rbank, pirf_varbank, pirf_couple) are run from their schematics. Its transistor figure, the whole filter's AC at the 1.0 GHz setting, runs on the extracted core.
 
@@ -133,9 +133,9 @@ Input compression has two sources. The MOS varactors' C(V) detunes the tank, and
 
 | Setting | Extracted core | Model, varactors alone |
 |---|---|---|
-| 1.0 GHz | -2.24 dBm | -5.5 dBm |
-| 1.5 GHz | -8.36 dBm | -2.3 dBm |
-| 2.0 GHz | -4.87 dBm | +1.4 dBm |
+| 1.0 GHz | -2.54 dBm | -5.5 dBm |
+| 1.5 GHz | -9.55 dBm | -2.3 dBm |
+| 2.0 GHz | -6.10 dBm | +1.4 dBm |
 
 At 1.5 and 2.0 GHz the junctions set the compression, which the model does not hold. The model's P1dB is a third-order estimate from the C(V) polynomial, which is fitted over VTUNE +/- 0.2 V, while the linear tank swing at its 1 dB point is 0.37 to 2.1 V over the settings and corners (0.44 V at 1.0 GHz, tt, `settings.csv`). Every model P1dB therefore lies outside its own fit and is an indication only. A harmonic balance of the same cubic, made in the model's review and not kept in the project, gave -7.1 dBm at 1.0 GHz against the estimate's -5.3 dBm for the bank of that time (-5.5 dBm now). The transistor figures are the ones that count, and p1db_1g0 is judged on them. Note that the two do not describe the same state. The model takes TANK's bias as restored by the tuning feed, while the p1db bench runs each level for 17 ns, far shorter than the feed's 1.6 us, so TANK keeps the charge offset of the ring-up. That offset adds -(4/3) k2^2 / C_low to the model's k3'. This was confirmed once in a single-tone ngspice run of the small tank of `tests/test_distortion.py`, made while that test was written and not kept in it.
 
@@ -147,10 +147,10 @@ A blocker at half the wanted frequency puts its second harmonic on the wanted ch
 
 | Blocker | Extracted core, tt | Model, varactors alone, tt |
 |---|---|---|
-| -15 dBm | -64.1 dBm | -67.1 dBm |
+| -15 dBm | -63.5 dBm | -67.1 dBm |
 | 0 dBm | -34.3 dBm | -37.1 dBm |
 
-The transistor figures come from `make harmonic` (doc/harmonic.md), run outside CI at tt alone. At 0 dBm the harmonic lies 4.3 dB under a -30 dBm wanted tone, and at the -15 dBm blocking level of the main bench it lies 34 dB under. The model, which holds the varactors' second-order charge alone, gives 3.4 dB less than the transistor run at both levels. That suggests that the varactors make most of the harmonic, but the shares of the varactors, the junctions on RFIN and the LNA stand-in were not separated in any run. The other corners were not run.
+The transistor figures come from `make harmonic` (doc/harmonic.md), run outside CI at tt alone. At 0 dBm the harmonic lies 4.3 dB under a -30 dBm wanted tone, and at the -15 dBm blocking level of the main bench it lies 34 dB under. The model, which holds the varactors' second-order charge alone, gives 2.8 to 3.6 dB less than the transistor run. That suggests that the varactors make most of the harmonic, but the shares of the varactors, the junctions on RFIN and the LNA stand-in were not separated in any run. The other corners were not run.
 
 ### 4.3 Noise
 
@@ -212,12 +212,10 @@ The whole on-chip filter is one drawn cell, `pirf`, 386.8 by 189.0 um (0.0731 mm
 
 ## 8. Not met
 
-The following rows are not met and stand in `signoff/pending` with their reasons.
+The following row is not met and stands in `signoff/pending` with its reason.
 
 | Row | Figure | Reason |
 |---|---|---|
-| bw_2g0 | 252.2 to 258.0 MHz, extracted core | the off Xk wells lose about 0.26 of the 0.37 mS at RFIN at 2 GHz through their junctions and substrate path, and the 2.0 GHz setting has no resistor branch on to trim it back; three attempts are recorded in doc/failures.md |
-| offstate_2g0 | 0.360 to 0.401 mS | the same cause |
-| tune_high_wiring | 2.067 GHz at ss_hot | the eleven-finger switch rows that restored the 1.5 GHz trim took the room for 10% more wiring at the cap corner |
+| offstate_2g0 | 0.232 to 0.267 mS, extracted core | the LNA stand-in, output block, tuning feed, hold resistors, gate feeds, off units and resistor bank alone take 0.121 mS at tt, over the 0.08 mS budget; three attempts are recorded in doc/failures.md (section 24) |
 
-The next lever for the first two is the TANK-to-Xk wiring inside the varactor bank, which the model's fit puts at 355 fF. The lowest code reaches 0.949 GHz, so the stretch row of 0.9 GHz is not reached.
+The substrate paths of the Xk junctions are an estimate (README, section 4). At the resistance of most loss of every junction at once, bw_2g0 reaches 300.0 MHz at ff_cold and f_high 2.043 GHz at ss_hot, against 227.3 MHz and 2.091 GHz at the estimate, and at half the estimate 240.0 MHz and 2.082 GHz (doc/crossings.md). The lowest code reaches 0.960 GHz, so the stretch row of 0.9 GHz is not reached.
