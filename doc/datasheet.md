@@ -83,21 +83,21 @@ From s18 upwards no resistor branch is on, so the bandwidth grows with the filte
 
 ## 4. Electrical characteristics
 
-The following table gives every row of the specification and of the project with its limit and its worst figure over the five corners (tt, ss_hot, ff_cold, ss_cold_cmin, ff_hot_cmax). Transistor figures come from `signoff run signoff/pirf.toml` in `.ci/run` on a clean clone on 2026-12-23 (README, section 5), every bench on the extracted core. Model figures come from the model bench, run by `make model` on 2026-12-23 and in the same sign-off run. Where both can give a figure, both are shown.
+The following table gives every row of the specification and of the project with its limit and its worst figure over the five corners (tt, ss_hot, ff_cold, ss_cold_cmin, ff_hot_cmax). Transistor figures come from `signoff run signoff/pirf.toml` in `.ci/run` on a clean clone on 2026-12-23 (README, section 5), every bench on the extracted core. Model figures come from the model bench at the five corners, run on 2026-12-23 with the command of `make model` on the same core (build/model): the bandwidth, gain and return loss of rows s00, s15 and s30, and the model rows as the sign-off run gave them. Where both can give a figure, both are shown.
 
 | Row | Limit | Worst, extracted core | Corner | Model | Met |
 |---|---|---|---|---|---|
 | tune_low, lowest code | 1.0 GHz or below | 0.960 GHz | ss_cold_cmin | | yes |
 | tune_high, highest code | 2.0 GHz or above | 2.091 GHz | ss_hot | | yes |
 | bw_1g0 | 150 to 250 MHz | 196.5 to 206.8 MHz | ff_cold | 196.6 to 207.0 MHz | yes |
-| bw_1g5 | 150 to 250 MHz | 198.3 to 205.0 MHz | ff_cold | see section 3 | yes |
-| bw_2g0 | 150 to 250 MHz | 225.9 to 228.5 MHz | ff_hot_cmax | up to 227.5 MHz | yes |
+| bw_1g5 | 150 to 250 MHz | 198.3 to 205.0 MHz | ff_cold | 198.1 to 204.9 MHz | yes |
+| bw_2g0 | 150 to 250 MHz | 225.9 to 228.5 MHz | ff_hot_cmax | 224.6 to 227.5 MHz | yes |
 | gain_1g0 | 5 dB or more | 9.06 dB | ff_cold | 9.07 dB | yes |
-| gain_1g5 | 5 dB or more | 12.63 dB | ff_cold | | yes |
-| gain_2g0 | 5 dB or more | 14.23 dB | ff_hot_cmax | | yes |
-| rl_1g0 | 10 dB or more | 18.80 dB | ss_hot | | yes |
-| rl_1g5 | 10 dB or more | 17.79 dB | ss_hot | | yes |
-| rl_2g0 | 10 dB or more | 23.50 dB | ff_hot_cmax | | yes |
+| gain_1g5 | 5 dB or more | 12.63 dB | ff_cold | 12.64 dB | yes |
+| gain_2g0 | 5 dB or more | 14.23 dB | ff_hot_cmax | 14.27 dB | yes |
+| rl_1g0 | 10 dB or more | 18.80 dB | ss_hot | 18.9 dB | yes |
+| rl_1g5 | 10 dB or more | 17.79 dB | ss_hot | 17.7 dB | yes |
+| rl_2g0 | 10 dB or more | 23.50 dB | ff_hot_cmax | 23.7 dB | yes |
 | p1db_1g0 | -12 dBm or more | -4.49 dBm | ss_cold_cmin | -5.9 dBm (third-order estimate, varactors alone) | yes |
 | bw_sigma_1g0, 30 samples | 12 MHz or less | 0.074 MHz | tt | | yes |
 | idd_static | 2 uA or less | 0.032 uA | tt | | yes |
