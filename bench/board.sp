@@ -1,20 +1,52 @@
 * ----------------------------------------------------------------------------
 * board.sp    Off-chip coils and pad of the benches
 * ----------------------------------------------------------------------------
-* R-L-R coil: Rs = w0 L / 60 and Rp = 60 w0 L put the peak Q of 30 at
-* 1.41 GHz, falling to 28.3 at 1.0 and 2.0 GHz, so the coils never flatter
-* the filter at either end of the band.
+* R-L-R coil: Rs = w0 L / 60 and Rp = 60 w0 L put the peak Q of 30 at fq,
+* the geometric centre of the board's band. Single band: 1.41 GHz, falling
+* to 28.3 at 1.0 and 2.0 GHz, so the coils never flatter the filter at either
+* end of the band. The model and the settings tables read each board's
+* values from its .subckt line (model/elements.py, read_board), so they are
+* given there and nowhere else.
 
-.subckt board_coil A B l=10n
-.param w0 = {2*3.14159265*1.41421e9}
+.subckt board_coil A B l=10n fq=1.41421e9
+.param w0 = {2*3.14159265*fq}
 RS  A  M  {w0*l/60}
 L1  M  B  {l}
 RP  A  B  {60*w0*l}
 .ends board_coil
 
+* ----------------------------------------------------------------------------
+* Single band, 1.0 to 2.0 GHz
+* ----------------------------------------------------------------------------
 * source, series coil, shunt coil and pad at RFIN
-.subckt board SRC RFIN VSS
-XL1   SRC   RFIN  board_coil  l=22n
-XL2   RFIN  VSS   board_coil  l=10n
-XPAD  RFIN  VSS   cparasitic  c=80f
+.subckt board SRC RFIN VSS ls=22n lp=10n fq=1.41421e9 pad=80f
+XL1   SRC   RFIN  board_coil  l={ls}  fq={fq}
+XL2   RFIN  VSS   board_coil  l={lp}  fq={fq}
+XPAD  RFIN  VSS   cparasitic  c={pad}
 .ends board
+
+* ----------------------------------------------------------------------------
+* Band A, 0.70 to 1.40 GHz
+* ----------------------------------------------------------------------------
+* Leff 13.7 nH with Ls 31 nH keeps the source's share of the bandwidth,
+* Rs Leff / (2 pi Ls^2), at 113 MHz. Tune runs of the extracted core put the
+* lowest code at 0.667 to 0.688 GHz and the highest at 1.488 GHz or more
+* over the five corners (1.488 GHz at ss_hot, against 1.452 GHz).
+.subckt board_a SRC RFIN VSS ls=31n lp=24.5n fq=0.98995e9 pad=80f
+XL1   SRC   RFIN  board_coil  l={ls}  fq={fq}
+XL2   RFIN  VSS   board_coil  l={lp}  fq={fq}
+XPAD  RFIN  VSS   cparasitic  c={pad}
+.ends board_a
+
+* ----------------------------------------------------------------------------
+* Band B, 1.40 to 2.70 GHz
+* ----------------------------------------------------------------------------
+* Leff 3.8 nH with Ls 16.4 nH, a 50 ohm share of 112.5 MHz. Cx is a lossless
+* capacitor at RFB that lowers the bank's off-state share at the top of the
+* band and narrows its tuning ratio.
+.subckt board_b SRC RFIN VSS ls=16.4n lp=4.95n cx=0 fq=1.94422e9 pad=80f
+XL1   SRC   RFIN  board_coil  l={ls}  fq={fq}
+XL2   RFIN  VSS   board_coil  l={lp}  fq={fq}
+XPAD  RFIN  VSS   cparasitic  c={pad}
+CX    RFIN  VSS   {cx}
+.ends board_b

@@ -115,7 +115,7 @@ def matched_amplitude(dbm, impedance=50.0):
     return math.sqrt(2 * impedance * 10 ** ((dbm - 30) / 10))
 
 
-def compression_point(levels, gains_db, drop_db=1.0):
+def compression_point(levels, gains_db, drop_db=1.0, step_max=None):
     levels = np.asarray(levels, float)
     gains_db = np.asarray(gains_db, float)
     if len(levels) < 2 or len(levels) != len(gains_db):
@@ -133,5 +133,11 @@ def compression_point(levels, gains_db, drop_db=1.0):
             f"lowest gain {gains_db.min():.3f} dB, sweep ends at {levels[-1]:g} dBm")
 
     k = below[0]
+    # A crossing between coarse levels would be a guess, so it fails. Levels
+    # read from the source's tone carry a few mdB, hence the 5% allowance.
+    if step_max is not None and levels[k] - levels[k - 1] > 1.05 * step_max:
+        raise MeasureError(
+            f"the gain falls by {drop_db:g} dB between {levels[k - 1]:.3f} and "
+            f"{levels[k]:.3f} dBm, a step wider than {step_max:g} dB")
     fraction = (gains_db[k - 1] - limit) / (gains_db[k - 1] - gains_db[k])
     return float(levels[k - 1] + fraction * (levels[k] - levels[k - 1])), float(small)

@@ -33,12 +33,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--count", type=int, required=True)
     parser.add_argument("--freq", type=float, default=1e9)
+    parser.add_argument("--step-max", type=float,
+                        help="widest level step, in dB, that the 1 dB point may lie in")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args()
 
     try:
         levels, gains = sweep_gains(args.dir, args.count, args.freq)
-        p1db, small = compression_point(levels, gains)
+        p1db, small = compression_point(levels, gains, step_max=args.step_max)
     except MeasureError as error:
         print(f"p1db_post: {error}", file=sys.stderr)
         return 1

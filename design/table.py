@@ -16,7 +16,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 from measure import MeasureError, read_wrdata  # noqa: E402
-from model.elements import Board  # noqa: E402
+from model.elements import Board, BoardError, read_board  # noqa: E402
 from model.network import Passband, passband, source_side  # noqa: E402
 from model.spice import SpiceError, run_deck  # noqa: E402
 
@@ -24,11 +24,7 @@ from model.spice import SpiceError, run_deck  # noqa: E402
 # Settings and sweep
 # ----------------------------------------------------------------------------
 
-SETTINGS     = 31
-F_FIRST      = 1.0e9
-F_LAST       = 2.0e9
 BW_TARGET    = 200e6
-TRIM_INDEX   = 15
 TRIM_MIN     = 0.2e-3
 # The largest branch stays between 5.5 and 6 kohm. Below, the 2.0 GHz end
 # loses its off-state budget. Above, the rsil body is a distributed line in
@@ -41,8 +37,6 @@ ERROR_BIN    = 0.5e6
 VAR_CODES    = 32
 BRANCHES     = 5
 VTUNE_GRID   = np.round(np.arange(13) * 0.1, 3)
-SWEEP        = (801, 0.8e9, 2.4e9)
-PAD_C        = 80e-15
 VDD          = 1.2
 # The block runs take about 9 minutes on an idle machine, so they are
 # allowed an hour rather than the runner's default of 15 minutes.
@@ -50,6 +44,37 @@ RUN_TIMEOUT  = 3600
 
 R_GRID       = np.geomspace(100.0, 10e3, 464)
 A_GRID       = np.round(np.arange(1.10, 3.0001, 0.01), 3)
+
+
+
+
+class Band(NamedTuple):
+    prefix:   str
+    title:    str
+    settings: int
+    f_first:  float
+    f_last:   float
+    sweep:    tuple         # AC points, first and last frequency
+    board:    str           # subcircuit of bench/board.sp
+    table:    str           # file under design/
+    runs:     str           # folder under build/
+    trim:     int = None    # setting whose resistor trim is checked
+
+
+# Each band's block runs sweep at least 0.2 GHz beyond its edges, so the
+# -3 dB edges of its outer settings and the peaks of the codes that just
+# miss them stay inside the sweep.
+BANDS = {
+    None: Band("s", "Settings table of the filter", 31, 1.0e9, 2.0e9,
+               (801, 0.8e9, 2.4e9), "board", "table.sp", "table", 15),
+    "a":  Band("a", "Settings table of band A", 22, 0.70e9, 1.40e9,
+               (651, 0.45e9, 1.75e9), "board_a", "table_a.sp", "table_a"),
+    "b":  Band("b", "Settings table of band B", 40, 1.40e9, 2.70e9,
+               (1001, 1.1e9, 3.1e9), "board_b", "table_b.sp", "table_b"),
+}
+SINGLE   = BANDS[None]
+SETTINGS = SINGLE.settings
+SWEEP    = SINGLE.sweep
 
 
 class TableError(Exception):
@@ -243,7 +268,7 @@ def run_name(code, index):
     return f"c{code:02d}_v{index:02d}.dat"
 
 
-def block_deck(netlist):
+def block_deck(netlist, sweep=SWEEP, pad=Board().pad):
     lines = [
         "* blocks.sp    block runs for design/table.py",
         ".lib cornerMOSlv.lib mos_tt",
@@ -256,7 +281,7 @@ def block_deck(netlist):
         "",
         "XDUT  rfin lna vtune r0 r1 r2 r3 r4 v0 v1 v2 v3 v4 vdd 0  pirf",
         "XLNA  lna vdd 0                                           lna_standin",
-        f"XPAD  rfin 0 cparasitic c={PAD_C:g}",
+        f"XPAD  rfin 0 cparasitic c={pad:g}",
         "VIN   rfin  0  dc 0 ac 1",
         "VDD   vdd   0  {vdd}",
         "VT    vtune 0  0",
@@ -271,7 +296,7 @@ def block_deck(netlist):
     ]
 
     def run(name):
-        return [f"ac lin {SWEEP[0]} {SWEEP[1]:g} {SWEEP[2]:g}",
+        return [f"ac lin {sweep[0]} {sweep[1]:g} {sweep[2]:g}",
                 "let yr = real(-i(vin))", "let yi = imag(-i(vin))",
                 "let hr = real(v(lna))", "let hi = imag(v(lna))",
                 f"wrdata {name} yr yi hr hi", "destroy all"]
@@ -289,7 +314,7 @@ def block_deck(netlist):
     return "\n".join(lines)
 
 
-def simulate(folder, netlist):
+def simulate(folder, netlist, sweep=SWEEP, pad=Board().pad):
     if not os.path.exists(netlist):
         raise TableError(f"{netlist} is missing, run make extract")
     os.makedirs(folder, exist_ok=True)
@@ -297,7 +322,8 @@ def simulate(folder, netlist):
         for path in glob.glob(os.path.join(folder, pattern)):
             os.remove(path)
     try:
-        run_deck(block_deck(os.path.abspath(netlist)), folder, "blocks", timeout=RUN_TIMEOUT)
+        run_deck(block_deck(os.path.abspath(netlist), sweep, pad), folder, "blocks",
+                 timeout=RUN_TIMEOUT)
     except SpiceError as error:
         raise TableError(f"block runs failed: {error}") from None
 
@@ -365,14 +391,15 @@ class Setting(NamedTuple):
     band:      Passband
 
 
-def centre_frequencies():
-    return F_FIRST + np.arange(SETTINGS) * (F_LAST - F_FIRST) / (SETTINGS - 1)
+def centre_frequencies(band=SINGLE):
+    step = (band.f_last - band.f_first) / (band.settings - 1)
+    return band.f_first + np.arange(band.settings) * step
 
 
-def solve_targets(blocks, board=Board()):
+def solve_targets(blocks, board=Board(), band=SINGLE):
     # Every setting keeps its reaching codes, best first, for settle().
     ranked = []
-    for f0 in centre_frequencies():
+    for f0 in centre_frequencies(band):
         solutions = [solve_setting(blocks.freq, chip_model(blocks, code), f0, board=board)
                      for code in range(VAR_CODES)]
         codes = rank(solutions)
@@ -387,13 +414,13 @@ def branch_conductance(blocks, f0):
     return np.array([np.interp(f0, blocks.freq, branch.real) for branch in blocks.branch])
 
 
-def settle(blocks, ranked, board=Board()):
+def settle(blocks, ranked, board=Board(), band=SINGLE):
     # Codes are set on the branches as simulated, so the table holds for the
     # bank that the benches run even before it is redrawn to the search result.
     # A branch's body capacitance can push a varactor code that only just
     # reaches f0 out of the VTUNE range, and the next code is then taken.
     settings = []
-    for index, (f0, candidates) in enumerate(zip(centre_frequencies(), ranked)):
+    for index, (f0, candidates) in enumerate(zip(centre_frequencies(band), ranked)):
         branch_g = branch_conductance(blocks, f0)
         for var_code, solution in candidates:
             codes, code_g = nearest_codes([max(solution.g_extra, 0.0)], branch_g)
@@ -420,26 +447,30 @@ def fit_bank(blocks):
     return math.exp(offset), math.exp(slope)
 
 
-def write_table(path, settings, r, a, bank_r, bank_a):
+def write_table(path, settings, r, a, bank_r, bank_a, band=SINGLE):
     rule = "* " + "-" * 76
+    option = "" if band is SINGLE else f" --band {band.prefix}"
     lines = [
         rule,
-        "* table.sp    Settings table of the filter",
+        f"* {band.table}    {band.title}",
         rule,
         "* Generated by design/table.py from typical-corner block runs. It must not",
-        "* be edited by hand. Rerun python3 design/table.py instead.",
+        f"* be edited by hand. Rerun python3 design/table.py{option} instead.",
         "*",
         f"* Resistor bank, searched:  R = {r:8.1f} ohm  a = {a:.3f}",
         f"* Resistor bank, simulated: R = {bank_r:8.1f} ohm  a = {bank_a:.3f}",
         "* Both are branch resistances at RFIN with the switch included.",
     ]
     lines.append("")
+    if band is not SINGLE:
+        lines.append(f"* Board: {band.board} of bench/board.sp")
     for i, s in enumerate(settings):
-        bits = [f"s{i:02d}_v{k}={(s.var_code >> k) & 1}" for k in range(BRANCHES)]
-        bits += [f"s{i:02d}_r{k}={(s.res_code >> k) & 1}" for k in range(BRANCHES)]
-        lines.append(f".param s{i:02d}_f0={s.f0 / 1e9:.6f}e9 s{i:02d}_vtune={s.vtune:.4f} "
+        p = f"{band.prefix}{i:02d}_"
+        bits = [f"{p}v{k}={(s.var_code >> k) & 1}" for k in range(BRANCHES)]
+        bits += [f"{p}r{k}={(s.res_code >> k) & 1}" for k in range(BRANCHES)]
+        lines.append(f".param {p}f0={s.f0 / 1e9:.6f}e9 {p}vtune={s.vtune:.4f} "
                      + " ".join(bits)
-                     + f" s{i:02d}_bw_mhz={s.band.bw / 1e6:.1f} s{i:02d}_rl_db={s.band.rl_db:.1f}")
+                     + f" {p}bw_mhz={s.band.bw / 1e6:.1f} {p}rl_db={s.band.rl_db:.1f}")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -460,35 +491,42 @@ def print_table(settings):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--runs", default=os.path.join(ROOT, "build", "table"))
+    parser.add_argument("--band", choices=[name for name in BANDS if name],
+                        help="band of the two-band filter; none for the single band")
+    parser.add_argument("--runs", help="block run folder, build/table[_BAND] by default")
     parser.add_argument("--netlist", default=os.path.join(ROOT, "build", "extracted",
                                                           "pirf_own.spice"),
                         help="netlist of the cell pirf; the extracted core by default")
-    parser.add_argument("--out", default=os.path.join(ROOT, "design", "table.sp"))
+    parser.add_argument("--out", help="table file, design/table[_BAND].sp by default")
     parser.add_argument("--reuse", action="store_true",
                         help="read the block runs already in --runs")
     args = parser.parse_args()
+    band = BANDS[args.band]
+    runs = args.runs or os.path.join(ROOT, "build", band.runs)
+    out = args.out or os.path.join(ROOT, "design", band.table)
 
     try:
+        board = read_board(band.board)
         if not args.reuse:
-            simulate(args.runs, args.netlist)
-        blocks = load_blocks(args.runs)
-        ranked = solve_targets(blocks)
+            simulate(runs, args.netlist, band.sweep, board.pad)
+        blocks = load_blocks(runs)
+        ranked = solve_targets(blocks, board, band)
         picked = [candidates[0][1] for candidates in ranked]
-        check_trim(centre_frequencies()[TRIM_INDEX], picked[TRIM_INDEX].g_extra)
+        if band.trim is not None:
+            check_trim(centre_frequencies(band)[band.trim], picked[band.trim].g_extra)
         targets = [max(solution.g_extra, 0.0) for solution in picked]
         capacitance = [solution.capacitance for solution in picked]
         r, a, worst = search(targets, capacitance)
         bank_r, bank_a = fit_bank(blocks)
-        settings = settle(blocks, ranked)
-    except TableError as error:
+        settings = settle(blocks, ranked, board, band)
+    except (TableError, BoardError) as error:
         print(f"table.py: {error}", file=sys.stderr)
         return 1
 
     print(f"search:     R = {r:7.1f} ohm, a = {a:.3f}, worst bandwidth error {worst / 1e6:.2f} MHz")
     print(f"block runs: R = {bank_r:7.1f} ohm, a = {bank_a:.3f}, codes below are set on this bank")
     print_table(settings)
-    write_table(args.out, settings, r, a, bank_r, bank_a)
+    write_table(out, settings, r, a, bank_r, bank_a, band)
     return 0
 
 

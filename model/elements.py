@@ -2,6 +2,8 @@
 # elements.py    Admittances of the filter's parts
 # ----------------------------------------------------------------------------
 
+import os
+import re
 from typing import NamedTuple
 
 import numpy as np
@@ -16,25 +18,79 @@ class FitError(Exception):
 # ----------------------------------------------------------------------------
 # Board
 # ----------------------------------------------------------------------------
+# The benches' boards are subcircuits of bench/board.sp. Each one's coils,
+# coil Q frequency, Cx and pad are default parameters on its .subckt line,
+# and read_board() takes them from there, so the model, the settings tables
+# and the benches share one set of values.
+
+BOARD_FILE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                          "bench", "board.sp")
+BOARD_KEYS = {"ls": "l_series", "lp": "l_shunt", "fq": "f_q", "cx": "c_shunt", "pad": "pad"}
+SUFFIXES   = {"t": "e12", "g": "e9", "meg": "e6", "k": "e3", "m": "e-3", "u": "e-6", "n": "e-9",
+              "p": "e-12", "f": "e-15"}
+
+
+class BoardError(Exception):
+    pass
+
 
 class Board(NamedTuple):
     r_source: float = 50.0
     l_series: float = 22e-9
     l_shunt:  float = 10e-9
     lossy:    bool  = True
+    f_q:      float = 1.41421e9
+    c_shunt:  float = 0.0
+    pad:      float = 80e-15
 
 
-def coil_impedance(freq, inductance, lossy=True):
-    # R-L-R coil, Q of 30 at 1.41421 GHz, as the benches draw it
+def coil_impedance(freq, inductance, lossy=True, f_q=1.41421e9):
+    # R-L-R coil with its Q of 30 at f_q, as the benches draw it
     w = 2 * np.pi * np.asarray(freq, float)
     if inductance == 0:
         return np.zeros_like(w, dtype=complex)
     if not lossy:
         return 1j * w * inductance
-    w0 = 2 * np.pi * 1.41421e9
+    w0 = 2 * np.pi * f_q
     series = w0 * inductance / 60 + 1j * w * inductance
     parallel = 60 * w0 * inductance
     return series * parallel / (series + parallel)
+
+
+def spice_number(text):
+    # "22n" reads as float("22e-9"), so a value is the same float as its
+    # literal in Python
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+))(e[-+]?\d+)?(meg|[tgkmunpf])?",
+                         text.strip().lower())
+    if not match:
+        raise BoardError(f"'{text}' is not a plain SPICE number")
+    mantissa, exponent, suffix = match.groups()
+    if exponent and suffix:
+        return float(mantissa + exponent) * float("1" + SUFFIXES[suffix])
+    return float(mantissa + (exponent or SUFFIXES.get(suffix, "")))
+
+
+def read_board(name="board", path=BOARD_FILE):
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise BoardError(f"{path}: cannot read ({error.strerror})") from None
+    heads = [line.split() for line in lines if line.lower().startswith(".subckt ")]
+    head = next((fields for fields in heads if fields[1] == name), None)
+    if head is None:
+        raise BoardError(f"{path}: no subcircuit {name}")
+    values = {}
+    for field in head[2:]:
+        if "=" not in field:
+            continue
+        key, value = field.split("=", 1)
+        if key.lower() not in BOARD_KEYS:
+            raise BoardError(f"{path}: {name} has an unknown parameter '{key}'")
+        values[BOARD_KEYS[key.lower()]] = spice_number(value)
+    missing = [key for key, field in BOARD_KEYS.items() if field not in values and key != "cx"]
+    if missing:
+        raise BoardError(f"{path}: {name} lacks {', '.join(missing)}")
+    return Board(**values)
 
 
 # ----------------------------------------------------------------------------

@@ -40,8 +40,18 @@ def rfin_chip(params, freq, setting):
     return params.rfin_fixed(freq) + params.rbank_off(freq) + resistors
 
 
+def series_coil(freq, board=Board()):
+    return coil_impedance(freq, board.l_series, board.lossy, board.f_q)
+
+
+def board_shunt(freq, board=Board()):
+    # shunt coil and Cx at RFIN
+    w = 2 * np.pi * np.asarray(freq, float)
+    return 1 / coil_impedance(freq, board.l_shunt, board.lossy, board.f_q) + 1j * w * board.c_shunt
+
+
 def rfin_load(params, freq, setting, board=Board()):
-    return 1 / coil_impedance(freq, board.l_shunt, board.lossy) + rfin_chip(params, freq, setting)
+    return board_shunt(freq, board) + rfin_chip(params, freq, setting)
 
 
 def lna_load(params, freq, lossless_lna=False):
@@ -64,8 +74,8 @@ def node_matrix(params, freq, setting, board=Board()):
     # The source and series coil are a Norton admittance at RFIN.
     freq = np.atleast_1d(np.asarray(freq, float))
     y = chip_matrix(params, freq, setting)
-    source = 1 / (board.r_source + coil_impedance(freq, board.l_series, board.lossy))
-    y[:, 0, 0] += 1 / coil_impedance(freq, board.l_shunt, board.lossy) + source
+    source = 1 / (board.r_source + series_coil(freq, board))
+    y[:, 0, 0] += board_shunt(freq, board) + source
     return np.linalg.inv(y), source
 
 
@@ -82,8 +92,8 @@ def chip_at_rfin(params, freq, setting):
 def source_side(freq, y_rfin, h_lna, board=Board()):
     # Source through the series coil into RFIN, which holds the shunt coil
     # and y_rfin. Gain is V(LNA) over the voltage on a matched load.
-    z_series = coil_impedance(freq, board.l_series, board.lossy)
-    z_shunt = 1 / (1 / coil_impedance(freq, board.l_shunt, board.lossy) + y_rfin)
+    z_series = series_coil(freq, board)
+    z_shunt = 1 / (board_shunt(freq, board) + y_rfin)
     z_in = z_series + z_shunt
     gain = 2 * h_lna * z_shunt / (board.r_source + z_in)
     gamma = (z_in - board.r_source) / (z_in + board.r_source)
@@ -121,7 +131,7 @@ def filter_network(params, freq, setting, board=Board(), lossless_lna=False):
     y = matrix(params.couple, freq)
     couple = rf.Network(frequency=frequency, s=rf.network.y2s(y, Z0))
     coupled = rf.network.connect(couple, 1, load(frequency, tank_load(params, freq, setting)), 0)
-    return (series(frequency, coil_impedance(freq, board.l_series, board.lossy))
+    return (series(frequency, series_coil(freq, board))
             ** shunt(frequency, rfin_load(params, freq, setting, board))
             ** coupled
             ** shunt(frequency, lna_load(params, freq, lossless_lna)))

@@ -2,27 +2,52 @@
 # run.py    Model bench: block runs, code space, transistor check
 # ----------------------------------------------------------------------------
 
+import argparse
 import csv
 import os
 import re
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
 from . import blocks, network
 from .blocks import BRANCHES, BlockError
-from .elements import FitError
+from .elements import BoardError, FitError, read_board
 from .fit import fit
 from .network import Setting
 from .spice import SpiceError, run_deck
 
 ROOT = blocks.ROOT
-TABLE = os.path.join(ROOT, "design", "table.sp")
-SWEEP = np.linspace(0.5e9, 2.5e9, 2001)
 VTUNE_MAP = np.round(np.arange(25) * 0.05, 3)
 CODES = 32
 BLOCKERS = (-15.0, 0.0)
-HARMONIC_SETTING = 15
+
+
+class Product(NamedTuple):
+    band:     str           # None for the single band
+    table:    str
+    prefix:   str
+    count:    int
+    board:    str           # subcircuit of bench/board.sp
+    sweep:    np.ndarray
+    checked:  tuple         # first, middle and last settings
+    tags:     tuple
+    harmonic: int           # setting of the second-harmonic figures
+
+
+# The model is fitted from 0.4 GHz up, so band A's sweep starts there.
+PRODUCTS = {
+    None: Product(None, "table.sp", "s", 31, "board", np.linspace(0.5e9, 2.5e9, 2001),
+                  (0, 15, 30), ("1g0", "1g5", "2g0"), 15),
+    "a":  Product("a", "table_a.sp", "a", 22, "board_a", np.linspace(0.4e9, 1.9e9, 1501),
+                  (0, 11, 21), ("a0g70", "a1g05", "a1g40"), 11),
+    "b":  Product("b", "table_b.sp", "b", 40, "board_b", np.linspace(0.9e9, 3.3e9, 2401),
+                  (0, 20, 39), ("b1g40", "b2g05", "b2g70"), 20),
+}
+SINGLE = PRODUCTS[None]
+TABLE = os.path.join(ROOT, "design", SINGLE.table)
+SWEEP = SINGLE.sweep
 
 
 class ModelError(Exception):
@@ -33,15 +58,15 @@ class ModelError(Exception):
 # Settings table
 # ----------------------------------------------------------------------------
 
-def read_table(path=TABLE):
+def read_table(path=TABLE, product=SINGLE):
     try:
         text = open(path).read()
     except OSError as error:
         raise ModelError(f"{path}: cannot read ({error.strerror})") from None
-    values = dict(re.findall(r"\b(s\d\d_\w+)=(\S+)", text))
+    values = dict(re.findall(rf"\b({product.prefix}\d\d_\w+)=(\S+)", text))
     settings = []
-    for index in range(31):
-        prefix = f"s{index:02d}_"
+    for index in range(product.count):
+        prefix = f"{product.prefix}{index:02d}_"
         try:
             f0 = float(values[prefix + "f0"])
             vtune = float(values[prefix + "vtune"])
@@ -54,17 +79,42 @@ def read_table(path=TABLE):
 
 
 # ----------------------------------------------------------------------------
-# Transistor run, 1.0 GHz setting
+# Transistor run of the whole filter
 # ----------------------------------------------------------------------------
 # The whole filter as the ac bench runs it: board, pad, LNA stand-in, code
 # pins and VTUNE through their source impedance. The source is 2 V open
-# circuit, so V(LNA) is the gain and V(SRC) - 1 the reflection.
+# circuit, so V(LNA) is the gain and V(SRC) - 1 the reflection. A band of
+# the two-band filter runs both cores, as the rig of its benches does: the
+# idle core on its own board behind a 50 ohm port at rest, and its LNA
+# stand-in unbiased.
 
-def filter_deck(header, netlist, setting, name):
+def code_pins(setting):
     pins = [f"VR{k} pr{k} 0 {{{(setting.res_code >> k) & 1}*vdd}}" for k in range(BRANCHES)]
     pins += [f"VV{k} pv{k} 0 {{{(setting.var_code >> k) & 1}*vdd}}" for k in range(BRANCHES)]
     pins += [f"RR{k} pr{k} cr{k} 1k" for k in range(BRANCHES)]
     pins += [f"RV{k} pv{k} cv{k} 1k" for k in range(BRANCHES)]
+    return pins
+
+
+def filter_deck(header, netlist, setting, name, product=SINGLE):
+    codes = "cr0 cr1 cr2 cr3 cr4 cv0 cv1 cv2 cv3 cv4"
+    if product.band is None:
+        cells = [f"XDUT  rfin lna vtune {codes} vdd 0  pirf",
+                 "XBRD  src rfin 0  board",
+                 "XLNA  lna vddl 0  lna_standin",
+                 "RS    sig src 50"]
+        probes = ("lna", "src")
+    else:
+        driven = product.band == "a"
+        cells = [f".include {os.path.join(ROOT, 'cells', 'pirf2.sp')}",
+                 f"XDUT  rfa rfb lnaa lnab vtune {codes} vdd 0  pirf2",
+                 "XBA   srca rfa 0  board_a",
+                 "XBB   srcb rfb 0  board_b",
+                 f"XLA   lnaa vddl 0  lna_standin bias={int(driven)}",
+                 f"XLB   lnab vddl 0  lna_standin bias={int(not driven)}",
+                 f"RS    sig src{product.band} 50",
+                 f"RIDLE src{'b' if driven else 'a'} 0 50"]
+        probes = (f"lna{product.band}", f"src{product.band}")
     lines = [
         f"* whole filter, {name}",
         f".include {header}",
@@ -72,26 +122,23 @@ def filter_deck(header, netlist, setting, name):
         f".include {os.path.join(ROOT, 'bench', 'board.sp')}",
         f".include {os.path.join(ROOT, 'bench', 'lna_standin.sp')}",
         "",
-        "XDUT  rfin lna vtune cr0 cr1 cr2 cr3 cr4 cv0 cv1 cv2 cv3 cv4 vdd 0  pirf",
-        "XBRD  src rfin 0  board",
-        "XLNA  lna vddl 0  lna_standin",
+        *cells,
         "VDDS  vdds 0 {vdd}",
         "RVDD  vdds vdd 0.5",
         "VDDL  vddl 0 {vdd}",
         f"VTS   vts 0 {setting.vtune:g}",
         "RVT   vts vtune 1k",
-        *pins,
+        *code_pins(setting),
         "VS    sig 0 dc 0 ac 2",
-        "RS    sig src 50",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(lna) v(src)",
-        f"ac lin {len(SWEEP)} {SWEEP[0]:g} {SWEEP[-1]:g}",
-        "let gr = real(v(lna))", "let gi = imag(v(lna))",
-        "let rr = real(v(src) - 1)", "let ri = imag(v(src) - 1)",
+        f"save v({probes[0]}) v({probes[1]})",
+        f"ac lin {len(product.sweep)} {product.sweep[0]:g} {product.sweep[-1]:g}",
+        f"let gr = real(v({probes[0]}))", f"let gi = imag(v({probes[0]}))",
+        f"let rr = real(v({probes[1]}) - 1)", f"let ri = imag(v({probes[1]}) - 1)",
         f"wrdata {name}.dat gr gi rr ri",
         ".endc",
         ".end",
@@ -99,9 +146,9 @@ def filter_deck(header, netlist, setting, name):
     return "\n".join(lines)
 
 
-def transistor_band(folder, header, netlist, setting, name):
+def transistor_band(folder, header, netlist, setting, name, product=SINGLE):
     try:
-        run_deck(filter_deck(header, netlist, setting, name), folder, name)
+        run_deck(filter_deck(header, netlist, setting, name, product), folder, name)
     except SpiceError as error:
         raise ModelError(f"whole filter run failed: {error}") from None
     freq, (gain, gamma) = blocks.read_complex(folder, f"{name}.dat", ["g", "r"])
@@ -111,26 +158,27 @@ def transistor_band(folder, header, netlist, setting, name):
     return band
 
 
-def checks(settings, vdd):
+def checks(settings, vdd, product=SINGLE):
     # The three table settings and the lowest code, which has every
     # varactor branch on, a state that the fit of the drawn core leaves out
     lowest = Setting(CODES - 1, min(1.2, vdd), 0)
-    return [("filter_s00", settings[0][1]), ("filter_s15", settings[15][1]),
-            ("filter_s30", settings[30][1]), ("filter_lowest", lowest)]
+    return [(f"filter_{product.prefix}{index:02d}", settings[index][1])
+            for index in product.checked] + [("filter_lowest", lowest)]
 
 
 # ----------------------------------------------------------------------------
 # Code space
 # ----------------------------------------------------------------------------
 
-def setting_rows(params, settings, temp):
+def setting_rows(params, settings, temp, product=SINGLE, board=None):
+    board = board or read_board(product.board)
     rows = []
     for index, (f0, setting) in enumerate(settings):
-        band = network.band(params, SWEEP, setting)
+        band = network.band(params, product.sweep, setting, board)
         if band is None:
             raise ModelError(f"setting {index}: the model's passband leaves the sweep")
-        nf = network.noise_figure_db(params, np.array([band.f_peak]), setting, temp)[0]
-        p1db, swing = network.p1db(params, band.f_peak, setting)
+        nf = network.noise_figure_db(params, np.array([band.f_peak]), setting, temp, board)[0]
+        p1db, swing = network.p1db(params, band.f_peak, setting, board)
         rows.append({
             "setting": index, "f0_ghz": f0 / 1e9, "var_code": setting.var_code,
             "vtune": setting.vtune, "res_code": setting.res_code,
@@ -138,42 +186,45 @@ def setting_rows(params, settings, temp):
             "f_error_pct": 100 * (band.f_peak / f0 - 1),
             "bw_mhz": band.bw / 1e6, "gain_db": band.gain_db, "rl_db": band.rl_db,
             "nf_db": float(nf),
-            "iip3_dbm": network.iip3_dbm(params, band.f_peak, setting),
+            "iip3_dbm": network.iip3_dbm(params, band.f_peak, setting, board),
             "p1db_dbm": p1db,
             "p1db_swing_v": swing,
             **{f"h2_in_{'m' if level < 0 else ''}{abs(level):g}_dbm":
-               network.harmonic_dbm(params, band.f_peak, setting, level) for level in BLOCKERS},
+               network.harmonic_dbm(params, band.f_peak, setting, level, board)
+               for level in BLOCKERS},
         })
     return rows
 
 
-def tuning_rows(params, vdd):
+def tuning_rows(params, vdd, product=SINGLE, board=None):
     # VTUNE reaches the lower of 1.2 V and VDD
+    board = board or read_board(product.board)
     rows = []
     for code in range(CODES):
         for vtune in VTUNE_MAP[VTUNE_MAP <= vdd + 1e-9]:
-            band = network.band(params, SWEEP, Setting(code, float(vtune), 0))
+            band = network.band(params, product.sweep, Setting(code, float(vtune), 0), board)
             rows.append({"var_code": code, "vtune": float(vtune),
                          "f_peak_ghz": band.f_peak / 1e9 if band else float("nan"),
                          "bw_mhz": band.bw / 1e6 if band else float("nan")})
     return rows
 
 
-def resistor_rows(params, settings):
+def resistor_rows(params, settings, product=SINGLE, board=None):
+    board = board or read_board(product.board)
     rows = []
     for index, (f0, setting) in enumerate(settings):
         for code in range(CODES):
-            band = network.band(params, SWEEP, setting._replace(res_code=code))
+            band = network.band(params, product.sweep, setting._replace(res_code=code), board)
             rows.append({"setting": index, "res_code": code,
                          "bw_mhz": band.bw / 1e6 if band else float("nan"),
                          "rl_db": band.rl_db if band else float("nan")})
     return rows
 
 
-def branch_rows(params, settings):
-    # Bank per branch at the 1.0, 1.5 and 2.0 GHz settings' VTUNE
+def branch_rows(params, settings, product=SINGLE):
+    # Bank per branch at the VTUNE of the first, middle and last settings
     rows = []
-    for index in (0, 15, 30):
+    for index in product.checked:
         f0, setting = settings[index]
         freq = np.array([f0])
         for k, branch in enumerate(params.branches):
@@ -186,13 +237,13 @@ def branch_rows(params, settings):
     return rows
 
 
-def resistor_error_rows(params):
+def resistor_error_rows(params, table=TABLE):
     # Each code's conductance at 1.5 GHz against the geometric bank that
     # the table was searched for
-    text = open(TABLE).read()
+    text = open(table).read()
     match = re.search(r"searched:\s+R =\s*([\d.]+) ohm\s+a = ([\d.]+)", text)
     if not match:
-        raise ModelError(f"{TABLE}: no searched bank in its header")
+        raise ModelError(f"{table}: no searched bank in its header")
     r, a = float(match.group(1)), float(match.group(2))
     freq = np.array([1.5e9])
     rows = []
@@ -213,11 +264,13 @@ def write_csv(path, rows):
                              for key, value in row.items()})
 
 
-def write_touchstone(folder, params, settings, corner):
+def write_touchstone(folder, params, settings, corner, product=SINGLE, board=None):
+    board = board or read_board(product.board)
+    name = "pirf" if product.band is None else f"pirf2_{product.band}"
     os.makedirs(folder, exist_ok=True)
     for index, (_, setting) in enumerate(settings):
-        net = network.filter_network(params, SWEEP[::10], setting)
-        net.name = f"pirf_{corner}_s{index:02d}"
+        net = network.filter_network(params, product.sweep[::10], setting, board)
+        net.name = f"{name}_{corner}_{product.prefix}{index:02d}"
         net.write_touchstone(os.path.join(folder, net.name))
 
 
@@ -234,24 +287,35 @@ def environment():
     return [os.environ[name] for name in names]
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.run")
+    parser.add_argument("--band", choices=[name for name in PRODUCTS if name],
+                        help="band of the two-band filter; none for the single band")
+    args = parser.parse_args(argv)
+    product = PRODUCTS[args.band]
+    table = os.path.join(ROOT, "design", product.table)
+
     try:
         folder, header, netlist, temp, vdd, corner = environment()
-        settings = read_table()
+        board = read_board(product.board)
+        settings = read_table(table, product)
         blocks.simulate(folder, header, netlist, float(vdd))
         params = fit(blocks.load(folder))
         compared = []
-        for name, setting in checks(settings, float(vdd)):
-            model = network.band(params, SWEEP, setting)
+        for name, setting in checks(settings, float(vdd), product):
+            model = network.band(params, product.sweep, setting, board)
             if model is None:
                 raise ModelError(f"the model's passband for {name} leaves the sweep")
-            compared.append((name, model, transistor_band(folder, header, netlist, setting, name)))
-        rows = setting_rows(params, settings, float(temp))
+            compared.append((name, model, transistor_band(folder, header, netlist, setting,
+                                                          name, product)))
+        rows = setting_rows(params, settings, float(temp), product, board)
         write_csv(os.path.join(folder, "settings.csv"), rows)
-        write_csv(os.path.join(folder, "tuning.csv"), tuning_rows(params, float(vdd)))
-        write_csv(os.path.join(folder, "rcodes.csv"), resistor_rows(params, settings))
-        write_csv(os.path.join(folder, "branches.csv"), branch_rows(params, settings))
-        write_csv(os.path.join(folder, "rbank.csv"), resistor_error_rows(params))
+        write_csv(os.path.join(folder, "tuning.csv"),
+                  tuning_rows(params, float(vdd), product, board))
+        write_csv(os.path.join(folder, "rcodes.csv"),
+                  resistor_rows(params, settings, product, board))
+        write_csv(os.path.join(folder, "branches.csv"), branch_rows(params, settings, product))
+        write_csv(os.path.join(folder, "rbank.csv"), resistor_error_rows(params, table))
         write_csv(os.path.join(folder, "fits.csv"),
                   [{"fit": name, "miss_pct": 100 * miss} for name, miss in params.misses.items()])
         write_csv(os.path.join(folder, "compared.csv"),
@@ -260,26 +324,29 @@ def main():
                     "model_gain_db": m.gain_db, "extracted_gain_db": t.gain_db,
                     "model_rl_db": m.rl_db, "extracted_rl_db": t.rl_db}
                    for name, m, t in compared])
-        write_touchstone(os.path.join(folder, "touchstone"), params, settings, corner)
-    except (ModelError, BlockError, FitError, SpiceError) as error:
+        write_touchstone(os.path.join(folder, "touchstone"), params, settings, corner,
+                         product, board)
+    except (ModelError, BlockError, BoardError, FitError, SpiceError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    first, middle, _ = product.tags
     _, model, transistor = compared[0]
+    harmonic = rows[product.harmonic]
     figures = {
         "bw_error_pct": 100 * abs(model.bw / transistor.bw - 1),
         "bw_error_max_pct": max(100 * abs(m.bw / t.bw - 1) for _, m, t in compared),
         "fpk_error_max_pct": max(100 * abs(m.f_peak / t.f_peak - 1) for _, m, t in compared),
         "fit_miss_pct": 100 * max(params.misses.values()),
-        "bw_1g0_model_mhz": model.bw / 1e6,
-        "bw_1g0_extracted_mhz": transistor.bw / 1e6,
-        "fpk_1g0_model_ghz": model.f_peak / 1e9,
-        "fpk_1g0_extracted_ghz": transistor.f_peak / 1e9,
+        f"bw_{first}_model_mhz": model.bw / 1e6,
+        f"bw_{first}_extracted_mhz": transistor.bw / 1e6,
+        f"fpk_{first}_model_ghz": model.f_peak / 1e9,
+        f"fpk_{first}_extracted_ghz": transistor.f_peak / 1e9,
         "nf_max_db": max(row["nf_db"] for row in rows),
         "iip3_min_dbm": min(row["iip3_dbm"] for row in rows),
-        "p1db_1g0_model_dbm": rows[0]["p1db_dbm"],
-        "h2_1g5_m15_dbm": rows[HARMONIC_SETTING]["h2_in_m15_dbm"],
-        "h2_1g5_0_dbm": rows[HARMONIC_SETTING]["h2_in_0_dbm"],
+        f"p1db_{first}_model_dbm": rows[0]["p1db_dbm"],
+        f"h2_{middle}_m15_dbm": harmonic["h2_in_m15_dbm"],
+        f"h2_{middle}_0_dbm": harmonic["h2_in_0_dbm"],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -200,12 +200,16 @@ def cubic_for(p1db_dbm):
 BENCH_LEVELS = [-30, -20, -16, -14] + list(range(-12, 5)) + [6, 8, 10]
 
 
-def write_sweep(folder, shape, levels=BENCH_LEVELS):
+# levels of the two-band filter's p1db benches
+BAND_LEVELS = [-30, -20] + list(range(-14, 4)) + [6, 10]
+
+
+def write_sweep(folder, shape, levels=BENCH_LEVELS, freq=1e9):
     rng = np.random.default_rng(3)
     for k, level in enumerate(levels):
         a = measure.matched_amplitude(level)
         time = 12e-9 + np.cumsum(rng.uniform(3e-12, 7e-12, 1100))
-        x = a * np.cos(2 * np.pi * 1e9 * time + 0.3)
+        x = a * np.cos(2 * np.pi * freq * time + 0.3)
         with open(os.path.join(folder, f"p1db_{k}.dat"), "w") as handle:
             handle.write(" time            v(lna)          v(sig)\n")
             for t, y, v in zip(time, 0.6 + shape(x), 2 * x):
@@ -227,6 +231,38 @@ def test_p1db_cubic(tmp_path, p1db, levels):
     values = figures(result.stdout)
     assert values["p1db_dbm"] == pytest.approx(p1db, abs=0.1)
     assert values["p1db_gain_db"] == pytest.approx(20 * math.log10(2.0), abs=0.01)
+
+
+@pytest.mark.parametrize("freq", [0.70e9, 1.40e9])
+@pytest.mark.parametrize("p1db", [-13.6, -4.2, 2.7])
+def test_p1db_band_levels(tmp_path, freq, p1db):
+    c = cubic_for(p1db)
+    count = write_sweep(tmp_path, lambda x: 2.0 * (x - c * x ** 3), BAND_LEVELS, freq)
+    result = run_script("p1db_post.py", "--count", str(count), "--freq", f"{freq:g}",
+                        "--step-max", "1", "--dir", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["p1db_dbm"] == pytest.approx(p1db, abs=0.1)
+
+
+@pytest.mark.parametrize("p1db", [-17.0, 5.0])
+def test_p1db_crossing_in_a_coarse_step(tmp_path, p1db):
+    # -17 dBm lies between -20 and -14 dBm, 5 dBm between 3 and 6 dBm
+    c = cubic_for(p1db)
+    count = write_sweep(tmp_path, lambda x: 2.0 * (x - c * x ** 3), BAND_LEVELS, 0.70e9)
+    result = run_script("p1db_post.py", "--count", str(count), "--freq", "0.7e9",
+                        "--step-max", "1", "--dir", str(tmp_path))
+    assert result.returncode != 0
+    assert "a step wider than 1 dB" in result.stderr
+    assert "p1db_dbm" not in result.stdout
+
+
+def test_p1db_wrong_tone(tmp_path):
+    # The record holds 0.70 GHz, so a 1.40 GHz fit finds no gain to compress.
+    count = write_sweep(tmp_path, lambda x: 2.0 * x, BAND_LEVELS, 0.70e9)
+    result = run_script("p1db_post.py", "--count", str(count), "--freq", "1.4e9",
+                        "--step-max", "1", "--dir", str(tmp_path))
+    assert result.returncode != 0
+    assert "p1db_dbm" not in result.stdout
 
 
 def test_p1db_no_crossing(tmp_path):

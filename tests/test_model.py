@@ -214,7 +214,7 @@ def test_garbled_table_fails(tmp_path):
 
 def test_model_outside_signoff_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert run.main() == 1
+    assert run.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 

@@ -102,6 +102,54 @@ def test_solve_ideal_rlc():
     assert solution.band.rl_db == pytest.approx(-20 * math.log10(abs(gamma)), abs=0.05)
 
 
+def test_solve_ideal_rlc_second_board():
+    # Band B's kind of board: a smaller lossless shunt coil with Cx beside
+    # it at RFIN. Cx adds to the varactor, so the VTUNE found is lower by
+    # Cx / 2 pF, and the same width needs conductance for the whole C.
+    board = IDEAL._replace(l_shunt=6e-9, c_shunt=0.5e-12)
+    f0 = 1.45e9
+    c = 1 / ((2 * np.pi * f0) ** 2 * 6e-9)
+    g = 2 * np.pi * c * 200e6 / math.sqrt(10 ** 0.3 - 1) - 1e-3
+    solution = table.solve_setting(FREQ, ideal_chip, f0, board=board)
+    assert solution.vtune == pytest.approx((c - 0.5e-12 - 1e-12) / 2e-12, abs=1e-4)
+    assert solution.g_extra == pytest.approx(g, rel=2e-3)
+    assert solution.capacitance == pytest.approx(c, rel=2e-3)
+    assert solution.band.f_peak == pytest.approx(f0, rel=1e-4)
+    assert solution.band.bw == pytest.approx(200e6, abs=0.2e6)
+
+    # the first board puts the same setting at another VTUNE
+    first = table.solve_setting(FREQ, ideal_chip, f0, board=IDEAL)
+    c_first = 1 / ((2 * np.pi * f0) ** 2 * 10e-9)
+    assert first.vtune == pytest.approx((c_first - 1e-12) / 2e-12, abs=1e-4)
+
+
+def test_band_settings():
+    a = table.centre_frequencies(table.BANDS["a"])
+    b = table.centre_frequencies(table.BANDS["b"])
+    assert len(a) == 22 and a[0] == pytest.approx(0.70e9) and a[-1] == pytest.approx(1.40e9)
+    assert len(b) == 40 and b[0] == pytest.approx(1.40e9) and b[-1] == pytest.approx(2.70e9)
+    assert np.diff(a) == pytest.approx(np.full(21, 1e9 / 30))
+    assert np.diff(b) == pytest.approx(np.full(39, 1e9 / 30))
+    assert list(table.centre_frequencies()) == pytest.approx(list(1e9 + np.arange(31) * 1e9 / 30))
+
+
+def test_band_sweeps_cover_their_bands():
+    # 0.2 GHz of room beyond each band's outer edges, about 0.1 GHz past its
+    # outer settings' -3 dB edges
+    for band in table.BANDS.values():
+        points, first, last = band.sweep
+        assert first <= band.f_first - 0.2e9 and last >= band.f_last + 0.35e9
+        assert (last - first) / (points - 1) <= 2e6 + 1
+
+
+def test_band_boards_from_board_file():
+    assert table.read_board(table.BANDS[None].board) == Board()
+    assert table.read_board(table.BANDS["a"].board).f_q == pytest.approx(math.sqrt(0.70e9 * 1.40e9),
+                                                                          rel=1e-4)
+    assert table.read_board(table.BANDS["b"].board).f_q == pytest.approx(math.sqrt(1.40e9 * 2.70e9),
+                                                                          rel=1e-4)
+
+
 def test_solve_out_of_reach():
     assert table.solve_setting(FREQ, ideal_chip, 1.7e9, board=IDEAL) is None
 
@@ -124,6 +172,14 @@ def test_board_coil_q():
     z = coil_impedance(np.array([1.0e9, 1.41421e9, 2.0e9]), 10e-9)
     y = 1 / z
     assert list(-y.imag / y.real) == pytest.approx([28.3, 30.0, 28.3], abs=0.1)
+
+
+def test_board_coil_q_follows_its_band():
+    # Q of 30 at f_q, 28.3 an octave span either side, whatever the coil
+    z = coil_impedance(np.array([0.70e9, 0.98995e9, 1.40e9, 1.41421e9]), 31e-9, f_q=0.98995e9)
+    q = -(1 / z).imag / (1 / z).real
+    assert list(q[:3]) == pytest.approx([28.3, 30.0, 28.3], abs=0.1)
+    assert q[3] < 28.4
 
 
 # ----------------------------------------------------------------------------
@@ -187,6 +243,12 @@ def test_blocks_other_sweep(tmp_path):
         table.load_blocks(tmp_path)
 
 
+def test_band_block_deck():
+    deck = table.block_deck("/x/pirf_own.spice", table.BANDS["b"].sweep, 90e-15)
+    assert deck.count("\nac lin 1001 1.1e+09 3.1e+09\n") == 32 * 13 + 5
+    assert "XPAD  rfin 0 cparasitic c=9e-14" in deck
+
+
 def test_block_deck():
     deck = table.block_deck("/x/pirf_own.spice")
     assert "set num_threads=1" in deck
@@ -218,6 +280,27 @@ def test_write_table(tmp_path):
     assert float(params["s30_vtune"]) == pytest.approx(0.6123)
     assert float(params["s30_bw_mhz"]) == pytest.approx(201.3)
     assert sum(line.startswith(".param s") for line in text.splitlines()) == 31
+
+
+@pytest.mark.parametrize("name, count", [("a", 22), ("b", 40)])
+def test_write_band_table(tmp_path, name, count):
+    band_info = table.BANDS[name]
+    band = table.Passband(1.0e9, 7.1, 201.3e6, 17.26)
+    freqs = table.centre_frequencies(band_info)
+    settings = [table.Setting(f0, 0b00011, 0b10000, 0.5, 1e-3, 1e-3, band) for f0 in freqs]
+    path = tmp_path / band_info.table
+    table.write_table(path, settings, 612.0, 1.85, 600.0, 1.9, band_info)
+    text = path.read_text()
+    assert f"* {band_info.table}    Settings table of band {name.upper()}" in text
+    assert f"python3 design/table.py --band {name} instead" in text
+    assert f"board_{name} of bench/board.sp" in text
+    params = dict(re.findall(r"(\w+)=(\S+)", text))
+    assert not any(key.startswith("s") for key in params)
+    assert sum(line.startswith(f".param {name}") for line in text.splitlines()) == count
+    last = f"{name}{count - 1:02d}_"
+    assert float(params[last + "f0"]) == pytest.approx(band_info.f_last)
+    assert [params[f"{last}v{k}"] for k in range(5)] == ["1", "1", "0", "0", "0"]
+    assert [params[f"{last}r{k}"] for k in range(5)] == ["0", "0", "0", "0", "1"]
 
 
 def test_command_fails_on_missing_runs(tmp_path):
