@@ -7,9 +7,9 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK  := ihp-sg13g2
 
-.PHONY: all setup tables table gds extract unitq test signoff pending
+.PHONY: all setup tables table table_a table_b gds extract unitq test signoff pending
 
-all: tables table
+all: tables table table_a table_b
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -30,6 +30,15 @@ tables: setup
 table: extract
 	$(PYTHON) design/table.py
 	$(PYTHON) doc/plot_passband.py
+
+# The two-band filter's tables, one block run of the extracted core a band.
+# The passband plot of both bands needs both runs.
+table_a: extract
+	$(PYTHON) design/table.py --band a
+
+table_b: extract table_a
+	$(PYTHON) design/table.py --band b
+	$(PYTHON) doc/plot_passband.py --bands
 
 # ----------------------------------------------------------------------------
 # Layout and extracted netlist
@@ -70,10 +79,12 @@ test: extract unitq
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/pirf_core.toml
 	signoff run signoff/pirf.toml
+	signoff run signoff/pirf2.toml
 
 signoff: extract
 	signoff run signoff/pirf_core.toml
 	signoff run signoff/pirf.toml
+	signoff run signoff/pirf2.toml
 
 pending:
 	@cat signoff/pending
@@ -121,18 +132,29 @@ harmonic: setup
 	    --corner tt --samples 0 --out $(HARMONIC)/harmonic
 
 # The model at every corner, for the datasheet plots and the Touchstone
-# files. One folder a corner under $(MODEL)/spec/model.
+# files, of the single-band filter and of both bands of the two-band one.
+# One folder a corner under $(MODEL)/spec/model and $(MODEL2)/spec/model_a
+# and model_b.
 
 MODEL   := build/model
+MODEL2  := build/model2
 CORNERS := tt,ss_hot,ff_cold,ss_cold_cmin,ff_hot_cmax
 
 model: extract
 	signoff sim signoff/pirf.toml model -j 1 --corner $(CORNERS) --samples 0 --out $(MODEL)
+	signoff sim signoff/pirf2.toml model_a model_b -j 1 --corner $(CORNERS) --samples 0 \
+	    --out $(MODEL2)
 
 touchstone: model
-	mkdir -p build/touchstone
-	cp $(MODEL)/spec/model/*/touchstone/*.s2p build/touchstone/
-	@ls build/touchstone | wc -l | xargs echo "Touchstone files in build/touchstone:"
+	rm -rf build/touchstone
+	mkdir -p build/touchstone/pirf build/touchstone/pirf2
+	cp $(MODEL)/spec/model/*/touchstone/*.s2p build/touchstone/pirf/
+	cp $(MODEL2)/spec/model_a/*/touchstone/*.s2p $(MODEL2)/spec/model_b/*/touchstone/*.s2p \
+	    build/touchstone/pirf2/
+	@ls build/touchstone/pirf | wc -l | xargs echo "Touchstone files in build/touchstone/pirf:"
+	@ls build/touchstone/pirf2 | wc -l | xargs echo "Touchstone files in build/touchstone/pirf2:"
 
 datasheet: model
 	$(PYTHON) doc/plot_model.py $(MODEL)/spec/model doc
+	$(PYTHON) doc/plot_model.py $(MODEL2)/spec/model_a doc --band a
+	$(PYTHON) doc/plot_model.py $(MODEL2)/spec/model_b doc --band b

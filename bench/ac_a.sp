@@ -24,24 +24,19 @@ let ilna_b = i(v.xlb.vmeas) * 1e3
 echo "lna_a_ma = $&ilna_a"
 echo "lna_b_ma = $&ilna_b"
 
-* Each setting sweeps 0.3 GHz either side of its centre in 1.5 MHz steps,
-* because an AC point of both extracted cores takes about 25 ms.
 foreach setting 0 1 2
   if $setting = 0
     set tag = "a0g70"
-    set sweep = "0.40e9 1.00e9"
   end
   if $setting = 1
     set tag = "a1g05"
-    set sweep = "0.77e9 1.37e9"
   end
   if $setting = 2
     set tag = "a1g40"
-    set sweep = "1.10e9 1.70e9"
   end
   alterparam pos = $setting
   reset
-  ac lin 401 $sweep
+  ac lin 1601 0.3e9 1.9e9
 
   * peak, -3 dB edges and return loss at the peak
   meas ac gpk  max vdb(lna)

@@ -24,24 +24,19 @@ let ilna_b = i(v.xlb.vmeas) * 1e3
 echo "lna_a_ma = $&ilna_a"
 echo "lna_b_ma = $&ilna_b"
 
-* Each setting sweeps 0.3 GHz either side of its centre in 1.5 MHz steps,
-* because an AC point of both extracted cores takes about 25 ms.
 foreach setting 0 1 2
   if $setting = 0
     set tag = "b1g40"
-    set sweep = "1.10e9 1.70e9"
   end
   if $setting = 1
     set tag = "b2g05"
-    set sweep = "1.77e9 2.37e9"
   end
   if $setting = 2
     set tag = "b2g70"
-    set sweep = "2.40e9 3.00e9"
   end
   alterparam pos = $setting
   reset
-  ac lin 401 $sweep
+  ac lin 2401 0.9e9 3.3e9
 
   * peak, -3 dB edges and return loss at the peak
   meas ac gpk  max vdb(lna)

@@ -29,9 +29,11 @@ XPAD  RFIN  VSS   cparasitic  c={pad}
 * Band A, 0.70 to 1.40 GHz
 * ----------------------------------------------------------------------------
 * Leff 13.7 nH with Ls 31 nH keeps the source's share of the bandwidth,
-* Rs Leff / (2 pi Ls^2), at 113 MHz. Tune runs of the extracted core put the
-* lowest code at 0.667 to 0.688 GHz and the highest at 1.488 GHz or more
-* over the five corners (1.488 GHz at ss_hot, against 1.452 GHz).
+* Rs Leff / (2 pi Ls^2), at 113 MHz. The tune runs of the extracted cores
+* put the lowest code at 0.624 to 0.674 GHz (ss_cold_cmin) and the highest
+* at 1.477 (ss_hot) to 1.498 GHz over the five corners, 26 MHz inside
+* 0.70 GHz and 25 MHz above the 1.452 GHz of the wiring room, so the pair
+* is not moved.
 .subckt board_a SRC RFIN VSS ls=31n lp=24.5n fq=0.98995e9 pad=80f
 XL1   SRC   RFIN  board_coil  l={ls}  fq={fq}
 XL2   RFIN  VSS   board_coil  l={lp}  fq={fq}

@@ -34,23 +34,13 @@ foreach side 0 1
     set tag = "b"
   end
 
-  * Each end sweeps only round its own peak, 0.6 to 1.0 GHz at 1 MHz
-  * steps, because an AC point of both extracted cores takes about 25 ms.
   foreach end 3 4
     alterparam pos = $end
     reset
     if $side = 0
-      if $end = 3
-        ac lin 601 0.40e9 1.00e9
-      else
-        ac lin 801 1.10e9 1.90e9
-      end
+      ac lin 1501 0.4e9 1.9e9
     else
-      if $end = 3
-        ac lin 801 0.90e9 1.70e9
-      else
-        ac lin 1001 2.30e9 3.30e9
-      end
+      ac lin 2401 0.9e9 3.3e9
     end
     meas ac gpk  max vdb(lna)
     let gp = gpk - 0.001

@@ -392,8 +392,7 @@ class Setting(NamedTuple):
 
 
 def centre_frequencies(band=SINGLE):
-    step = (band.f_last - band.f_first) / (band.settings - 1)
-    return band.f_first + np.arange(band.settings) * step
+    return band.f_first + np.arange(band.settings) * (band.f_last - band.f_first) / (band.settings - 1)
 
 
 def solve_targets(blocks, board=Board(), band=SINGLE):

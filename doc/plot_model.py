@@ -63,8 +63,8 @@ def against_setting(runs, panels, path, title, points=None):
     plt.close(figure)
 
 
-def summary(runs):
-    # worst over the corners and the 31 settings
+def summary(runs, prefix="s"):
+    # worst over the corners and the table's settings
     figures = [("bw_mhz", "bandwidth", "MHz"), ("rl_db", "return loss", "dB"),
                ("gain_db", "gain", "dB"), ("nf_db", "noise figure", "dB"),
                ("iip3_dbm", "IIP3", "dBm"), ("p1db_dbm", "P1dB", "dBm"),
@@ -75,8 +75,8 @@ def summary(runs):
         values = [(value, corner, int(row["setting"])) for corner in CORNERS
                   for row, value in zip(runs[corner], column(runs[corner], name))]
         low, high = min(values), max(values)
-        print(f"| {label} | {low[0]:.2f} ({low[1]}, s{low[2]:02d}) "
-              f"| {high[0]:.2f} ({high[1]}, s{high[2]:02d}) | {unit} |")
+        print(f"| {label} | {low[0]:.2f} ({low[1]}, {prefix}{low[2]:02d}) "
+              f"| {high[0]:.2f} ({high[1]}, {prefix}{high[2]:02d}) | {unit} |")
 
 
 def resistor_table(folder):
@@ -90,13 +90,13 @@ def resistor_table(folder):
         print(f"| {corner} | {low:+.1f}% (code {low_code:05b}) | {high:+.1f}% (code {high_code:05b}) |")
 
 
-def settings_table(rows):
+def settings_table(rows, prefix="s"):
     # the typical table with the model's figures at tt
     print("| Setting | f0 (GHz) | V4..V0 | VTUNE (V) | R4..R0 | Peak (GHz) | BW (MHz) "
           "| Gain (dB) | RL (dB) | NF (dB) | IIP3 (dBm) | P1dB (dBm) |")
     print("|---|---|---|---|---|---|---|---|---|---|---|---|")
     for row in rows:
-        print(f"| s{int(row['setting']):02d} | {float(row['f0_ghz']):.4f} "
+        print(f"| {prefix}{int(row['setting']):02d} | {float(row['f0_ghz']):.4f} "
               f"| {int(row['var_code']):05b} | {float(row['vtune']):.4f} "
               f"| {int(row['res_code']):05b} | {float(row['f_peak_ghz']):.4f} "
               f"| {float(row['bw_mhz']):.1f} | {float(row['gain_db']):.2f} "
@@ -108,27 +108,33 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", help="folder with one model run folder per corner")
     parser.add_argument("out", help="folder for the PNG files")
+    parser.add_argument("--band", choices=["a", "b"],
+                        help="band of the two-band filter; none for the single band")
     args = parser.parse_args()
+    stem = "model" if args.band is None else f"model_{args.band}"
+    prefix = "s" if args.band is None else args.band
+    table = "typical table" if args.band is None else f"band {args.band.upper()}'s typical table"
 
     runs = {corner: read(args.runs, corner, "settings.csv") for corner in CORNERS}
     against_setting(runs, [("bw_mhz", "-3 dB bandwidth (MHz)", (150, 250)),
                            ("rl_db", "return loss (dB)", (10,))],
-                    os.path.join(args.out, "model_bw_rl.png"),
-                    "Model, typical table at every corner")
+                    os.path.join(args.out, f"{stem}_bw_rl.png"),
+                    f"Model, {table} at every corner")
     against_setting(runs, [("nf_db", "noise figure (dB)", ()),
                            ("iip3_dbm", "IIP3, varactors (dBm)", ())],
-                    os.path.join(args.out, "model_nf_iip3.png"),
+                    os.path.join(args.out, f"{stem}_nf_iip3.png"),
                     "Model: noise figure from loss, IIP3 from the C(V) polynomial")
     against_setting(runs, [("p1db_dbm", "P1dB (dBm)", (-12,)),
                            ("f_error_pct", "centre error (%)", ())],
-                    os.path.join(args.out, "model_p1db_ferror.png"),
-                    "P1dB: third-order estimate of the varactors (lines), transistors (squares)",
-                    points={"p1db_dbm": P1DB_EXTRACTED})
-    summary(runs)
+                    os.path.join(args.out, f"{stem}_p1db_ferror.png"),
+                    "P1dB: third-order estimate of the varactors"
+                    + (" (lines), transistors (squares)" if args.band is None else ""),
+                    points={"p1db_dbm": P1DB_EXTRACTED} if args.band is None else None)
+    summary(runs, prefix)
     print()
     resistor_table(args.runs)
     print()
-    settings_table(runs["tt"])
+    settings_table(runs["tt"], prefix)
     return 0
 
 

@@ -311,3 +311,138 @@ def test_tank_fit_keeps_loads_passive():
     assert wire >= 0
     assert np.all(tank_fixed(freq).imag >= -1e-18) and np.all(well(freq).imag >= -1e-18)
     assert misses["drawn core on TANK, over VTUNE"] > 0.05
+
+
+# ----------------------------------------------------------------------------
+# Boards and bands
+# ----------------------------------------------------------------------------
+
+from model.elements import BoardError, read_board, spice_number  # noqa: E402
+
+BOARD_TEXT = """* test boards
+.subckt board_x SRC RFIN VSS ls=31n lp=24.5n fq=0.98995e9 pad=80f
+.ends board_x
+.subckt board_y SRC RFIN VSS ls=16.4n lp=4.95n cx=0.2p fq=1.94422g pad=80f
+.ends board_y
+.subckt board_z SRC RFIN VSS ls=16.4n lp=4.95n fq=1.9e9
+.ends board_z
+.subckt board_w SRC RFIN VSS ls=16.4n lp=4.95n fq=1.9e9 pad=80f rx=1
+.ends board_w
+.subckt board_v SRC RFIN VSS ls=16.4nh lp=4.95n fq=1.9e9 pad=80f
+.ends board_v
+"""
+
+
+def test_spice_numbers():
+    assert spice_number("22n") == 22e-9
+    assert spice_number("80f") == 80e-15
+    assert spice_number("1.5meg") == 1.5e6
+    assert spice_number("1.41421e9") == 1.41421e9
+    assert spice_number("2e3k") == pytest.approx(2e6)
+    with pytest.raises(BoardError):
+        spice_number("{ls}")
+
+
+def test_read_board(tmp_path):
+    path = tmp_path / "board.sp"
+    path.write_text(BOARD_TEXT)
+    x = read_board("board_x", str(path))
+    assert (x.l_series, x.l_shunt, x.f_q, x.c_shunt, x.pad) == (31e-9, 24.5e-9, 0.98995e9, 0.0, 80e-15)
+    y = read_board("board_y", str(path))
+    assert (y.l_series, y.l_shunt, y.c_shunt, y.f_q) == (16.4e-9, 4.95e-9, 0.2e-12, 1.94422e9)
+
+
+@pytest.mark.parametrize("name, message", [("board_z", "lacks pad"), ("board_w", "unknown parameter 'rx'"),
+                                           ("board_v", "'16.4nh' is not"), ("board_u", "no subcircuit")])
+def test_read_board_fails(tmp_path, name, message):
+    path = tmp_path / "board.sp"
+    path.write_text(BOARD_TEXT)
+    with pytest.raises(BoardError, match=message):
+        read_board(name, str(path))
+
+
+def test_read_board_missing_file(tmp_path):
+    with pytest.raises(BoardError, match="cannot read"):
+        read_board("board", str(tmp_path / "board.sp"))
+
+
+def test_bench_boards():
+    # The single board keeps the model's defaults. Band A's pair holds the
+    # source's share of the bandwidth near the single band's 113 MHz.
+    assert read_board("board") == Board()
+    a, b = read_board("board_a"), read_board("board_b")
+    assert a.f_q == pytest.approx(math.sqrt(0.70e9 * 1.40e9), rel=1e-4)
+    assert b.f_q == pytest.approx(math.sqrt(1.40e9 * 2.70e9), rel=1e-4)
+    l_eff = 1 / (1 / a.l_series + 1 / a.l_shunt)
+    assert 50 * l_eff / (2 * np.pi * a.l_series ** 2) == pytest.approx(113e6, rel=0.03)
+
+
+def test_cx_adds_a_lossless_capacitor_at_rfin():
+    # Cx is the same as its admittance in the chip's own load
+    board = Board(l_series=0.0, lossy=False)
+    y_rfin = 1 / 100.0 + 0j * FREQ
+    w = 2 * np.pi * FREQ
+    with_cx = network.source_side(FREQ, y_rfin, np.ones(len(FREQ)) + 0j, board._replace(c_shunt=0.3e-12))
+    in_chip = network.source_side(FREQ, y_rfin + 1j * w * 0.3e-12, np.ones(len(FREQ)) + 0j, board)
+    assert np.allclose(with_cx[0], in_chip[0], rtol=1e-12)
+    assert np.allclose(with_cx[1], in_chip[1], rtol=1e-12)
+
+
+def test_cx_in_chain_and_node_equations():
+    params = small_filter()
+    board = Board(c_shunt=0.25e-12, f_q=1.9e9)
+    setting = network.Setting(0b00110, 0.3, 0)
+    freq = np.linspace(1.0e9, 3.0e9, 101)
+    chain = network.filter_network(params, freq, setting, board)
+    z, source = network.node_matrix(params, freq, setting, board)
+    assert np.allclose(network.open_gain(chain), 2 * z[:, 2, 0] * source, rtol=1e-9)
+    y_rfin, h_lna = network.chip_at_rfin(params, freq, setting)
+    gain, gamma = network.source_side(freq, y_rfin, h_lna, board)
+    assert np.allclose(gain, network.open_gain(chain), rtol=1e-9)
+    assert np.allclose(gamma, network.input_reflection(chain), rtol=1e-9)
+    plain = network.band(params, freq, setting, board._replace(c_shunt=0.0))
+    assert network.band(params, freq, setting, board).f_peak < plain.f_peak
+
+
+def test_band_table_read(tmp_path):
+    lines = [f".param a{i:02d}_f0={0.7 + i / 30:.6f}e9 a{i:02d}_vtune=0.5 "
+             + " ".join(f"a{i:02d}_v{k}={k % 2}" for k in range(5)) + " "
+             + " ".join(f"a{i:02d}_r{k}={int(k == 4)}" for k in range(5)) for i in range(22)]
+    path = tmp_path / "table_a.sp"
+    path.write_text("\n".join(lines) + "\n")
+    settings = run.read_table(str(path), run.PRODUCTS["a"])
+    assert len(settings) == 22
+    assert settings[21][0] == pytest.approx(1.4e9)
+    assert settings[5][1] == network.Setting(0b01010, 0.5, 0b10000)
+    with pytest.raises(run.ModelError, match="setting 0"):
+        run.read_table(str(path), run.PRODUCTS["b"])
+
+
+def test_band_checks():
+    settings = [(0.7e9 + i * 1e9 / 30, network.Setting(i, 0.1 * i, 0)) for i in range(22)]
+    names = [name for name, _ in run.checks(settings, 1.08, run.PRODUCTS["a"])]
+    assert names == ["filter_a00", "filter_a11", "filter_a21", "filter_lowest"]
+    assert run.checks(settings, 1.08, run.PRODUCTS["a"])[-1][1] == network.Setting(31, 1.08, 0)
+
+
+@pytest.mark.parametrize("band, driven, idle", [("a", "a", "b"), ("b", "b", "a")])
+def test_band_filter_deck(band, driven, idle):
+    deck = run.filter_deck("/h.spice", "/n.spice", network.Setting(3, 0.2, 16), "x", run.PRODUCTS[band])
+    assert "set num_threads=1" in deck and "cells/pirf2.sp" in deck
+    assert "  pirf2" in deck and "board_a" in deck and "board_b" in deck
+    assert f"lna{driven} vddl 0  lna_standin bias=1" in deck
+    assert f"lna{idle} vddl 0  lna_standin bias=0" in deck
+    assert f"RS    sig src{driven} 50" in deck and f"RIDLE src{idle} 0 50" in deck
+    assert f"let gr = real(v(lna{driven}))" in deck and f"let rr = real(v(src{driven}) - 1)" in deck
+    assert "VR4 pr4 0 {1*vdd}" in deck and "VV1 pv1 0 {1*vdd}" in deck and "VV2 pv2 0 {0*vdd}" in deck
+
+
+def test_single_filter_deck_keeps_one_core():
+    deck = run.filter_deck("/h.spice", "/n.spice", network.Setting(3, 0.2, 16), "x")
+    assert "pirf2" not in deck and "XBRD  src rfin 0  board" in deck
+    assert "let gr = real(v(lna))" in deck
+
+
+def test_model_unknown_band_fails():
+    with pytest.raises(SystemExit):
+        run.main(["--band", "c"])
