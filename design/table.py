@@ -46,8 +46,6 @@ R_GRID       = np.geomspace(100.0, 10e3, 464)
 A_GRID       = np.round(np.arange(1.10, 3.0001, 0.01), 3)
 
 
-
-
 class Band(NamedTuple):
     prefix:   str
     title:    str
@@ -392,7 +390,8 @@ class Setting(NamedTuple):
 
 
 def centre_frequencies(band=SINGLE):
-    return band.f_first + np.arange(band.settings) * (band.f_last - band.f_first) / (band.settings - 1)
+    span = band.f_last - band.f_first
+    return band.f_first + np.arange(band.settings) * span / (band.settings - 1)
 
 
 def solve_targets(blocks, board=Board(), band=SINGLE):

@@ -134,13 +134,13 @@ def lna_deck(header, netlist, vdd):
     return finish(lines)
 
 
-def core_deck(header, netlist, vdd):
+def core_deck(header, netlist, vdd, pad=80e-15):
     # The drawn core at RFIN from an ideal source, every code 0, over VTUNE.
     # The pad estimate of the board is counted with the core's own load.
     lines = preamble("drawn core block runs", header, netlist)
     lines += ["XDUT  rfin lna vtune r0 r1 r2 r3 r4 v0 v1 v2 v3 v4 vdd 0  pirf",
               "XLNA  lna vddl 0  lna_standin",
-              "XPAD  rfin 0  cparasitic c=80f",
+              f"XPAD  rfin 0  cparasitic c={pad:g}",
               "VIN   rfin  0  dc 0 ac 1",
               "VDD   vdd   0  {vdd}",
               "VDDL  vddl  0  {vdd}",
@@ -163,13 +163,15 @@ DECKS = {"rbank": rbank_deck, "varbank": varbank_deck, "couple": couple_deck,
 # Runs
 # ----------------------------------------------------------------------------
 
-def simulate(folder, header, netlist, vdd):
+def simulate(folder, header, netlist, vdd, pad=80e-15):
     for path in (header, netlist):
         if not os.path.exists(path):
             raise BlockError(f"{path} is missing")
     for name, deck in DECKS.items():
         try:
-            run_deck(deck(os.path.abspath(header), os.path.abspath(netlist), vdd), folder, name)
+            extra = {"pad": pad} if deck is core_deck else {}
+            run_deck(deck(os.path.abspath(header), os.path.abspath(netlist), vdd, **extra),
+                     folder, name)
         except SpiceError as error:
             raise BlockError(f"{name} block run failed: {error}") from None
 

@@ -299,7 +299,7 @@ def main(argv=None):
         folder, header, netlist, temp, vdd, corner = environment()
         board = read_board(product.board)
         settings = read_table(table, product)
-        blocks.simulate(folder, header, netlist, float(vdd))
+        blocks.simulate(folder, header, netlist, float(vdd), board.pad)
         params = fit(blocks.load(folder))
         compared = []
         for name, setting in checks(settings, float(vdd), product):
