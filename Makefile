@@ -147,12 +147,11 @@ model: extract
 
 touchstone: model
 	rm -rf build/touchstone
-	mkdir -p build/touchstone/pirf build/touchstone/pirf2
-	cp $(MODEL)/spec/model/*/touchstone/*.s2p build/touchstone/pirf/
+	mkdir -p build/touchstone
+	cp $(MODEL)/spec/model/*/touchstone/*.s2p build/touchstone/
 	cp $(MODEL2)/spec/model_a/*/touchstone/*.s2p $(MODEL2)/spec/model_b/*/touchstone/*.s2p \
-	    build/touchstone/pirf2/
-	@ls build/touchstone/pirf | wc -l | xargs echo "Touchstone files in build/touchstone/pirf:"
-	@ls build/touchstone/pirf2 | wc -l | xargs echo "Touchstone files in build/touchstone/pirf2:"
+	    build/touchstone/
+	@ls build/touchstone | wc -l | xargs echo "Touchstone files in build/touchstone:"
 
 datasheet: model
 	$(PYTHON) doc/plot_model.py $(MODEL)/spec/model doc
