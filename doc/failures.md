@@ -156,3 +156,35 @@ With no loss at all in the wells and switch drains, the other items still come t
 ## 25. Stretch row of 0.9 GHz not tried in layout
 
 The drawn core reaches 0.960 GHz with the lowest code at ss_cold_cmin and 2.091 GHz with the highest at ss_hot (signoff sim, tune, extracted core). The 0.9 GHz stretch row needs about 15% more bank, which would add about 15% to the all-off bank capacitance as well and put f_high near 2.0 GHz at ss_hot, under the 2.075 GHz of tune_high_wiring, which takes the freed capacitance first (design review, E3). It was not drawn, and the best pair is the one above.
+
+## 26. Band B's 2.70 GHz setting too wide on the plan's pair
+
+On the plan's pair for band B (Ls 16.4 nH, Lp 4.95 nH, Leff 3.80 nH, each coil with a Q of 30 at 1.91 GHz, 80 fF pad), the 2.70 GHz setting (varactor code 3, VTUNE 0.14 V, resistor code 0, 2.699 GHz at tt) gave 261.1 to 263.2 MHz at 15.5 to 15.8 dB over the five corners (AC of the extracted core, scratch decks with the kit's corner libraries as `signoff sim` loads them). Codes 1 and 2 reach 2.70 GHz only at a higher VTUNE with more off units and gave 266.6 and 271.0 MHz at tt, so code 3 is the setting.
+
+The bandwidth was split by item in loss runs of the same extracted core at 2.7 GHz, with the setting's codes and VTUNE and one item removed at a time. The items outside the wells were removed with the wells' junctions opened, and the gate feeds by holding each switch gate on an ideal source at its code level (a gate tied to its driver's output through a short loses more, 0.407 mS at tt, because the driver's output resistance then sits behind the switch's gate-drain capacitance). The shares are converted at 1/(2 pi C) of the tank at the setting, 174 MHz a mS at tt and 172 MHz a mS at ff_hot_cmax. The split is given in the following table.
+
+| Item | tt (mS) | tt (MHz) | ff_hot_cmax (mS) | ff_hot_cmax (MHz) |
+|---|---|---|---|---|
+| whole bandwidth, AC run | | 261.1 | | 263.2 |
+| 50 ohm share, Rs Leff / (2 pi Ls^2) | | 112.5 | | 112.5 |
+| both coils, f/Q (Q 28.3 at 2.7 GHz) | | 95.3 | | 94.5 |
+| chip and LNA stand-in at RFIN | 0.312 | 54.3 | 0.336 | 57.7 |
+| n-well junctions and their substrate paths | 0.071 | 12.4 | 0.073 | 12.5 |
+| LNA stand-in | 0.046 | 8.0 | 0.041 | 7.0 |
+| switch drains' substrate paths | 0.040 | 7.0 | 0.043 | 7.3 |
+| on switches of branches 0 and 1 | 0.033 | 5.7 | 0.035 | 6.1 |
+| drivers' gate feeds | 0.027 | 4.7 | 0.032 | 5.6 |
+| hold resistors | 0.025 | 4.3 | 0.031 | 5.4 |
+| tuning feed | 0.023 | 4.0 | 0.034 | 5.8 |
+| output block's substrate branch (cap_rfcmim against cap_cmim) | 0.023 | 4.1 | 0.024 | 4.0 |
+| series resistance of the three on units | 0.020 | 3.5 | 0.022 | 3.8 |
+| series resistance of the off units | 0.017 | 2.9 | 0.017 | 3.0 |
+| resistor bank, every branch off | 0.009 | 1.6 | 0.011 | 1.9 |
+| left with every item above removed | 0.005 | 0.9 | 0.009 | 1.6 |
+| wiring over bare substrate (design review H1), hand estimate, not in the extracted netlist | 0.03 to 0.16 | 6 to 27 | 0.03 to 0.16 | 6 to 27 |
+
+The shares outside the wells add up to 0.264 mS at tt against the 0.236 mS that they leave when all are removed together, because each removal changes the swing of the off Xk nodes (0.67 to 0.69 of RFIN at 2.7 GHz). The 50 ohm share, the coils and the chip add up to 262.1 and 264.7 MHz, within 1 and 1.5 MHz of the AC runs.
+
+The wiring estimate was made by hand in scratch netlists, because the extracted netlist does not yet carry it. RFIN's bare part is about 19 fF (181 fF less about 162 fF of bottom plates over their shield, by the kit's Magic coefficients of 10.0 aF/um2 and 29.9 aF/um from Metal5 to Metal1), and TANK's 45 fF was taken as bare. At the finding's rate for plates over bare substrate (about 1 mS a pF at 2 GHz, written as a series resistance of 6.3 ps over each capacitance, about 1.8 mS a pF at 2.7 GHz), RFIN alone adds 0.034 mS and RFIN with TANK 0.111 mS. The Xk wiring to VSS (190 fF) written onto the switch bodies' substrate nodes adds 0.043 mS at tt (0.046 mS at ff_hot_cmax) and takes 69 fF off RFIN. All three together add 0.157 mS at ff_hot_cmax.
+
+Cause: the 50 ohm share of the plan's pair (112.5 MHz) is far more than 12 dB needs, and the off-state share (about 58 MHz) with both coils' 95 MHz leaves no room for 230 MHz. The pair and Cx are set in section 27, and the bank's loss in section 28.
