@@ -38,10 +38,10 @@ XT   WELL  X     ntap1  R=29.600
 *
 * Each switch's bulk reaches VSS through its own substrate path, because its
 * drain swings with Xk when off and its body is tied only by the tap strip
-* beyond the hold resistor, 13 um from its far fingers (LU.b allows 20 um).
-* The strip sits there, and 10 um or more from every n-well, because a strip
-* beside a junction puts its path near the resistance of most loss at
-* 2 GHz. The ptap1 carries the path's resistance as layout/extracted.py
+* beyond the hold resistor, 19.5 um from its far Activ edge (LU.b allows
+* 20 um). The strip sits that far out, and 10 um or more from every n-well,
+* because the off junctions' paths lie well above 1/(wC) at 2.7 GHz, where
+* their loss falls as the path grows. The ptap1 carries the path's resistance as layout/extracted.py
 * computes it from the drawn footprints, with the other wells and switches
 * at VSS, and is a wire in LVS. The extracted netlist holds the whole
 * substrate network, with its couplings and dielectric current.
@@ -60,7 +60,7 @@ XT   WELL  X     ntap1  R=29.600
 XV0_0   TANK  X0    pirf_varunit
 XS0     X0    VG0   VSS   SB0   sg13_lv_nmos  w=29.9u   l=0.13u  ng=13
 +       as=6.026p    ad=6.026p    ps=37.44u   pd=37.44u
-XB0     SB0   VSS   ptap1  R=14300.6
+XB0     SB0   VSS   ptap1  R=16128.3
 XH0A    X0    H0A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH0B    H0A   H0B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH0C    H0B   H0C   VSS   rhigh  w=0.5u  l=7.62u  b=0
@@ -71,7 +71,7 @@ XV1_0   TANK  X1    pirf_varunit
 XV1_1   TANK  X1    pirf_varunit
 XS1     X1    VG1   VSS   SB1   sg13_lv_nmos  w=59.8u   l=0.13u  ng=26
 +       as=12.052p   ad=12.052p   ps=74.88u   pd=74.88u
-XB1     SB1   VSS   ptap1  R=11269.0
+XB1     SB1   VSS   ptap1  R=12626.4
 XH1A    X1    H1A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH1B    H1A   H1B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH1C    H1B   H1C   VSS   rhigh  w=0.5u  l=7.62u  b=0
@@ -84,7 +84,7 @@ XV2_2   TANK  X2    pirf_varunit
 XV2_3   TANK  X2    pirf_varunit
 XS2     X2    VG2   VSS   SB2   sg13_lv_nmos  w=119.6u  l=0.13u  ng=52
 +       as=24.104p   ad=24.104p   ps=149.76u  pd=149.76u
-XB2     SB2   VSS   ptap1  R=8552.1
+XB2     SB2   VSS   ptap1  R=9845.3
 XH2A    X2    H2A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH2B    H2A   H2B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH2C    H2B   H2C   VSS   rhigh  w=0.5u  l=7.62u  b=0
@@ -101,7 +101,7 @@ XV3_6   TANK  X3    pirf_varunit
 XV3_7   TANK  X3    pirf_varunit
 XS3     X3    VG3   VSS   SB3   sg13_lv_nmos  w=239.2u  l=0.13u  ng=104
 +       as=48.208p   ad=48.208p   ps=299.52u  pd=299.52u
-XB3     SB3   VSS   ptap1  R=6023.3
+XB3     SB3   VSS   ptap1  R=7201.3
 XH3A    X3    H3A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH3B    H3A   H3B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH3C    H3B   H3C   VSS   rhigh  w=0.5u  l=7.62u  b=0
@@ -126,7 +126,7 @@ XV4_14  TANK  X4    pirf_varunit
 XV4_15  TANK  X4    pirf_varunit
 XS4     X4    VG4   VSS   SB4   sg13_lv_nmos  w=478.4u  l=0.13u  ng=208
 +       as=96.416p   ad=96.416p   ps=599.04u  pd=599.04u
-XB4     SB4   VSS   ptap1  R=3678.2
+XB4     SB4   VSS   ptap1  R=4494.8
 XH4A    X4    H4A   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH4B    H4A   H4B   VSS   rhigh  w=0.5u  l=7.62u  b=0
 XH4C    H4B   H4C   VSS   rhigh  w=0.5u  l=7.62u  b=0

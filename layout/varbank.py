@@ -48,6 +48,7 @@ RING         = 0.50            # substrate tap strip width
 RING_GAP     = 0.95            # tap strip to NWell, Activ or resistor
 TAP_CLEAR    = 10.0            # NWell to the nearest substrate tap strip
 LATCH_UP     = 20.0            # LU.b, N+ active to the nearest substrate tie
+STRIP_REACH  = 19.5            # switch's far Activ edge to its tap strip
 TANK_W       = 3.00            # TANK strip on the left edge
 CHANNEL      = 2.60            # pitch of the gate lines to the bottom edge
 
@@ -327,6 +328,25 @@ def draw_switch(cell, device, xs, ys, count, vss_end, gate_end):
 
 
 # ----------------------------------------------------------------------------
+# Latch-up reach
+# ----------------------------------------------------------------------------
+# The kit's LU.b check passes a row of fingers as soon as any part of its
+# Activ lies within reach of a tie, so the far edge of every row is checked
+# here instead.
+
+def far_edge_reach(rows, strip_x):
+    """Largest distance (um) from a row's far Activ edge to the strip on its
+    right; rows are (x0, y0, x1, y1) boxes."""
+    if not rows:
+        raise ValueError("no switch rows to check against the tap strip")
+    reach = max(strip_x - row[0] for row in rows)
+    if reach > LATCH_UP + 1e-9:
+        raise ValueError(f"the switch's far fingers lie {reach:.3f} um from their tap strip, "
+                         f"beyond LU.b ({LATCH_UP:g} um)")
+    return reach
+
+
+# ----------------------------------------------------------------------------
 # Bank
 # ----------------------------------------------------------------------------
 # The wells form one column along the TANK strip on the left edge, with the
@@ -346,15 +366,18 @@ def draw_varbank(pcell):
     switch = device("nmos", {"w": f"{2.3 * FINGERS:.1f}u", "l": "0.13u", "ng": FINGERS})
     switch_activ = footprint(switch, ACTIV)
 
+    # The switch's tap strip sits as far out as LU.b allows, because the off
+    # drains' substrate paths lie well above 1/(wC) at 2.7 GHz, where their
+    # loss falls as the path grows.
     xs = WELL_RIGHT + RING_GAP + RING + 1.65
-    spine_left, spine_right = xs + SWITCH_VSS, xs + HOLD_X + 6.10
+    strip_x = snap(xs + switch_activ[0] + STRIP_REACH)
+    spine_left, spine_right = xs + SWITCH_VSS, strip_x + RING + 0.45
     ring_left = TANK_W + 0.5
-    strip_x = xs + HOLD_X + HOLD_W + RING_GAP
     clear_x = max(WELL_RIGHT + TAP_CLEAR, strip_x)
     if strip_x < WELL_RIGHT + TAP_CLEAR:
         raise ValueError("the switch's tap strip would lie within TAP_CLEAR of the well")
-    if strip_x - xs > LATCH_UP:
-        raise ValueError("the switch's far fingers would lie beyond LU.b of its tap strip")
+    if strip_x < xs + HOLD_X + HOLD_W + RING_GAP:
+        raise ValueError("the switch's tap strip would lie under the hold resistor")
     rings = []
 
     # bottom dummy
@@ -401,6 +424,10 @@ def draw_varbank(pcell):
         rings.append(y)
         y += RING + RING_GAP
     tank_top = well_top
+    for k, switch_box in sorted(DRAWN["switches"].items()):
+        reach = far_edge_reach([switch_box["box"]], strip_x)
+        print(f"switch {k}: far Activ edge {reach:.3f} um from its tap strip")
+    far_edge_reach([entry["box"] for entry in DRAWN["switches"].values()], strip_x)
 
     # top dummy
     top = draw_well(cell, varactor, y, 1, dummy=True)["well"][3]
