@@ -188,3 +188,45 @@ The shares outside the wells add up to 0.264 mS at tt against the 0.236 mS that 
 The wiring estimate was made by hand in scratch netlists, because the extracted netlist does not yet carry it. RFIN's bare part is about 19 fF (181 fF less about 162 fF of bottom plates over their shield, by the kit's Magic coefficients of 10.0 aF/um2 and 29.9 aF/um from Metal5 to Metal1), and TANK's 45 fF was taken as bare. At the finding's rate for plates over bare substrate (about 1 mS a pF at 2 GHz, written as a series resistance of 6.3 ps over each capacitance, about 1.8 mS a pF at 2.7 GHz), RFIN alone adds 0.034 mS and RFIN with TANK 0.111 mS. The Xk wiring to VSS (190 fF) written onto the switch bodies' substrate nodes adds 0.043 mS at tt (0.046 mS at ff_hot_cmax) and takes 69 fF off RFIN. All three together add 0.157 mS at ff_hot_cmax.
 
 Cause: the 50 ohm share of the plan's pair (112.5 MHz) is far more than 12 dB needs, and the off-state share (about 58 MHz) with both coils' 95 MHz leaves no room for 230 MHz. The pair and Cx are set in section 27, and the bank's loss in section 28.
+
+## 27. Band B's pair and the tolerance of Cx
+
+Band B's pair was chosen on the 50 ohm share at the worst corner of the 2.70 GHz setting, with Leff set by the two edges (highest code at 2.80 GHz or above at ss_hot and ff_hot_cmax, lowest code at 1.40 GHz or below at every corner). Every run below is an AC run of the extracted core with the kit's corner libraries (scratch decks), each coil with a Q of 30 at 1.91 GHz, the 80 fF pad, the lowest code at VTUNE min(1.2 V, VDD) with resistor code 26 and the highest at VTUNE 0 with resistor code 0. The lowest code was highest at ss_cold_cmin (1.296 GHz, 3.964 pF at RFIN with the pad) and the highest code lowest at ss_hot (2.818 GHz, 0.839 pF) on the plan's pair.
+
+A lossless Cx at RFB was bounded by (C_high + Cx) / (C_low + Cx) of 4.0 or more at those corners, with Cx at the opposite limits of its tolerance. A sub-picofarad C0G chip capacitor of the customary tight grade is held to plus or minus 0.05 pF, which limits the nominal Cx to 0.12 pF, and the standard value of 0.10 pF was taken. With Leff 3.24 nH (Ls 16.7 nH) the lowest code at ss_cold_cmin with Cx at 0.05 pF reached 1.4013 GHz and missed its edge, so Leff was raised to 3.257 nH (Ls 16.8 nH, Lp 4.04 nH). The results are given in the following table (setting code 5 at VTUNE 0.107 V with Cx, code 3 without).
+
+| Pair | Cx | Lowest code at ss_cold_cmin | Highest code at ss_hot / ff_hot_cmax | 2.70 GHz setting, worst corner |
+|---|---|---|---|---|
+| plan, Ls 16.4 nH, Lp 4.95 nH | none | 1.296 GHz | 2.818 / 2.822 GHz | 263.2 MHz, 15.5 dB |
+| Ls 16.8 nH, Lp 4.04 nH | 0.10 pF | not run | not run | 238.9 MHz, 12.1 dB |
+| Ls 16.8 nH, Lp 4.04 nH | 0.05 and 0.15 pF | 1.398 GHz (0.05 pF) | 2.805 / 2.808 GHz (0.15 pF) | 246.4 MHz, 11.4 dB (0.05 pF) |
+| Ls 18.2 nH, Lp 4.85 nH | none | | | 242.6 MHz, 11.9 dB |
+| Ls 18.1 nH, Lp 4.858 nH, strip of section 28 | none | 1.296 GHz | 2.811 / 2.814 GHz | 241.1 MHz, 12.3 dB |
+
+Cx's tolerance moves the 2.70 GHz setting's centre, which no corner retunes. At ss_hot the centre moved from 2.682 GHz to 2.747 GHz with Cx at 0.05 pF and to 2.621 GHz at 0.15 pF, and at ss_cold_cmin from 2.717 GHz to 2.784 and 2.654 GHz, about plus or minus 65 MHz (2.4%), or two settings of 33.3 MHz. Against that Cx buys about 4 MHz at 12 dB (238.9 against about 242.6 MHz with no Cx at the same return loss).
+
+Fix: no Cx. Band B's pair is Ls 18.1 nH and Lp 4.858 nH (Leff 3.83 nH), which keeps 11 MHz of room at the top edge at ss_hot and 104 MHz at the lower edge, and gives 239.1 to 241.1 MHz at 12.3 to 12.5 dB at the 2.70 GHz setting (code 3, VTUNE 0.064 V) on the core of section 28 without the wiring's substrate paths. The aim of 230 MHz at 12 dB is not reached (section 29).
+
+## 28. Off-state loss of the varactor bank at band B's top
+
+After the split of section 26 the bank's candidates were scored in loss runs of scratch copies of the extracted core: band B's 2.70 GHz setting at ff_hot_cmax, the single band's 2.0 GHz setting (code 3, VTUNE 0.17 V) and 1.5 GHz setting (code 31, VTUNE 0.0135 V, resistor code 0) at tt, and every code 0 at ss_hot, with f_high from AC runs on the single-band board. The results are given in the following table, in mS at RFIN with the LNA stand-in (netlist without the wiring's substrate paths).
+
+| Candidate | How measured | 2.70 at ff_hot_cmax | 2.0 setting | 1.5 setting | f_high ss_hot / ff_hot_cmax (GHz) |
+|---|---|---|---|---|---|
+| drawn core before | extracted | 0.3363 | 0.2463 | 0.1875 | 2.0912 / 2.0937 |
+| switch tap strip 19.5 um from the far Activ edge (drawn) | extracted | 0.3221 | 0.2325 | 0.1875 | 2.0913 / 2.0938 |
+| switches moved 4 um from their wells, strip with them | drawn records shifted, substrate re-solved | 0.3338 | 0.2441 | 0.1875 | |
+| switch rows of branches 0 and 1, 1.5 times wider | devices scaled | 0.3246 | 0.2403 | 0.1847 | 2.0839 / 2.0864 |
+| hold of 200 kohm as eight rhigh pieces of 0.5 um (Rhi.a minimum) | hold chains replaced | no gain (0.0015 mS more than the same chain at 100 kohm, netlist with wiring paths) | | | |
+| hold as an ideal 100 kohm, no capacitance (bound only) | hold chains replaced | 0.3200 | 0.2396 | 0.1875 | |
+| output block as a shielded cap_cmim, 5 fF more plate capacitance | devices replaced | 0.3126 | 0.2311 | 0.1780 | 2.1030 / 2.1056 |
+
+Three attempts are recorded. The wider switches of branches 0 and 1 were rejected, because they help only settings with those branches on, take f_high at ss_hot to 2.084 GHz, and band B's setting with a Cx uses branches 0 and 2. A hold with less capacitance per ohm does not exist in the kit: rhigh is drawn at its minimum width already, and a longer line loses the same. The switch tap strip was moved to 19.5 um from the far Activ edge of the switch rows (layout/varbank.py, which now checks the far edge of every row against LU.b, because the kit's LU.b check passes a row once any part of it is in reach). On the drawn core it gives 0.224 mS in the loss bench at tt (0.241 before), 223.4 MHz of bw_2g0 at ss_hot and 224.8 MHz at ff_cold (signoff sim, ac), f_high of 2.091 and 2.094 GHz at ss_hot and ff_hot_cmax and f_low of 0.960 GHz at ss_cold_cmin (signoff sim, tune), the same 1.5 GHz trim of 0.207 mS (design/table.py on that netlist, tt), all without the wiring's substrate paths. With the paths of section 29 the strip still gains 0.011 to 0.024 mS at band B's top over the substrate sweep (half to twice). The shielded output block was proposed and not drawn, because it had not been reviewed.
+
+## 29. Wiring over bare substrate takes the upper settings over their limits
+
+With the wiring of RFIN, LNA and TANK over bare substrate given its substrate path (layout/extracted.py, 33.3, 8.7 and 37.2 fF bare), the drawn core of section 28 gave bw_2g0 of 265.8 MHz at ss_hot and 268.7 MHz at ff_cold (signoff sim, ac, extracted core), against the specification's 250 MHz, and the loss bench 0.435 mS at tt. The settings search stopped with 0.045 mS of 1.5 GHz trim (design/table.py, tt), under the 0.2 mS that bw_1g5 needs, so design/table.sp was not rewritten. Band B's 2.70 GHz setting gave 294.3 to 296.8 MHz at 8.5 to 8.6 dB on the pair of section 27 and 313.9 to 316.5 MHz at 10.5 to 10.7 dB on the plan's pair (AC, extracted core with the paths, scratch decks). The loss at band B's top at ff_hot_cmax is 0.609 mS, against 0.336 mS without the paths.
+
+Cause: the wiring lies in the low-resistance regime of its path (wCR of about 0.1 at 2.7 GHz), where its loss grows with the path's resistance and as f^2. Most of it is the fringe of the input block's plates beyond the 1 um shield edge, the output block with its guard ring, the RFIN and LNA routes on Metal5 over the resistor bank, and the TANK pads and straps beside the bank.
+
+Fix, not yet drawn: a scratch drawing with the input block's Metal1 shield extended 8 um beyond the plates on the left, right and top gave 0.498 mS at band B's top at ff_hot_cmax (0.481 to 0.528 mS over the sweep), 0.367 mS at the 2.0 GHz setting, 0.270 mS at the 1.5 GHz setting and f_high of 2.096 GHz at ss_hot (loss and AC runs, scratch extraction). The plates' lower edge (beside the tuning feed), the output block, the routes and the pads remain. These rows stay open until the wiring is shielded.
