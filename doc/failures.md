@@ -185,7 +185,7 @@ The bandwidth was split by item in loss runs of the same extracted core at 2.7 G
 
 The shares outside the wells add up to 0.264 mS at tt against the 0.236 mS that they leave when all are removed together, because each removal changes the swing of the off Xk nodes (0.67 to 0.69 of RFIN at 2.7 GHz). The 50 ohm share, the coils and the chip add up to 262.1 and 264.7 MHz, within 1 and 1.5 MHz of the AC runs.
 
-The wiring estimate was made by hand in scratch netlists, because the extracted netlist does not yet carry it. RFIN's bare part is about 19 fF (181 fF less about 162 fF of bottom plates over their shield, by the kit's Magic coefficients of 10.0 aF/um2 and 29.9 aF/um from Metal5 to Metal1), and TANK's 45 fF was taken as bare. At the finding's rate for plates over bare substrate (about 1 mS a pF at 2 GHz, written as a series resistance of 6.3 ps over each capacitance, about 1.8 mS a pF at 2.7 GHz), RFIN alone adds 0.034 mS and RFIN with TANK 0.111 mS. The Xk wiring to VSS (190 fF) written onto the switch bodies' substrate nodes adds 0.043 mS at tt (0.046 mS at ff_hot_cmax) and takes 69 fF off RFIN. All three together add 0.157 mS at ff_hot_cmax.
+The wiring estimate was made by hand in scratch netlists, because the extracted netlist does not yet carry it. RFIN's bare part is about 19 fF (181 fF less about 162 fF of bottom plates over their shield, by the kit's Magic coefficients of 10.0 aF/um2 and 29.9 aF/um from Metal5 to Metal1), and TANK's 45 fF was taken as bare. At the finding's rate for plates over bare substrate (about 1 mS a pF at 2 GHz, written as a series resistance of 6.3 ps over each capacitance, about 1.8 mS a pF at 2.7 GHz), RFIN alone adds 0.034 mS and RFIN with TANK 0.111 mS. The Xk wiring to VSS (190 fF) written onto the switch bodies' substrate nodes adds 0.043 mS at tt (0.046 mS at ff_hot_cmax) and takes 69 fF off RFIN. All three together add 0.157 mS at ff_hot_cmax. The estimate in the extracted netlist that followed (section 29) put 0.273 mS more at ff_hot_cmax, above this range.
 
 Cause: the 50 ohm share of the plan's pair (112.5 MHz) is far more than 12 dB needs, and the off-state share (about 58 MHz) with both coils' 95 MHz leaves no room for 230 MHz. The pair and Cx are set in section 27, and the bank's loss in section 28.
 
