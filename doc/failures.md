@@ -230,3 +230,15 @@ With the wiring of RFIN, LNA and TANK over bare substrate given its substrate pa
 Cause: the wiring lies in the low-resistance regime of its path (wCR of about 0.1 at 2.7 GHz), where its loss grows with the path's resistance and as f^2. Most of it is the fringe of the input block's plates beyond the 1 um shield edge, the output block with its guard ring, the RFIN and LNA routes on Metal5 over the resistor bank, and the TANK pads and straps beside the bank.
 
 Fix, not yet drawn: a scratch drawing with the input block's Metal1 shield extended 8 um beyond the plates on the left, right and top gave 0.498 mS at band B's top at ff_hot_cmax (0.481 to 0.528 mS over the sweep), 0.367 mS at the 2.0 GHz setting, 0.270 mS at the 1.5 GHz setting and f_high of 2.096 GHz at ss_hot (loss and AC runs, scratch extraction). The plates' lower edge (beside the tuning feed), the output block, the routes and the pads remain. These rows stay open until the wiring is shielded.
+
+## 30. A function call inside a ternary in the two-band rig
+
+The first bench/rig2.sp picked each setting's values with a `.func` called on both sides of a ternary. ngspice expanded only one of the two calls and stopped with "Undefined parameter [pick]" (tune2 deck, tt). The selection is now written out as plain ternaries, and tests/test_rig.py runs ngspice on the rig's own selection lines with every table value distinct.
+
+## 31. Two extracted cores too slow on the default solver
+
+With both extracted cores in one deck, ngspice's default sparse solver took 6 minutes for the tune2 bench at tt and 87 s for one p1db level, of which 77 s went to factoring the matrix. With KLU the same p1db level took 3.7 s with the same waveform to seven digits, and ac_b gave the same figures in 6 s against 62 s (signoff sim, tt, extracted cores). signoff/pirf2.toml therefore sets `klu` in its simulator options. No bench of the two-band filter runs `.noise`, which KLU breaks.
+
+## 32. p1db figure taken across a coarse step
+
+bench/p1db_post.py interpolated the 1 dB point wherever the gain crossed it, so a sweep trimmed to coarse steps near the crossing would have given a guessed figure from a 4 to 6 dB step. It now takes `--step-max` and fails when the crossing lies in a wider step than that (tests/test_measure.py), and both two-band p1db benches pass 1 dB.
