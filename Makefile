@@ -38,10 +38,12 @@ table: extract
 # leaves out the own netlist, which does not exist yet.
 
 GDS       := build/gds/pirf.gds
+GDS2      := build/gds/pirf2.gds
 EXTRACTED := build/extracted
 
 gds: setup
 	$(PYTHON) layout/pirf.py $(GDS)
+	$(PYTHON) layout/pirf2.py $(GDS2)
 
 extract: gds
 	mkdir -p $(EXTRACTED)
@@ -69,10 +71,12 @@ unitq: extract
 test: extract unitq
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/pirf_core.toml
+	signoff run signoff/pirf2_top.toml
 	signoff run signoff/pirf.toml
 
 signoff: extract
 	signoff run signoff/pirf_core.toml
+	signoff run signoff/pirf2_top.toml
 	signoff run signoff/pirf.toml
 
 pending:
