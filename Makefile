@@ -51,7 +51,7 @@ extract: gds
 	  echo 'name = "pirf_magic"'; grep -v '^extracted' signoff/pirf_core.toml; } > $(EXTRACTED)/pirf_magic.toml
 	signoff extract $(EXTRACTED)/pirf_magic.toml pirf
 	$(PYTHON) layout/extracted.py --magic $(EXTRACTED)/pirf.spice \
-	    --records build/gds/pirf.wells --schematic cells/pirf_varbank.sp \
+	    --records build/gds/pirf.wells --schematic cells/pirf_varbank.sp --gds $(GDS) \
 	    --out $(EXTRACTED)/pirf_own.spice \
 	    --units $(EXTRACTED)/pirf_units.spice
 

@@ -13,6 +13,8 @@ import numpy as np
 from scipy import sparse
 from scipy.sparse import linalg as sparse_linalg
 
+import wiring as wires
+
 MOS_MODELS   = ("sg13_lv_nmos", "sg13_lv_pmos")
 UNIT_MODEL   = "sg13_lv_pmos"
 SWITCH_MODEL = "sg13_lv_nmos"
@@ -234,6 +236,23 @@ MARGIN = 20.0       # um of epitaxial layer round the bank
 COUPLED = 1e9       # ohm, couplings above this are left out
 
 
+class Footprint(list):
+    # Boxes of one net's wiring over bare substrate (um), with the area of
+    # each connected piece (um2)
+    def __init__(self, boxes, areas):
+        super().__init__(boxes)
+        self.areas = list(areas)
+
+
+def is_box(footprint):
+    return len(footprint) == 4 and all(isinstance(value, (int, float)) for value in footprint)
+
+
+def pieces_of(footprint):
+    # A junction's footprint is one box, the wiring's a list of boxes
+    return [footprint] if is_box(footprint) else list(footprint)
+
+
 def cells_in(box, xs, ys):
     x0, y0, x1, y1 = box
     return np.ix_((ys > y0) & (ys < y1), (xs > x0) & (xs < x1))
@@ -243,7 +262,7 @@ def sheet_matrix(footprints, taps, grid=GRID, margin=MARGIN):
     # Sideways paths between the footprints (ohm): each footprint's own path
     # with its current injected evenly, and the matrix between the
     # footprints taken as equipotential, which a resistor network can hold
-    boxes = list(footprints) + list(taps)
+    boxes = [box for footprint in footprints for box in pieces_of(footprint)] + list(taps)
     left = min(b[0] for b in boxes) - margin
     bottom = min(b[1] for b in boxes) - margin
     right = max(b[2] for b in boxes) + margin
@@ -257,12 +276,26 @@ def sheet_matrix(footprints, taps, grid=GRID, margin=MARGIN):
         tapped[cells_in(box, xs, ys)] = True
     owner = -np.ones(shape, int)
     for k, box in enumerate(footprints):
-        inside = np.zeros(shape, bool)
-        inside[cells_in(box, xs, ys)] = True
-        if not inside.any():
-            raise NetlistError(f"footprint {box} is smaller than the substrate grid")
-        if (inside & tapped).any():
-            raise NetlistError(f"a substrate tap lies inside the junction footprint {box}")
+        if is_box(box):
+            inside = np.zeros(shape, bool)
+            inside[cells_in(box, xs, ys)] = True
+            if not inside.any():
+                raise NetlistError(f"footprint {box} is smaller than the substrate grid")
+            if (inside & tapped).any():
+                raise NetlistError(f"a substrate tap lies inside the junction footprint {box}")
+        else:
+            # Wiring: a piece too thin for a cell centre takes the cell at its
+            # own centre, and cells of a tap or of an earlier footprint stay
+            # theirs.
+            inside = np.zeros(shape, bool)
+            for piece in box:
+                inside[cells_in(piece, xs, ys)] = True
+                column = int(((piece[0] + piece[2]) / 2 - left) // grid)
+                row = int(((piece[1] + piece[3]) / 2 - bottom) // grid)
+                inside[min(row, len(ys) - 1), min(column, len(xs) - 1)] = True
+            inside &= ~tapped & (owner < 0)
+            if not inside.any():
+                raise NetlistError(f"wiring footprint {k} holds no free cell of the substrate grid")
         owner[inside] = k
     if not tapped.any():
         raise NetlistError("no substrate tap strip on the substrate grid")
@@ -327,8 +360,20 @@ def sheet_matrix(footprints, taps, grid=GRID, margin=MARGIN):
 
 def down_path(box):
     width, height = size(box)
-    area = width * height * 1e-12
+    return down_path_of_area(width * height)
+
+
+def down_path_of_area(area):
+    # area in um2
+    area = area * 1e-12
     return EPI_RHO * EPI_T / area + SUB_RHO / (2 * math.sqrt(area / math.pi))
+
+
+def down_conductance(footprint):
+    # A junction is one disc, the wiring one disc for each of its pieces
+    if is_box(footprint):
+        return 1 / down_path(footprint)
+    return sum(1 / down_path_of_area(area) for area in footprint.areas)
 
 
 def substrate_network(footprints, taps, **grid):
@@ -339,7 +384,7 @@ def substrate_network(footprints, taps, **grid):
     even, electrode = sheet_matrix(footprints, taps, **grid)
     under = np.maximum(even - np.diag(electrode), 0.0)
     lateral = np.linalg.inv(electrode)
-    down = np.array([1 / down_path(box) for box in footprints])
+    down = np.array([down_conductance(footprint) for footprint in footprints])
     own = 1 / (1 / (under + 1 / np.diag(lateral)) + down)
     return under, lateral, down, own
 
@@ -455,11 +500,82 @@ def unit_cell(device, unit, branch, units):
 
 
 # ============================================================================
+# Wiring over bare substrate
+# ============================================================================
+# Magic merges the substrate with VSS, so the wiring's capacitance to the
+# substrate reaches its netlist as a plain capacitor to VSS. The part over
+# bare substrate, computed from the GDS by layout/wiring.py, moves onto a
+# node of its own with its path through the same substrate solve as the
+# junctions, over the whole core and its tap strips. The rest, over a
+# grounded shield or beside VSS metal, stays a capacitor to VSS.
+
+WIRED_NETS = ("RFIN", "LNA", "TANK")
+
+
+def drawn_wiring(gds_path, records, cell="pirf", bank="pirf_varbank"):
+    try:
+        dx, dy = wires.placement(gds_path, cell, bank)
+        points = {f"X{k}": ("nwell", (dx + (well["box"][0] + well["box"][2]) / 2,
+                                      dy + (well["box"][1] + well["box"][3]) / 2))
+                  for k, well in records.wells.items()}
+        parts, taps = wires.bare_wiring(gds_path, cell, WIRED_NETS, points)
+    except wires.WiringError as error:
+        raise NetlistError(str(error)) from None
+    for x0, y0, x1, y1 in records.taps:
+        shifted = (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+        covered = sum(max(0.0, min(shifted[2], t[2]) - max(shifted[0], t[0]))
+                      * max(0.0, min(shifted[3], t[3]) - max(shifted[1], t[1])) for t in taps)
+        if covered < 0.99 * (x1 - x0) * (y1 - y0):
+            raise NetlistError(f"the recorded tap strip {shifted} is no substrate tap of {gds_path}")
+    return parts, taps
+
+
+def wiring_paths(drawn, nets, capacitors, vss, substrate):
+    # drawn: (bare part of each net, tap strips); nets: the drawn names in
+    # Magic's netlist. Returns the capacitors with the bare parts taken out
+    # of their capacitance to VSS, and the lines of the new paths.
+    parts, taps = drawn
+    wired = {}
+    for name, part in parts.items():
+        if name not in nets:
+            raise NetlistError(f"the drawn net {name} is in no net of the extracted core")
+        if part.capacitance > 0:
+            wired[nets[name]] = part
+    to_vss = {node: sum(value for _, a, b, value in capacitors if {a, b} == {node, vss})
+              for node in wired}
+    for node, part in wired.items():
+        if part.capacitance > to_vss[node]:
+            raise NetlistError(f"{node}: {part.capacitance * 1e15:.2f} fF of wiring over bare "
+                               f"substrate, but Magic gives {to_vss[node] * 1e15:.2f} fF to {vss}")
+
+    kept = []
+    for cap_name, a, b, value in capacitors:
+        node = b if a == vss else a if b == vss else None
+        if node in wired:
+            value *= 1 - wired[node].capacitance / to_vss[node]
+        kept.append((cap_name, a, b, value))
+
+    out = []
+    if not wired:
+        return kept, out
+    nodes = [f"SW_{node}" for node in wired]
+    out += [f"CW_{node} {node} SW_{node} {part.capacitance:.6g}" for node, part in wired.items()]
+    if substrate == "worst":
+        out += [f"R{sub} {sub} {vss} {1 / (2 * math.pi * F_WORST * part.capacitance):.6g}"
+                for sub, part in zip(nodes, wired.values())]
+    else:
+        footprints = [Footprint(part.pieces, part.areas) for part in wired.values()]
+        under, lateral, down, _ = substrate_network(footprints, taps)
+        out += network_lines(nodes, under, lateral, down, vss, substrate)
+    return kept, out
+
+
+# ============================================================================
 # Netlist
 # ============================================================================
 
 def build(magic_path, records_path, vss="VSS", unit_cells=None, substrate=1.0,
-          well_sheet=1.0, well_tc=0.0, schematic=None):
+          well_sheet=1.0, well_tc=0.0, schematic=None, gds=None):
     name, ports, devices, capacitors, others = read_magic(magic_path)
     records = read_records(records_path)
     unit = records.unit
@@ -542,10 +658,25 @@ def build(magic_path, records_path, vss="VSS", unit_cells=None, substrate=1.0,
     else:
         out += network_lines(nodes, under, lateral, down, vss, substrate)
 
+    # Wiring over bare substrate, with its own paths
+    written = capacitors
+    if gds is not None:
+        gates = {device["gate"] for device in merged if is_unit(device, unit)
+                 and device["drain"] in xk.values()}
+        if len(gates) != 1:
+            raise NetlistError(f"the varactor units have {len(gates)} gate nets, not one TANK")
+        nets = {"RFIN": "RFIN", "LNA": "LNA", "TANK": gates.pop(),
+                **{f"X{k}": node for k, node in xk.items()}}
+        missing = [name for name in ("RFIN", "LNA") if name not in ports]
+        if missing:
+            raise NetlistError(f"{magic_path}: no port {missing}")
+        written, lines = wiring_paths(drawn_wiring(gds, records), nets, capacitors, vss, substrate)
+        out += lines
+
     for device in rest:
         params = " ".join(f"{key}={value}" for key, value in device["params"].items())
         out.append(f"{device['name']} {' '.join(device['nodes'])} {device['model']} {params}")
-    for cap_name, a, b, value in capacitors:
+    for cap_name, a, b, value in written:
         out.append(f"{cap_name} {a} {b} {value:.6g}")
     out += others
     out.append(f".ends {name}")
@@ -579,12 +710,18 @@ def main():
                         help="factor on the n-well sheet resistance")
     parser.add_argument("--well-tc", type=float, default=0.0,
                         help="temperature coefficient of the n-well sheet resistance, 1/K")
+    parser.add_argument("--gds", required=True, help="drawn core, for the wiring over bare "
+                                                     "substrate")
+    parser.add_argument("--no-wiring-paths", action="store_true",
+                        help="leave the wiring's capacitance to the substrate on VSS, as Magic "
+                             "writes it")
     args = parser.parse_args()
     unit_cells = []
     try:
         text, capacitors = build(args.magic, args.records, unit_cells=unit_cells,
                                  substrate=args.substrate, well_sheet=args.well_sheet,
-                                 well_tc=args.well_tc, schematic=args.schematic)
+                                 well_tc=args.well_tc, schematic=args.schematic,
+                                 gds=None if args.no_wiring_paths else args.gds)
     except NetlistError as error:
         print(f"extracted.py: {error}", file=sys.stderr)
         return 1
@@ -596,6 +733,10 @@ def main():
             handle.write("\n".join(unit_cells))
     for node, value in wiring(capacitors, ("RFIN", "tank")).items():
         print(f"wiring_{node.lower()}_ff = {value * 1e15:.2f}")
+    for line in text.splitlines():
+        if line.startswith("CW_"):
+            name, node, _, value = line.split()
+            print(f"bare_{node.lower()}_ff = {float(value) * 1e15:.2f}")
     return 0
 
 

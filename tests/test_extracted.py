@@ -330,3 +330,127 @@ def test_schematic_taps_missing(tmp_path):
         extracted.build(magic, records, schematic=str(path))
     with pytest.raises(NetlistError, match="cannot read the schematic"):
         extracted.build(magic, records, schematic=str(tmp_path / "none.sp"))
+
+
+# ============================================================================
+# Wiring over bare substrate
+# ============================================================================
+# A 10 x 10 um Metal3 plate: 100 um2 at 11.994 aF/um2 and 40 um of edge at
+# 31.352 aF/um over bare substrate give 2453.48 aF. A Metal1 shield that
+# reaches a halo beyond it leaves none, and one under its left half leaves
+# 50 um2 and 20 um of edge (the right edge and half of the top and bottom
+# edges), 1226.74 aF.
+
+import gdstk  # noqa: E402
+
+import wiring  # noqa: E402
+
+BARE_PLATE = 2453.48e-18
+
+
+def plate_gds(tmp_path, shield=None, tap=None, label="A"):
+    cell = gdstk.Cell("probe")
+    cell.add(gdstk.rectangle((0, 0), (10, 10), layer=30, datatype=0))
+    cell.add(gdstk.Label(label, (5, 5), layer=30, texttype=25))
+    if shield:
+        cell.add(gdstk.rectangle(shield[:2], shield[2:], layer=8, datatype=0))
+    if tap:
+        cell.add(gdstk.rectangle(tap[:2], tap[2:], layer=1, datatype=0))
+        cell.add(gdstk.rectangle((tap[0] - 0.03, tap[1] - 0.03), (tap[2] + 0.03, tap[3] + 0.03),
+                                 layer=14, datatype=0))
+    library = gdstk.Library("probe", unit=1e-6, precision=1e-9)
+    library.add(cell)
+    path = tmp_path / "probe.gds"
+    library.write_gds(str(path))
+    return str(path)
+
+
+def test_plate_over_bare_substrate(tmp_path):
+    parts, _ = wiring.bare_wiring(plate_gds(tmp_path), "probe", ["A"])
+    assert parts["A"].capacitance == pytest.approx(BARE_PLATE, rel=1e-3)
+    assert parts["A"].area == pytest.approx(100.0, rel=1e-6)
+    assert parts["A"].fringe == pytest.approx(40.0, rel=1e-6)
+
+
+def test_plate_over_shield(tmp_path):
+    margin = wiring.HALO + 1.0
+    gds = plate_gds(tmp_path, shield=(-margin, -margin, 10 + margin, 10 + margin))
+    parts, _ = wiring.bare_wiring(gds, "probe", ["A"])
+    assert parts["A"].capacitance == 0.0
+    assert parts["A"].pieces == []
+
+
+def test_plate_half_over_shield(tmp_path):
+    margin = wiring.HALO + 1.0
+    gds = plate_gds(tmp_path, shield=(-margin, -margin, 5.0, 10 + margin))
+    parts, _ = wiring.bare_wiring(gds, "probe", ["A"])
+    assert parts["A"].capacitance == pytest.approx(BARE_PLATE / 2, rel=1e-3)
+    assert parts["A"].area == pytest.approx(50.0, rel=1e-6)
+    assert parts["A"].fringe == pytest.approx(20.0, rel=1e-6)
+
+
+def test_wiring_taps_and_missing_label(tmp_path):
+    gds = plate_gds(tmp_path, tap=(20.0, 0.0, 21.0, 10.0))
+    _, taps = wiring.bare_wiring(gds, "probe", ["A"])
+    assert taps == [pytest.approx((20.0, 0.0, 21.0, 10.0))]
+    with pytest.raises(wiring.WiringError, match="no label B"):
+        wiring.bare_wiring(gds, "probe", ["B"])
+    with pytest.raises(wiring.WiringError, match="no cell"):
+        wiring.bare_wiring(gds, "other", ["A"])
+    with pytest.raises(wiring.WiringError, match=r"no metal3 at \(30.0, 30.0\)"):
+        wiring.bare_wiring(gds, "probe", ["A"], {"C": ("metal3", (30.0, 30.0))})
+
+
+def test_wiring_nets_must_differ(tmp_path):
+    gds = plate_gds(tmp_path)
+    with pytest.raises(wiring.WiringError, match="A and B are one net"):
+        wiring.bare_wiring(gds, "probe", ["A"], {"B": ("metal3", (2.0, 2.0))})
+
+
+# A wiring footprint of one piece is solved as the junction's box
+def test_wiring_footprint_as_box():
+    piece = extracted.Footprint([FOOTPRINT], [40.0])
+    [r], _ = extracted.sheet_matrix([piece], [RIGHT], grid=0.25, margin=0.0)
+    assert r == pytest.approx(57.78e3, rel=0.02)
+    assert extracted.down_conductance(piece) == pytest.approx(1 / 88.81e3, rel=1e-3)
+
+
+def bare_part(farads):
+    return wiring.Bare(farads, 40.0, 0.0, [FOOTPRINT], [40.0])
+
+
+WIRED_CAPS = [("Cw0", "RFIN", "VSS", 30e-15), ("Cw1", "VSS", "RFIN", 10e-15),
+              ("Cw2", "RFIN", "X", 5e-15)]
+
+
+def test_wiring_split_off_vss():
+    drawn = ({"RFIN": bare_part(10e-15)}, [RIGHT])
+    kept, lines = extracted.wiring_paths(drawn, {"RFIN": "RFIN"}, WIRED_CAPS, "VSS", 1.0)
+    values = {name: value for name, _, _, value in kept}
+    # 10 of the 40 fF to VSS lie over bare substrate
+    assert values == pytest.approx({"Cw0": 22.5e-15, "Cw1": 7.5e-15, "Cw2": 5e-15})
+    assert "CW_RFIN RFIN SW_RFIN 1e-14" in lines
+    names = [line.split()[0] for line in lines]
+    assert {"RSW_RFINU", "RSW_RFIND", "RSW_RFINL"} <= set(names)
+
+    # 1 / (2 pi 2 GHz 10 fF) = 7.958 kohm
+    _, worst = extracted.wiring_paths(drawn, {"RFIN": "RFIN"}, WIRED_CAPS, "VSS", "worst")
+    [path] = [line for line in worst if line.startswith("RSW_RFIN ")]
+    assert path.split()[1:3] == ["SW_RFIN", "VSS"]
+    assert float(path.split()[3]) == pytest.approx(7.958e3, rel=1e-3)
+
+
+def test_wiring_more_than_magic():
+    drawn = ({"RFIN": bare_part(41e-15)}, [RIGHT])
+    with pytest.raises(NetlistError, match="41.00 fF of wiring over bare substrate, but Magic "
+                                           "gives 40.00 fF"):
+        extracted.wiring_paths(drawn, {"RFIN": "RFIN"}, WIRED_CAPS, "VSS", 1.0)
+    with pytest.raises(NetlistError, match="RFIN is in no net"):
+        extracted.wiring_paths(drawn, {}, WIRED_CAPS, "VSS", 1.0)
+
+
+def test_wiring_left_out(tmp_path):
+    magic, records = write(tmp_path, SWITCH + BANK)
+    text, _ = extracted.build(magic, records)
+    assert "Cw0 TANK VSS 1.5e-14" in text
+    assert not lines_of(text, "CW_")
