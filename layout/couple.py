@@ -10,6 +10,11 @@ from kit import (ACTIV, CONT, M3_PIN, METAL1, METAL2, METAL3, METAL4, METAL5, PS
                  TOPVIA1, VIA1, VIA2, VIA3, VIA4)
 
 
+# Shield rows and VSS rail (x0, y0, y1) in the block's frame, for the
+# shield strips that the top cell adds beside the block
+SHIELD = {}
+
+
 def draw_couple(pcell):
     # ------------------------------------------------------------------------
     # Block plan
@@ -26,9 +31,11 @@ def draw_couple(pcell):
     rail_width   = 1.0     # substrate tie rail
     shield_gap   = 1.0     # gap between shield strips
     shield_edge  = 1.0     # shield margin beyond the bottom plates
+    fringe_edge  = 9.0     # shield margin beyond the plates' fringe, where there is room
 
     bottom_side  = plate_side + 1.2
     block_width  = plate_x + 3 * bottom_side + 2 * plate_gap + 1.5 + tank_side
+    feed_x_left  = block_width - tank_side - 8.5
 
     metals = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5, 6: TOPMETAL1}
     vias = {1: (VIA1, 0.19, 0.29, 0.1), 2: (VIA2, 0.19, 0.29, 0.1), 3: (VIA3, 0.19, 0.29, 0.1),
@@ -107,8 +114,19 @@ def draw_couple(pcell):
     for k in range(strips):
         x = round(shield_left + k * (strip + shield_gap), 3)
         end = shield_right if k == strips - 1 else round(x + strip, 3)
-        box(top, METAL1, x, plate_y - shield_edge, end, plate_y + bottom_side + shield_edge)
-    box(top, METAL1, shield_left, plate_y - shield_edge, shield_right, plate_y + 1.0)
+        box(top, METAL1, x, plate_y - shield_edge, end, plate_y + bottom_side + fringe_edge)
+    box(top, METAL1, shield_left, plate_y - shield_edge, block_width, plate_y + 1.0)
+
+    # The plates' fringe reaches about 8 um past their edges, and over bare
+    # substrate it loses through the substrate. The shield is carried that
+    # far wherever the ring, the feed and the bank leave room.
+    box(top, METAL1, ring_right + 0.5, plate_y - shield_edge, shield_left,
+        plate_y + bottom_side + fringe_edge)
+    box(top, METAL1, shield_left, 3.0, feed_x_left - 1.0, plate_y - shield_edge)
+    box(top, METAL1, shield_right + shield_gap, plate_y - shield_edge, block_width,
+        plate_y + bottom_side + fringe_edge)
+    SHIELD["rows"] = (plate_y - shield_edge, plate_y + bottom_side + fringe_edge)
+    SHIELD["rail"] = (0.03, 0.03, rail_width + 0.03)
 
     # ------------------------------------------------------------------------
     # TANK pads
@@ -128,7 +146,7 @@ def draw_couple(pcell):
     # ------------------------------------------------------------------------
     # Four rhigh pieces snake from VTUNE up to the lowest TANK pad.
     feed = device("rhigh", {"w": "0.5u", "l": "5.05u", "b": "0"})
-    feed_x = [column - 8.5 + 2.0 * k for k in range(4)]
+    feed_x = [feed_x_left + 2.0 * k for k in range(4)]
     base = 3.5
     for x in feed_x:
         top.add(gdstk.Reference(feed, (x, base)))

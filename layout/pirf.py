@@ -12,12 +12,12 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
-from couple import draw_couple    # noqa: E402
+import couple                     # noqa: E402
 from drive import draw_drive      # noqa: E402
 from rbank import draw_rbank      # noqa: E402
 import varbank                    # noqa: E402
 
-from kit import METAL3, METAL4, METAL5, VIA3, box, cuts, snap  # noqa: E402
+from kit import METAL1, METAL3, METAL4, METAL5, VIA3, box, cuts, snap  # noqa: E402
 
 # ============================================================================
 # Layers
@@ -110,7 +110,7 @@ def pcell_maker():
 def draw_pirf(pcell):
     top = gdstk.Cell("pirf")
     rbank = draw_rbank(pcell)
-    couple = draw_couple(pcell)
+    couple_cell = couple.draw_couple(pcell)
     bank = varbank.draw_varbank(pcell)
     drive = draw_drive(pcell)
 
@@ -120,7 +120,7 @@ def draw_pirf(pcell):
 
     drive_w, drive_h = size(drive)
     rbank_w, _ = size(rbank)
-    couple_w, _ = size(couple)
+    couple_w, _ = size(couple_cell)
     row_y = drive_h + CHANNEL
     at = {
         "drive":  (0.0, 0.0),
@@ -128,7 +128,7 @@ def draw_pirf(pcell):
         "couple": (rbank_w + GAP_RC, row_y),
         "bank":   (rbank_w + GAP_RC + couple_w + GAP_CV, row_y),
     }
-    cells = {"drive": drive, "rbank": rbank, "couple": couple, "bank": bank}
+    cells = {"drive": drive, "rbank": rbank, "couple": couple_cell, "bank": bank}
     for key, cell in cells.items():
         top.add(gdstk.Reference(cell, at[key]))
     pins = {key: ports(cell, at[key]) for key, cell in cells.items()}
@@ -205,6 +205,19 @@ def draw_pirf(pcell):
     for x, y in pins["couple"]["TANK"]:
         box(top, METAL4, x, y - 0.75, bank_x + 1.5, y + 0.75)
         via34(top, bank_x + 1.5, y, half=0.75)
+
+    # ------------------------------------------------------------------------
+    # Shield strips in the gaps beside the coupling block
+    # ------------------------------------------------------------------------
+    # The input block's Metal1 shield is carried across both gaps, under the
+    # RFIN strap and beside the bank's TANK strip, so that their fringe
+    # meets VSS rather than bare substrate. The left strip reaches VSS
+    # through the block's substrate rail, the right one through the shield.
+    cx0, cy0 = at["couple"]
+    low, high = couple.SHIELD["rows"]
+    rail_x, rail_y0, rail_y1 = couple.SHIELD["rail"]
+    box(top, METAL1, rbank_w + 0.5, cy0 + rail_y0, cx0 + rail_x, cy0 + high)
+    box(top, METAL1, cx0 + couple_w, cy0 + low, at["bank"][0] - 0.3, cy0 + high)
 
     # ------------------------------------------------------------------------
     # Code-pin edge
