@@ -125,7 +125,15 @@ def draw_couple(pcell):
     box(top, METAL1, shield_left, 3.0, feed_x_left - 1.0, plate_y - shield_edge)
     box(top, METAL1, shield_right + shield_gap, plate_y - shield_edge, block_width,
         plate_y + bottom_side + fringe_edge)
-    SHIELD["rows"] = (plate_y - shield_edge, plate_y + bottom_side + fringe_edge)
+
+    # Above the output block's ring the shield runs under the RFIN line to
+    # the left edge, in two strips joined along the top, which keeps every
+    # piece of Metal1 under the slit width.
+    shield_top = plate_y + bottom_side + fringe_edge
+    box(top, METAL1, 0.03, ring_top + 0.5, 22.0, shield_top)
+    box(top, METAL1, 23.0, ring_top + 0.5, ring_right - 0.5, shield_top)
+    box(top, METAL1, 0.03, shield_top - 1.0, shield_left, shield_top)
+    SHIELD["rows"] = (plate_y - shield_edge, shield_top)
     SHIELD["rail"] = (0.03, 0.03, rail_width + 0.03)
 
     # ------------------------------------------------------------------------

@@ -216,8 +216,9 @@ def draw_pirf(pcell):
     cx0, cy0 = at["couple"]
     low, high = couple.SHIELD["rows"]
     rail_x, rail_y0, rail_y1 = couple.SHIELD["rail"]
-    box(top, METAL1, rbank_w + 0.5, cy0 + rail_y0, cx0 + rail_x, cy0 + high)
-    box(top, METAL1, cx0 + couple_w, cy0 + low, at["bank"][0] - 0.3, cy0 + high)
+    box(top, METAL1, rbank_w + 0.7, cy0 + rail_y0, cx0 + rail_x, cy0 + high)
+    box(top, METAL1, cx0 + couple_w, cy0 + low, at["bank"][0] - 0.6,
+        at["bank"][1] + size(bank)[1] - 0.5)
 
     # ------------------------------------------------------------------------
     # Code-pin edge
