@@ -47,9 +47,10 @@ MISMATCH_SAMPLES = 30
 # The blocker levels must match the drives of bench/harmonic.sp.
 HARMONIC_LEVELS = [-15, 0]
 
-# Substrate and n-well sweeps of the extracted core. The kit gives neither
-# the n-well's sheet resistance nor its temperature coefficient, so both
-# are assumed (1 kohm/sq in layout/varbank.py, +3000 ppm/K here) and swept.
+# Substrate and n-well sweeps of the extracted core. The wiring's substrate
+# paths are scaled with the junctions'. The kit gives neither the n-well's
+# sheet resistance nor its temperature coefficient, so both are assumed
+# (1 kohm/sq in layout/varbank.py, +3000 ppm/K here) and swept.
 WELL_TC = 3.0e-3
 SUBSTRATE_RUNS = [
     ("substrate_half",   {"substrate": 0.5}),
@@ -64,6 +65,7 @@ SUBSTRATE_CORNERS = ["tt", "ff_cold", "ss_hot", "ff_hot_cmax"]
 SUBSTRATE_ROWS = ["bw_2g0", "bw_1g0", "rl_2g0", "tune_high", "tune_high_wiring"]
 MAGIC_NETLIST = "build/extracted/pirf.spice"
 RECORDS = "build/gds/pirf.wells"
+GDS = "build/gds/pirf.gds"
 
 
 # ----------------------------------------------------------------------------
@@ -264,7 +266,8 @@ def substrate_configs(folder):
         netlist = os.path.join(run, "pirf_own.spice")
         try:
             text, _ = extracted.build(os.path.join(ROOT, MAGIC_NETLIST),
-                                      os.path.join(ROOT, RECORDS), **options)
+                                      os.path.join(ROOT, RECORDS), gds=os.path.join(ROOT, GDS),
+                                      **options)
         except extracted.NetlistError as error:
             raise SystemExit(f"extracted.py: {error}") from None
         write(netlist, text)

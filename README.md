@@ -59,6 +59,7 @@ The extracted netlist that every row is judged on is the project's own, written 
 | Parasitic | Source |
 |---|---|
 | wiring capacitance of every net, plate and shield | extracted by Magic |
+| wiring over bare substrate (RFIN, TANK, LNA, Xk) | shielded where it was cheap: the input block's Metal1 shield reaches 9 um past the plates, runs under the RFIN line above the output block's ring and fills both gaps beside the coupling block. The rest (15.5 fF on RFIN, 17.2 fF on TANK, 7.7 fF on LNA, none on Xk) is computed from the GDS by layout/wiring.py with the kit's Magic coefficients, taken out of Magic's capacitance to VSS and written to a node of its own, with its path from the same epitaxial-sheet solve as the junctions, over the whole core and its tap strips |
 | fingers of a drawn transistor | merged into one device, as drawn |
 | varactor unit's well and gate resistance (29.6 ohm) | computed from the drawn unit by layout/varbank.py |
 | Xk well junction | computed from the drawn well (isolation-box figures), beside Magic's wiring on Xk, which stays because the kit's extraction rules give the n-well no capacitance |
@@ -66,7 +67,7 @@ The extracted netlist that every row is judged on is the project's own, written 
 | output block's substrate branch | the kit's cap_rfcmim model |
 | wiring resistance | not extracted |
 
-The extracted wiring (216 fF at RFIN and 255 fF at TANK, as `make extract` prints them) is written as fixed capacitors and does not follow the cap corner, so the project row `tune_high_wiring` holds f_high at the two corners with cap wcs (ss_hot and ff_hot_cmax) 3.7% above 2.0 GHz. That was the effect of 10% more wiring when TANK carried 412 fF, and it now covers about 13%. The substrate estimate is no kit model. `make crossings` sweeps it from half to twice, at the resistance of most loss of each junction, and with the n-well sheet resistance (assumed 1 kohm/sq) at half and twice with an assumed +3000 ppm/K, and `doc/crossings.md` records the figures. The schematic carries each switch's substrate path on a ptap1 (a wire in LVS), and `layout/extracted.py` stops when those values or the unit's tap differ from the drawing by more than 1%. `make unitq` prints the varactor unit's Q at 1 and 2 GHz on the schematic and on the extracted netlist. Both carry the same computed series resistance, so they agree to 0.02% (Q of 40 at 1 GHz and 20 at 2 GHz at VTUNE 1.2 V, tt).
+The extracted wiring (219 fF at RFIN and 260 fF at TANK, as `make extract` prints them) is written as fixed capacitors and does not follow the cap corner, so the project row `tune_high_wiring` holds f_high at the two corners with cap wcs (ss_hot and ff_hot_cmax) 3.7% above 2.0 GHz. That was the effect of 10% more wiring when TANK carried 412 fF, and it now covers about 13%. The substrate estimate is no kit model. `make crossings` sweeps it, the wiring's paths with the junctions', from half to twice, at the resistance of most loss of each junction, and with the n-well sheet resistance (assumed 1 kohm/sq) at half and twice with an assumed +3000 ppm/K, and `doc/crossings.md` records the figures. The schematic carries each switch's substrate path on a ptap1 (a wire in LVS), and `layout/extracted.py` stops when those values or the unit's tap differ from the drawing by more than 1%. `layout/extracted.py` also stops when the bare part of a net exceeds Magic's capacitance from that net to VSS, and `--no-wiring-paths` leaves the wiring's capacitance on VSS as Magic writes it, for loss runs with and without the paths. `make unitq` prints the varactor unit's Q at 1 and 2 GHz on the schematic and on the extracted netlist. Both carry the same computed series resistance, so they agree to 0.02% (Q of 40 at 1 GHz and 20 at 2 GHz at VTUNE 1.2 V, tt).
 
 ## 5. Results
 
