@@ -2,6 +2,7 @@
 # pirf.py    Layout of the whole on-chip filter
 # ============================================================================
 
+import math
 import os
 import sys
 import tempfile
@@ -217,8 +218,25 @@ def draw_pirf(pcell):
     low, high = couple.SHIELD["rows"]
     rail_x, rail_y0, rail_y1 = couple.SHIELD["rail"]
     box(top, METAL1, rbank_w + 0.7, cy0 + rail_y0, cx0 + rail_x, cy0 + high)
-    box(top, METAL1, cx0 + couple_w, cy0 + low, at["bank"][0] - 0.6,
-        at["bank"][1] + size(bank)[1] - 0.5)
+    core_top = at["bank"][1] + size(bank)[1]
+    box(top, METAL1, cx0 + couple_w, cy0 + low, at["bank"][0] - 0.6, core_top - 0.5)
+
+    # The space above the resistor bank and the coupling block holds a comb
+    # of shield strips joined along the top, and the channel under the
+    # resistor bank one more strip, joined to the left gap's strip, because
+    # the RF lines' fringe reaches tens of um.
+    _, rbank_h = size(rbank)
+    right = cx0 + couple_w
+    strips = math.ceil((right - 0.5 + 1.0) / 26.0)
+    width = (right - 0.5 - (strips - 1) * 1.0) / strips
+    for k in range(strips):
+        x0 = 0.5 + k * (width + 1.0)
+        x1 = right if k == strips - 1 else x0 + width
+        y0 = row_y + rbank_h + 0.7 if x0 < rbank_w + 0.7 else cy0 + high
+        box(top, METAL1, x0, y0, x1, core_top - 0.5)
+    box(top, METAL1, 0.5, core_top - 1.5, right, core_top - 0.5)
+    box(top, METAL1, 0.5, drive_h + 0.7, rbank_w + 0.7, row_y - 0.7)
+    box(top, METAL1, rbank_w + 0.7, drive_h + 0.7, cx0 + rail_x, cy0 + rail_y0)
 
     # ------------------------------------------------------------------------
     # Code-pin edge

@@ -46,16 +46,20 @@ TO_SUBSTRATE = {
     "topmetal2": (3.233, 31.175),
 }
 
-# Fringe to the substrate, as Magic screens it: a lower conductor from d1
-# to d2 outside an edge, within the sidehalo, takes the share
-# (2/pi) (atan(d2/h) - atan(d1/h)) of that edge's fringe, and a conductor
-# on the same layer takes all that lies beyond it. The rules give no h, so
-# the decay length of each layer was fitted to Magic's extraction of a
-# 10 um plate of the layer over a shield of 0 and 2 um margin (poly over an
-# n-well). Magic's figures for the plate over wider shields, half over a
-# shield and beside a neighbour on its own or a lower layer came out within
-# 0.01%.
+# Fringe to the substrate: a lower conductor from d1 to d2 outside an edge
+# takes the share (2/pi) (atan(d2/h) - atan(d1/h)) of that edge's fringe,
+# and a conductor on the same layer takes all that lies beyond it. This is
+# Magic's rule within its sidehalo. Magic books the whole share beyond the
+# halo to the substrate, more than half of a TopMetal1 fringe, however far
+# a shield reaches, so here the rays run on to REACH and the share beyond
+# goes with the last step. The rules give no h, so the decay length of
+# each layer was fitted to Magic's extraction of a 10 um plate of the layer
+# over a shield of 0 and 2 um margin (poly over an n-well). Magic's figures
+# for the plate half over a shield and beside a neighbour on its own or a
+# lower layer, all within the halo, came out within 0.01% of this rule
+# with the halo's cut.
 HALO  = 8.0         # um, sidehalo of the same rules
+REACH = 40.0        # um
 DECAY = {
     "poly":      0.57,
     "metal1":    1.428,
@@ -212,14 +216,13 @@ def order():
 # Fringe
 # ============================================================================
 # Each edge is sampled, and a ray from each sample runs out along the edge's
-# normal through the halo on a raster of the neighbourhood. A lower
-# conductor on the ray screens the share of its steps, and a conductor of
-# another net on the same layer ends the ray with all that lies beyond,
-# as Magic counts them.
+# normal on a raster of the neighbourhood, in fine steps through the halo
+# and coarser ones beyond.
 
 PIXEL  = 0.05       # um, raster
 SAMPLE = 0.25       # um, along the edges
-STEP   = 0.125      # um, along the rays
+STEP   = 0.125      # um, along the rays within the halo
+COARSE = 0.5        # um, beyond it
 
 
 def raster(region, left, bottom, shape):
@@ -256,9 +259,9 @@ def edge_samples(shapes):
 
 def fringe_length(shapes, lower, others, level):
     # Edge length of the net's shapes whose fringe reaches bare substrate,
-    # weighted as Magic's fringe shielding weights it (um)
+    # weighted by the share of the fringe that each step takes (um)
     h = DECAY[level]
-    box = shapes.bbox().enlarged(round((HALO + 1.0) * 1000))
+    box = shapes.bbox().enlarged(round((REACH + 1.0) * 1000))
     left, bottom = box.left * 1e-3, box.bottom * 1e-3
     shape = (int(math.ceil(box.height() * 1e-3 / PIXEL)), int(math.ceil(box.width() * 1e-3 / PIXEL)))
     window = db.Region(box)
@@ -268,17 +271,18 @@ def fringe_length(shapes, lower, others, level):
     points, normals, lengths = edge_samples(shapes)
     if not len(lengths):
         return 0.0
-    steps = STEP * (np.arange(int(round(HALO / STEP))) + 0.5)
-    bounds = STEP * np.arange(len(steps) + 1)
+    bounds = np.concatenate([STEP * np.arange(int(round(HALO / STEP)) + 1),
+                             HALO + COARSE * np.arange(1, int(round((REACH - HALO) / COARSE)) + 1)])
+    steps = (bounds[:-1] + bounds[1:]) / 2
     shares = 2 / math.pi * np.diff(np.arctan(bounds / h))
-    beyond = 1 - 2 / math.pi * math.atan(HALO / h)
+    beyond = 1 - 2 / math.pi * math.atan(REACH / h)
     xs = points[:, :1] + normals[:, :1] * steps
     ys = points[:, 1:] + normals[:, 1:] * steps
     columns = np.clip(((xs - left) / PIXEL).astype(int), 0, shape[1] - 1)
     rows = np.clip(((ys - bottom) / PIXEL).astype(int), 0, shape[0] - 1)
     ended = np.logical_or.accumulate(stops[rows, columns], axis=1)
     open_steps = ~ended & ~screens[rows, columns]
-    reach = open_steps @ shares + beyond * ~ended[:, -1]
+    reach = open_steps @ shares + beyond * open_steps[:, -1]
     return float(lengths @ reach)
 
 
@@ -295,7 +299,7 @@ def bare_part(l2n, conductors, regions, cluster_id):
             # the MIM plates' substrate parts belong to the capacitor models
             shapes = shapes - regions["mim"]
         if not shapes.is_empty():
-            near = db.Region(shapes.bbox().enlarged(round((HALO + 1.0) * 1000)))
+            near = db.Region(shapes.bbox().enlarged(round((REACH + 1.0) * 1000)))
             lower = below & near
             others = own & near
             bare = shapes - below
