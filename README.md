@@ -59,7 +59,7 @@ The extracted netlist that every row is judged on is the project's own, written 
 | Parasitic | Source |
 |---|---|
 | wiring capacitance of every net, plate and shield | extracted by Magic |
-| wiring over bare substrate (RFIN, TANK, LNA, Xk) | shielded where it was cheap: the input block's Metal1 shield reaches 9 um past the plates, runs under the RFIN line above the output block's ring and fills both gaps beside the coupling block. The rest (15.5 fF on RFIN, 17.2 fF on TANK, 7.7 fF on LNA, none on Xk) is computed from the GDS by layout/wiring.py with the kit's Magic coefficients, taken out of Magic's capacitance to VSS and written to a node of its own, with its path from the same epitaxial-sheet solve as the junctions, over the whole core and its tap strips |
+| wiring over bare substrate (RFIN, TANK, LNA, Xk) | shielded where it was cheap: a grounded Metal1 shield reaches 9 um past the input block's plates, fills both gaps beside the coupling block, runs under the RFIN line above the output block's ring, and covers the empty space above the resistor bank and the coupling block and the channel under the resistor bank. The rest (15.9 fF on RFIN, 15.9 fF on TANK, 7.2 fF on LNA, none on Xk) is computed from the GDS by layout/wiring.py with the kit's Magic coefficients, taken out of Magic's capacitance to VSS and written to a node of its own, with its path from the same epitaxial-sheet solve as the junctions, over the whole core and its tap strips |
 | fingers of a drawn transistor | merged into one device, as drawn |
 | varactor unit's well and gate resistance (29.6 ohm) | computed from the drawn unit by layout/varbank.py |
 | Xk well junction | computed from the drawn well (isolation-box figures), beside Magic's wiring on Xk, which stays because the kit's extraction rules give the n-well no capacitance |
@@ -67,7 +67,22 @@ The extracted netlist that every row is judged on is the project's own, written 
 | output block's substrate branch | the kit's cap_rfcmim model |
 | wiring resistance | not extracted |
 
-The extracted wiring (219 fF at RFIN and 260 fF at TANK, as `make extract` prints them) is written as fixed capacitors and does not follow the cap corner, so the project row `tune_high_wiring` holds f_high at the two corners with cap wcs (ss_hot and ff_hot_cmax) 3.7% above 2.0 GHz. That was the effect of 10% more wiring when TANK carried 412 fF, and it now covers about 13%. The substrate estimate is no kit model. `make crossings` sweeps it, the wiring's paths with the junctions', from half to twice, at the resistance of most loss of each junction, and with the n-well sheet resistance (assumed 1 kohm/sq) at half and twice with an assumed +3000 ppm/K, and `doc/crossings.md` records the figures. The schematic carries each switch's substrate path on a ptap1 (a wire in LVS), and `layout/extracted.py` stops when those values or the unit's tap differ from the drawing by more than 1%. `layout/extracted.py` also stops when the bare part of a net exceeds Magic's capacitance from that net to VSS, and `--no-wiring-paths` leaves the wiring's capacitance on VSS as Magic writes it, for loss runs with and without the paths. `make unitq` prints the varactor unit's Q at 1 and 2 GHz on the schematic and on the extracted netlist. Both carry the same computed series resistance, so they agree to 0.02% (Q of 40 at 1 GHz and 20 at 2 GHz at VTUNE 1.2 V, tt).
+The extracted wiring (219 fF at RFIN and 260 fF at TANK, as `make extract` prints them) is written as fixed capacitors and does not follow the cap corner, so the project row `tune_high_wiring` holds f_high at the two corners with cap wcs (ss_hot and ff_hot_cmax) 3.7% above 2.0 GHz. That was the effect of 10% more wiring when TANK carried 412 fF, and it now covers about 13%. The substrate estimate is no kit model. `make crossings` sweeps it, the wiring's paths with the junctions', from half to twice, at the resistance of most loss of each junction, and with the n-well sheet resistance (assumed 1 kohm/sq) at half and twice with an assumed +3000 ppm/K, and `doc/crossings.md` records the figures. The schematic carries each switch's substrate path on a ptap1 (a wire in LVS), and `layout/extracted.py` stops when those values or the unit's tap differ from the drawing by more than 1%. The bare part follows Magic's fringe rule within its 8 um halo and carries each fringe on past it, to 40 um, where Magic books the rest to the substrate whatever lies there. Magic's own split on the drawn core (a copy whose substrate taps had lost their p+ implant, so that the substrate was a net of its own) puts 28.0 fF of RFIN and 27.8 fF of TANK over the substrate, because the shield beyond the halo does not count there. `layout/extracted.py` also stops when the bare part of a net exceeds Magic's capacitance from that net to VSS, and `--no-wiring-paths` leaves the wiring's capacitance on VSS as Magic writes it, for loss runs with and without the paths. `make unitq` prints the varactor unit's Q at 1 and 2 GHz on the schematic and on the extracted netlist. Both carry the same computed series resistance, so they agree to 0.02% (Q of 40 at 1 GHz and 20 at 2 GHz at VTUNE 1.2 V, tt).
+
+The wiring's substrate paths load RFIN as given in the following table, from the loss bench (every code 0, VTUNE 0, extracted core, `signoff sim` at each corner) and a copy of it at 2.7 GHz, with the own netlist written with and without `--no-wiring-paths`.
+
+| Frequency | Corner | Without the paths (mS) | With the paths (mS) |
+|---|---|---|---|
+| 2.0 GHz | tt | 0.240 | 0.321 |
+| 2.0 GHz | ff_hot_cmax | 0.266 | 0.348 |
+| 2.7 GHz | tt | 0.287 | 0.396 |
+| 2.7 GHz | ff_hot_cmax | 0.310 | 0.420 |
+
+With the paths the tune and ac benches on the extracted core give bw_2g0 of 240.5 MHz at tt, 240.2 MHz at ss_hot and 242.9 MHz at ff_hot_cmax, and f_high of 2.103 GHz at tt and 2.088 GHz at ss_hot, on the settings table made before the shield was extended. Without the extended shield the same paths gave 0.443 mS at 2.0 GHz at tt and bw_2g0 of 267.0 MHz.
+
+The two-band filter's top cell, `pirf2` (cells/pirf2.sp), is drawn by `layout/pirf2.py` from two instances of the core, 386.8 by 384.0 um (0.1485 mm2). Core A is mirrored in y at the bottom and core B sits above it as drawn, so that the code, supply and VTUNE pads of both cores face each other across a 6 um channel. One Metal3 strap joins each pair of pads and carries the top cell's pin in the channel. RFA and LNAA leave core A on Metal5 at the left edge, and RFB and LNAB leave core B. The RF wiring of each core lies at the far side of its own core, about 250 um from the other core's. `signoff/pirf2_top.toml` holds the top to DRC and LVS and to two rows: its area within two cores' area and 10% (160831 um2), and the static current of both cores together, on Magic's extraction of the top, to the specification's 2 uA. A planted fault leaves the V2 strap to core B open (tests/cases/fault_strap_open.patch), and LVS catches it.
+
+![top](doc/layout2.png)
 
 ## 5. Results
 
@@ -108,7 +123,7 @@ make all     # design tables, settings table from the extracted core, passband p
 make test    # GDS, extraction, unit Q, pytest, then both sign-off runs, whole
 ```
 
-`make all` draws and extracts the core first, and rewrites `design/mos.txt`, `design/varactor.txt`, `design/table.sp` and `doc/passband.png`, which are committed. `make test` writes `build/gds/pirf.gds` and `build/extracted/pirf_own.spice` from source, then runs `signoff run signoff/pirf_core.toml` (DRC, LVS and extraction of the drawn core, its own row and the two planted faults) and `signoff run signoff/pirf.toml` (every row of the specification on the extracted core at all five corners). `.ci/run` runs `make test` and prints `signoff/pending` and its own run time. While designing, `signoff sim signoff/pirf.toml BENCH --corner tt` runs one bench at one corner, and `make gds`, `make extract` and `make unitq` run those steps alone. `make stress`, `make crossings` and `make harmonic` run outside CI and are recorded in `doc/stress.md`, `doc/crossings.md` and `doc/harmonic.md`. `make model` runs the model bench at the five corners, `make datasheet` draws the datasheet's model plots from those runs (`doc/plot_model.py`), and `make touchstone` collects one Touchstone file per setting and corner in `build/touchstone`, which is not committed. `doc/plot_layout.py`, run with the Python that has the klayout module, redraws `doc/layout.png`.
+`make all` draws and extracts the core first, and rewrites `design/mos.txt`, `design/varactor.txt`, `design/table.sp` and `doc/passband.png`, which are committed. `make test` writes `build/gds/pirf.gds` and `build/extracted/pirf_own.spice` from source, then runs `signoff run signoff/pirf_core.toml` (DRC, LVS and extraction of the drawn core, its own row and the two planted faults), `signoff run signoff/pirf2_top.toml` (DRC and LVS of the two-band top, its two rows and its planted fault) and `signoff run signoff/pirf.toml` (every row of the specification on the extracted core at all five corners). `.ci/run` runs `make test` and prints `signoff/pending` and its own run time. While designing, `signoff sim signoff/pirf.toml BENCH --corner tt` runs one bench at one corner, and `make gds`, `make extract` and `make unitq` run those steps alone. `make stress`, `make crossings` and `make harmonic` run outside CI and are recorded in `doc/stress.md`, `doc/crossings.md` and `doc/harmonic.md`. `make model` runs the model bench at the five corners, `make datasheet` draws the datasheet's model plots from those runs (`doc/plot_model.py`), and `make touchstone` collects one Touchstone file per setting and corner in `build/touchstone`, which is not committed. `make gds` also writes `build/gds/pirf2.gds`, and `doc/plot_layout.py`, run with the Python that has the klayout module, redraws `doc/layout.png` and `doc/layout2.png`.
 
 The packages come from PyPI: numpy, scipy, scikit-rf, pytest, matplotlib and gdstk.
 
