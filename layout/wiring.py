@@ -371,8 +371,9 @@ def placement(path, top_name, child_name):
         raise WiringError(f"{path}: no cell {top_name} or {child_name}")
     child = layout.cell(child_name).cell_index()
     found = [inst for inst in layout.cell(top_name).each_inst() if inst.cell_index == child]
-    if len(found) != 1 or found[0].is_regular_array() or not found[0].dcplx_trans.is_unity() and \
-            (found[0].dcplx_trans.angle != 0 or found[0].dcplx_trans.is_mirror()):
+    trans = found[0].dcplx_trans if len(found) == 1 else None
+    if (trans is None or found[0].is_regular_array() or trans.angle != 0 or trans.is_mirror()
+            or trans.mag != 1):
         raise WiringError(f"{path}: {child_name} must be placed once, unrotated, in {top_name}")
-    shift = found[0].dcplx_trans.disp
+    shift = trans.disp
     return shift.x, shift.y
