@@ -47,10 +47,12 @@ table_b: extract table_a
 # leaves out the own netlist, which does not exist yet.
 
 GDS       := build/gds/pirf.gds
+GDS2      := build/gds/pirf2.gds
 EXTRACTED := build/extracted
 
 gds: setup
 	$(PYTHON) layout/pirf.py $(GDS)
+	$(PYTHON) layout/pirf2.py $(GDS2)
 
 extract: gds
 	mkdir -p $(EXTRACTED)
@@ -78,11 +80,13 @@ unitq: extract
 test: extract unitq
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/pirf_core.toml
+	signoff run signoff/pirf2_top.toml
 	signoff run signoff/pirf.toml
 	signoff run signoff/pirf2.toml
 
 signoff: extract
 	signoff run signoff/pirf_core.toml
+	signoff run signoff/pirf2_top.toml
 	signoff run signoff/pirf.toml
 	signoff run signoff/pirf2.toml
 

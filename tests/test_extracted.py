@@ -336,10 +336,10 @@ def test_schematic_taps_missing(tmp_path):
 # Wiring over bare substrate
 # ============================================================================
 # A 10 x 10 um Metal3 plate: 100 um2 at 11.994 aF/um2 and 40 um of edge at
-# 31.352 aF/um over bare substrate give 2453.48 aF. A Metal1 shield that
-# reaches a halo beyond it leaves none, and one under its left half leaves
-# 50 um2 and 20 um of edge (the right edge and half of the top and bottom
-# edges), 1226.74 aF.
+# 31.352 aF/um over bare substrate give 2453.48 aF, as Magic gives it. Over
+# a Metal1 shield 50 um wider on every side none is left, and over one
+# under its left half 50 um2 and 20 um of edge (the right edge and the
+# open halves of the top and bottom edges), 1226.74 aF.
 
 import gdstk  # noqa: E402
 
@@ -348,12 +348,14 @@ import wiring  # noqa: E402
 BARE_PLATE = 2453.48e-18
 
 
-def plate_gds(tmp_path, shield=None, tap=None, label="A"):
+def plate_gds(tmp_path, shield=None, tap=None, label="A", beside=None):
     cell = gdstk.Cell("probe")
     cell.add(gdstk.rectangle((0, 0), (10, 10), layer=30, datatype=0))
     cell.add(gdstk.Label(label, (5, 5), layer=30, texttype=25))
     if shield:
         cell.add(gdstk.rectangle(shield[:2], shield[2:], layer=8, datatype=0))
+    if beside:
+        cell.add(gdstk.rectangle((11, 0), (21, 10), layer=beside, datatype=0))
     if tap:
         cell.add(gdstk.rectangle(tap[:2], tap[2:], layer=1, datatype=0))
         cell.add(gdstk.rectangle((tap[0] - 0.03, tap[1] - 0.03), (tap[2] + 0.03, tap[3] + 0.03),
@@ -373,20 +375,32 @@ def test_plate_over_bare_substrate(tmp_path):
 
 
 def test_plate_over_shield(tmp_path):
-    margin = wiring.HALO + 1.0
-    gds = plate_gds(tmp_path, shield=(-margin, -margin, 10 + margin, 10 + margin))
+    gds = plate_gds(tmp_path, shield=(-50.0, -50.0, 60.0, 60.0))
     parts, _ = wiring.bare_wiring(gds, "probe", ["A"])
     assert parts["A"].capacitance == 0.0
+    assert parts["A"].area == 0.0
     assert parts["A"].pieces == []
 
 
 def test_plate_half_over_shield(tmp_path):
-    margin = wiring.HALO + 1.0
-    gds = plate_gds(tmp_path, shield=(-margin, -margin, 5.0, 10 + margin))
+    gds = plate_gds(tmp_path, shield=(-50.0, -50.0, 5.0, 60.0))
     parts, _ = wiring.bare_wiring(gds, "probe", ["A"])
     assert parts["A"].capacitance == pytest.approx(BARE_PLATE / 2, rel=1e-3)
+    assert parts["A"].fringe == pytest.approx(20.0, rel=1e-3)
     assert parts["A"].area == pytest.approx(50.0, rel=1e-6)
-    assert parts["A"].fringe == pytest.approx(20.0, rel=1e-6)
+    # the open half lets its current in on its own side
+    assert max(box[2] for box in parts["A"].pieces) > 10.0
+    assert min(box[0] for box in parts["A"].pieces) >= 5.0
+
+
+# A plate of another net 1 um off the right edge ends that edge's fringe
+# beyond 1 um on Metal3: (2/pi) atan(1 / 4.169) of it is left, and Magic
+# gave 2186.95 aF. On Metal1 it screens the share from 1 to 11 um, which
+# leaves 2259.25 aF, against Magic's 2282.84 aF with its cut at 8 um.
+@pytest.mark.parametrize("layer, farads", [(30, 2186.95e-18), (8, 2259.25e-18)])
+def test_plate_beside_neighbour(tmp_path, layer, farads):
+    parts, _ = wiring.bare_wiring(plate_gds(tmp_path, beside=layer), "probe", ["A"])
+    assert parts["A"].capacitance == pytest.approx(farads, rel=1e-3)
 
 
 def test_wiring_taps_and_missing_label(tmp_path):
