@@ -536,3 +536,134 @@ below.
        if the switch's far fingers lie more than 20 um from it (LU.b).
      - layout/varbank.py checks; KLayout DRC and LVS of the drawn core
      - yes
+
+8. Review of the two-band amendment
+-----------------------------------
+
+The plan gained its two-band section after AC runs of the extracted core on
+two coil pairs at the five corners. One reviewer, who had the
+specification, the plan and those runs, worked cases through it by hand
+(G1 to G3). H1 came from a reading of the extracted netlist. The findings
+are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 20 5
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - G1
+     - 0.35 pF of lossless capacitance at band B's RF pin puts the lowest
+       code at 1.45 GHz with the top held at 2.80 GHz, above band B's
+       1.40 GHz edge.
+     - band B's lowest edge
+     - Cx bounded by (C_high + Cx) / (C_low + Cx) of 4.0 or more at the
+       worst corners. With a 0.10 pF part of plus or minus 0.05 pF the
+       lowest code reached 1.398 GHz at ss_cold_cmin, but the tolerance
+       moved the 2.70 GHz setting's centre by about 65 MHz for 4 MHz of
+       bandwidth, so no Cx is fitted (doc/failures.md, section 27).
+     - tune of band B at ss_cold_cmin and ss_hot with Cx at both
+       tolerance limits (scratch AC runs of the extracted core, recorded
+       in doc/failures.md); rows tune_b_low and tune_b_high_wiring at
+       every corner
+     - yes
+   * - G2
+     - The series coil's loss was counted with the source, and the all-off
+       code budgeted instead of the 2.70 GHz setting, so the planned pair
+       leaves band B's top at about 263 to 269 MHz.
+     - bw_b2g70, rl_b2g70
+     - Budget on the 50 ohm share against f/Q and the off-state share at
+       the 2.70 GHz setting. The split by item at tt and ff_hot_cmax is
+       recorded in doc/failures.md (section 26), and the pair is chosen
+       on the 50 ohm share at the worst corner (section 27).
+     - loss runs of the extracted core at 2.7 GHz, item by item; ac_b of
+       signoff/pirf2.toml at five corners
+     - yes
+   * - G3
+     - Hold resistors, tuning feed, output block and gate feeds yield
+       about 0.01 mS, and a longer rhigh hold of the same width gains
+       nothing, while doubling the feed breaks the 10 us retune.
+     - band B's top, retune time
+     - The feed stays at 67 kohm. The bank's candidates (strip, switch
+       width, hold of 200 kohm in eight minimum-width pieces, shielded
+       output block) were scored in loss runs at band B's top at
+       ff_hot_cmax (doc/failures.md, section 28). The hold gained
+       nothing, because rhigh is drawn at its minimum width already.
+     - loss runs of the candidates; the main bench's tank_settle_mv on
+       both bands at tt
+     - yes
+   * - H1
+     - Magic merges the substrate with VSS, so wiring over bare substrate
+       reaches the extracted netlist as a lossless capacitance, which
+       makes the upper settings optimistic.
+     - bw_2g0, band B's top
+     - layout/wiring.py splits each RF net's capacitance to VSS from the
+       drawing, the bare part gets its path from the epitaxial-sheet solve
+       in layout/extracted.py, and the Metal1 shield was carried round the
+       coupling block and under the open space above the resistor bank
+       where that was cheap (README, section 4).
+     - tests/test_extracted.py (plates over bare substrate, over a shield
+       and half over); loss bench at 2.0 and 2.7 GHz with and without the
+       paths (README, section 4); every row of both products on the own
+       netlist with the paths
+     - yes
+
+9. Review of the switch strip at the latch-up limit
+----------------------------------------------------
+
+The first change for band B's top moved the varactor switches' substrate
+tap strip 7 um further out, so that the off switch drains lose less. One
+reviewer, who had only the specification, the plan and the change, worked
+cases through it by hand before it was drawn. The findings are given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 20 5
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - J1
+     - 13.07 um plus the 7 um move puts the far switch fingers 20.07 um
+       from the strip, over LU.b, and the kit's deck passes a row of
+       fingers once any part of its Activ is in reach.
+     - latch-up rule broken unseen
+     - Strip placed 19.5 um from the far Activ edge of the rows, and
+       layout/varbank.py checks the far edge of every row and prints it.
+     - tests/test_varbank.py (20.00 um passes, 20.01 um fails, rows in
+       both orders, no rows); make gds
+     - yes
+   * - J2
+     - The change's own table shows a hold with no capacitance gaining up
+       to 0.030 mS at high resistance, so "no hold change" did not follow.
+     - band B's top
+     - A 200 kohm hold of eight minimum-width rhigh pieces was scored and
+       gained nothing (doc/failures.md, section 28), because rhigh is
+       already at its minimum width.
+     - loss run of the hold candidate at band B's top, ff_hot_cmax
+     - yes
+   * - J3
+     - The move raises the path under wiring that lies in the
+       low-resistance regime, so the net gain was not shown.
+     - band B's top, bw_2g0
+     - Rescored with the wiring's substrate paths in the netlist: the
+       strip still gains 0.011 to 0.024 mS at band B's top over the
+       sweep from half to twice the estimate.
+     - loss runs with the paths at half, once and twice the estimate
+     - yes
+   * - J4
+     - Loss was converted at 150 MHz a mS at the 2.0 GHz setting, where
+       the tank gives about 175.
+     - bw_2g0 shifts understated by 14%
+     - Shares converted at 1/(2 pi C) from each run's own capacitance
+       (doc/failures.md, sections 26 and 28).
+     - ac bench's bw_2g0 on the drawn core
+     - yes
