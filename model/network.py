@@ -200,6 +200,42 @@ def band(params, freq, setting, board=Board()):
 
 
 # ----------------------------------------------------------------------------
+# Selectivity
+# ----------------------------------------------------------------------------
+# Rejection is the peak gain less the gain at each point, so it is positive
+# below the passband. The points are half and twice the setting's f0 and
+# 200 MHz either side of its peak.
+
+SELECTIVITY = ("half", "double", "below_200m", "above_200m")
+
+
+def selectivity_points(f0, f_peak):
+    return np.array([f0 / 2, 2 * f0, f_peak - 200e6, f_peak + 200e6])
+
+
+def rejection_db(freq, gain, peak_db, points):
+    # gain in dB interpolated on log frequency; a point off the sweep fails
+    freq = np.asarray(freq, float)
+    points = np.asarray(points, float)
+    if points.min() < freq[0] or points.max() > freq[-1]:
+        raise ValueError(f"selectivity point {points.min() / 1e9:.3f} or "
+                         f"{points.max() / 1e9:.3f} GHz lies off the sweep")
+    db = 20 * np.log10(np.abs(gain))
+    return peak_db - np.interp(np.log(points), np.log(freq), db)
+
+
+def model_rejection_db(params, setting, band_, f0, board=Board(), valid=(0.4e9, 4.5e9)):
+    # NaN where a point lies outside the frequencies that the blocks were
+    # fitted over, because the fitted polynomials must not be extrapolated
+    points = selectivity_points(f0, band_.f_peak)
+    y_rfin, h_lna = chip_at_rfin(params, points, setting)
+    gain, _ = source_side(points, y_rfin, h_lna, board)
+    rejection = band_.gain_db - 20 * np.log10(np.abs(gain))
+    rejection[(points < valid[0]) | (points > valid[1])] = np.nan
+    return rejection
+
+
+# ----------------------------------------------------------------------------
 # Noise figure from loss
 # ----------------------------------------------------------------------------
 # A passive network at temperature T has F = 1 + (T / T0)(1 / Ga - 1). The

@@ -96,7 +96,7 @@ def code_pins(setting):
     return pins
 
 
-def filter_deck(header, netlist, setting, name, product=SINGLE):
+def filter_deck(header, netlist, setting, name, product=SINGLE, sweep=None):
     codes = "cr0 cr1 cr2 cr3 cr4 cv0 cv1 cv2 cv3 cv4"
     if product.band is None:
         cells = [f"XDUT  rfin lna vtune {codes} vdd 0  pirf",
@@ -136,7 +136,7 @@ def filter_deck(header, netlist, setting, name, product=SINGLE):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save v({probes[0]}) v({probes[1]})",
-        f"ac lin {len(product.sweep)} {product.sweep[0]:g} {product.sweep[-1]:g}",
+        sweep or f"ac lin {len(product.sweep)} {product.sweep[0]:g} {product.sweep[-1]:g}",
         f"let gr = real(v({probes[0]}))", f"let gi = imag(v({probes[0]}))",
         f"let rr = real(v({probes[1]}) - 1)", f"let ri = imag(v({probes[1]}) - 1)",
         f"wrdata {name}.dat gr gi rr ri",
@@ -156,6 +156,56 @@ def transistor_band(folder, header, netlist, setting, name, product=SINGLE):
     if band is None:
         raise ModelError(f"whole filter run {name}: the passband has no -3 dB edge in the sweep")
     return band
+
+
+# ----------------------------------------------------------------------------
+# Selectivity
+# ----------------------------------------------------------------------------
+# The model's rejection at every setting, and the extracted core's at the
+# three checked settings from a wide logarithmic sweep. The fitted blocks
+# hold from 0.4 GHz to the top of their block runs only.
+
+WIDE_SWEEP = "ac dec 400 0.3e9 6e9"
+FIT_RANGE = (0.4e9, blocks.SWEEP[2])
+
+
+def selectivity_rows(params, settings, product=SINGLE, board=None):
+    board = board or read_board(product.board)
+    rows = []
+    for index, (f0, setting) in enumerate(settings):
+        band = network.band(params, product.sweep, setting, board)
+        if band is None:
+            raise ModelError(f"setting {index}: the model's passband leaves the sweep")
+        rejection = network.model_rejection_db(params, setting, band, f0, board, FIT_RANGE)
+        rows.append({"setting": index, "f0_ghz": f0 / 1e9, "f_peak_ghz": band.f_peak / 1e9,
+                     **{f"{point}_db": float(value)
+                        for point, value in zip(network.SELECTIVITY, rejection)}})
+    return rows
+
+
+def selectivity_check(folder, header, netlist, params, settings, product, board, compared):
+    # compared holds the checked settings' transistor passbands, in order
+    rows = []
+    for (name, _, transistor), index in zip(compared, product.checked):
+        f0, setting = settings[index]
+        wide = f"{name}_wide"
+        try:
+            run_deck(filter_deck(header, netlist, setting, wide, product, WIDE_SWEEP),
+                     folder, wide)
+        except SpiceError as error:
+            raise ModelError(f"wide filter run failed: {error}") from None
+        freq, (gain, _) = blocks.read_complex(folder, f"{wide}.dat", ["g", "r"])
+        points = network.selectivity_points(f0, transistor.f_peak)
+        try:
+            extracted = network.rejection_db(freq, gain, transistor.gain_db, points)
+        except ValueError as error:
+            raise ModelError(f"{wide}: {error}") from None
+        model_band = network.band(params, product.sweep, setting, board)
+        model = network.model_rejection_db(params, setting, model_band, f0, board, FIT_RANGE)
+        for point, m, t in zip(network.SELECTIVITY, model, extracted):
+            rows.append({"setting": index, "point": point, "model_db": float(m),
+                         "extracted_db": float(t), "error_db": float(m - t)})
+    return rows
 
 
 def checks(settings, vdd, product=SINGLE):
@@ -324,6 +374,11 @@ def main(argv=None):
                     "model_gain_db": m.gain_db, "extracted_gain_db": t.gain_db,
                     "model_rl_db": m.rl_db, "extracted_rl_db": t.rl_db}
                    for name, m, t in compared])
+        write_csv(os.path.join(folder, "selectivity.csv"),
+                  selectivity_rows(params, settings, product, board))
+        checked = selectivity_check(folder, header, netlist, params, settings, product, board,
+                                    compared)
+        write_csv(os.path.join(folder, "selectivity_check.csv"), checked)
         write_touchstone(os.path.join(folder, "touchstone"), params, settings, corner,
                          product, board)
     except (ModelError, BlockError, BoardError, FitError, SpiceError) as error:
@@ -338,6 +393,8 @@ def main(argv=None):
         "bw_error_max_pct": max(100 * abs(m.bw / t.bw - 1) for _, m, t in compared),
         "fpk_error_max_pct": max(100 * abs(m.f_peak / t.f_peak - 1) for _, m, t in compared),
         "fit_miss_pct": 100 * max(params.misses.values()),
+        "sel_error_max_db": max(abs(row["error_db"]) for row in checked
+                                if np.isfinite(row["error_db"])),
         f"bw_{first}_model_mhz": model.bw / 1e6,
         f"bw_{first}_extracted_mhz": transistor.bw / 1e6,
         f"fpk_{first}_model_ghz": model.f_peak / 1e9,

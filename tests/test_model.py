@@ -446,3 +446,30 @@ def test_single_filter_deck_keeps_one_core():
 def test_model_unknown_band_fails():
     with pytest.raises(SystemExit):
         run.main(["--band", "c"])
+
+
+# ----------------------------------------------------------------------------
+# Selectivity
+# ----------------------------------------------------------------------------
+
+def single_tuned(freq, f0=2e9, q=10.0):
+    return 1 / (1 + 1j * q * (freq / f0 - f0 / freq))
+
+
+def test_rejection_of_a_single_tuned_circuit():
+    freq = np.geomspace(0.3e9, 6e9, 4001)
+    points = network.selectivity_points(2e9, 2e9)
+    rejection = network.rejection_db(freq, single_tuned(freq), 0.0, points)
+    exact = -20 * np.log10(np.abs(single_tuned(points)))
+    assert np.allclose(rejection, exact, atol=0.02)
+    # half and twice the centre reject alike, and 200 MHz below more than above
+    assert abs(rejection[0] - rejection[1]) < 0.02
+    assert rejection[2] > rejection[3] > 0
+    assert rejection[0] == pytest.approx(20 * np.log10(np.hypot(1, 10 * 1.5)), abs=0.02)
+
+
+def test_rejection_point_off_the_sweep_fails():
+    freq = np.geomspace(0.5e9, 3e9, 501)
+    with pytest.raises(ValueError, match="off the sweep"):
+        network.rejection_db(freq, single_tuned(freq), 0.0,
+                             network.selectivity_points(2e9, 2e9))

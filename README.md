@@ -1,8 +1,17 @@
-# PIRF tunable roofing filter
+# PIRF tunable roofing filters
 
-PIRF is a passive roofing filter for the receive input of a multiband LTE transceiver on IHP SG13G2. It sits between the antenna port and the LNA gate, tunes from 1.0 to 2.0 GHz, and holds its -3 dB bandwidth near 200 MHz at every setting, so that large out-of-band signals are kept out of the LNA. Only passive devices and switches sit in the signal path. The datasheet is `doc/datasheet.md`.
+PIRF is a tunable passive roofing filter IP for the receive input of a multiband LTE transceiver on IHP SG13G2. It sits between the antenna port and the LNA gate and holds its -3 dB bandwidth near 200 MHz at every setting, so that large out-of-band signals are kept out of the LNA. Only passive devices and switches sit in the signal path. It comes as two products built on one drawn core, `pirf`.
 
-## 1. Block diagram
+| Product | Cell | Band | Settings | Coil pairs |
+|---|---|---|---|---|
+| PIRF | pirf | 1.0 to 2.0 GHz | 31 | one (22 nH series, 10 nH shunt) |
+| PIRF2 | pirf2 | 0.70 to 1.40 GHz (band A) and 1.40 to 2.70 GHz (band B) | 22 and 40 | one a band, each on its own core |
+
+The datasheet of both is `doc/datasheet.md`.
+
+## 1. Block diagrams
+
+### 1.1 PIRF
 
 A 50 ohm source drives an off-chip 22 nH series coil, which meets an off-chip 10 nH shunt coil at the RFIN pad. The series coil steps the source up roughly as frequency squared, which holds match and bandwidth to first order. The on-chip resistor bank trims the tank's loss at each setting, and the varactor bank, behind a 20 pF DC block, sets the frequency.
 
@@ -27,9 +36,30 @@ The blocks are listed in the following table.
 | pirf_drive | cells/pirf_drive.sp | ten two-inverter buffers, 200 kohm rhigh gate feeds, 4.8 pF of VDD decoupling |
 | pirf | cells/pirf.sp | the whole on-chip filter, drawn as one cell by layout/pirf.py |
 
+### 1.2 PIRF2
+
+PIRF2 is two copies of the drawn core, each hard-wired to its own off-chip coil pair at its own RF pin and feeding its own LNA input. A switch in the shunt coil's path would carry the tank's current, so the coils are never switched. A multiband LNA takes one input device a band and picks the band by biasing one of them. The code pins, VTUNE and the supplies are shared, and the idle core follows the codes. The idle core's RF pin sees its own coil pair and its antenna port at rest (50 ohm), and its LNA pin an unbiased input device.
+
+```
+ 50R  Ls_A        RFA                                  LNAA
+ src --^^^^--+-----o---[ pirf core A ]-----------------o  LNA input A
+           Lp_A                 |  R[4:0] V[4:0] VTUNE VDD VSS (shared)
+ 50R  Ls_B        RFB           |                      LNAB
+ src --^^^^--+-----o---[ pirf core B ]-----------------o  LNA input B
+           Lp_B
+```
+
+The coil pairs are given in the following table. Each coil is the benches' R-L-R model with a Q of 30 at its band's geometric centre, and each RF pin carries the 80 fF pad.
+
+| Band | Ls | Lp | Leff | Coil Q peak | 50 ohm share, Rs Leff / (2 pi Ls^2) |
+|---|---|---|---|---|---|
+| single band | 22 nH | 10 nH | 6.88 nH | 1.414 GHz | 113 MHz |
+| A | 31 nH | 24.5 nH | 13.7 nH | 0.990 GHz | 113 MHz |
+| B | BAND_B_LS | BAND_B_LP | BAND_B_LEFF | 1.944 GHz | BAND_B_SHARE |
+
 ## 2. Pins
 
-The pins of the IP are listed in the following table.
+The pins of PIRF are listed in the following table.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -40,6 +70,14 @@ The pins of the IP are listed in the following table.
 | V0..V4 | digital | varactor code, 1 turns a branch on, V4 is the largest |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
+PIRF2 has the pins of the following table. Its code pins, VTUNE and supplies are those of PIRF and reach both cores.
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFA, RFB | analog | junction of band A's and band B's coil pair, 0 V DC |
+| LNAA, LNAB | analog | to the LNA input of band A and of band B, DC isolated |
+| VTUNE, R0..R4, V0..V4, VDD, VSS | as PIRF | shared by both cores |
+
 ## 3. Operation
 
 A setting is a varactor code, a VTUNE voltage and a resistor code. The 31 settings from 1.0 to 2.0 GHz come from one table made at the typical corner by `design/table.py` from block runs of the extracted core, and committed as `design/table.sp`. No corner has its own table. A retune settles through the tuning feed in about 11 us to 1 mV.
@@ -47,6 +85,10 @@ A setting is a varactor code, a VTUNE voltage and a resistor code. The 31 settin
 The passband of every setting, computed from the typical-corner block runs of the extracted core that `design/table.py` makes, is shown in the following plot (settings at 1.0, 1.5 and 2.0 GHz in blue).
 
 ![passband](doc/passband.png)
+
+PIRF2's settings come from one table a band, each made at the typical corner by `design/table.py --band a` or `--band b` from a block run of the extracted core on that band's board, and committed as `design/table_a.sp` (22 settings, a00 to a21, 0.70 to 1.40 GHz) and `design/table_b.sp` (40 settings, b00 to b39, 1.40 to 2.70 GHz), both 33.3 MHz apart. The band's middle rows are taken at the setting just above the middle frequency, a11 (1.067 GHz) and b20 (2.067 GHz), because 1.05 and 2.05 GHz fall between two settings. The passband of every setting of both bands is shown in the following plot.
+
+![passband of both bands](doc/passband2.png)
 
 ## 4. Layout
 
