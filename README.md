@@ -92,7 +92,7 @@ PIRF2's settings come from one table a band, each made at the typical corner by 
 
 ## 4. Layout
 
-The whole on-chip filter is one drawn cell, `pirf`, 386.8 by 189.0 um (0.0731 mm2 of bounding box). `layout/pirf.py` draws the top cell and its wiring, and places the four blocks that `layout/rbank.py`, `layout/couple.py`, `layout/varbank.py` and `layout/drive.py` draw, each device made from the kit's KLayout PCells. The drivers lie along the bottom edge with their code and supply pads. A 16 um channel above them carries the ten gate lines up to the row of the resistor bank, the coupling block and the varactor bank. RFIN and LNA leave on Metal5 at the left edge, and VTUNE on Metal3 at the bottom edge.
+The whole on-chip filter is one drawn cell, `pirf`, 393.7 by 189.0 um (0.0744 mm2 of bounding box). `layout/pirf.py` draws the top cell and its wiring, and places the four blocks that `layout/rbank.py`, `layout/couple.py`, `layout/varbank.py` and `layout/drive.py` draw, each device made from the kit's KLayout PCells. The drivers lie along the bottom edge with their code and supply pads. A 16 um channel above them carries the ten gate lines up to the row of the resistor bank, the coupling block and the varactor bank. RFIN and LNA leave on Metal5 at the left edge, and VTUNE on Metal3 at the bottom edge.
 
 ![layout](doc/layout.png)
 
@@ -122,7 +122,7 @@ The wiring's substrate paths load RFIN as given in the following table, from the
 
 With the paths the tune and ac benches on the extracted core give bw_2g0 of 240.5 MHz at tt, 240.2 MHz at ss_hot and 242.9 MHz at ff_hot_cmax, and f_high of 2.103 GHz at tt and 2.088 GHz at ss_hot, on the settings table made before the shield was extended. Without the extended shield the same paths gave 0.443 mS at 2.0 GHz at tt and bw_2g0 of 267.0 MHz. With Magic's own cut at 8 um (25.6 fF on RFIN and 28.8 fF on TANK over bare substrate) the drawn core gives 0.405 mS at 2.0 GHz at tt and bw_2g0 of 257.9 MHz, so the row rests on the fringe being carried past the halo.
 
-The two-band filter's top cell, `pirf2` (cells/pirf2.sp), is drawn by `layout/pirf2.py` from two instances of the core, 386.8 by 384.0 um (0.1485 mm2). Core A is mirrored in y at the bottom and core B sits above it as drawn, so that the code, supply and VTUNE pads of both cores face each other across a 6 um channel. One Metal3 strap joins each pair of pads and carries the top cell's pin in the channel. RFA and LNAA leave core A on Metal5 at the left edge, and RFB and LNAB leave core B. The RF wiring of each core lies at the far side of its own core, about 250 um from the other core's. `signoff/pirf2_top.toml` holds the top to DRC and LVS and to two rows: its area within two cores' area and 10% (160831 um2), and the static current of both cores together, on Magic's extraction of the top, to the specification's 2 uA. A planted fault leaves the V2 strap to core B open (tests/cases/fault_strap_open.patch), and LVS catches it.
+The two-band filter's top cell, `pirf2` (cells/pirf2.sp), is drawn by `layout/pirf2.py` from two instances of the core, 393.7 by 384.0 um (0.1512 mm2). Core A is mirrored in y at the bottom and core B sits above it as drawn, so that the code, supply and VTUNE pads of both cores face each other across a 6 um channel. One Metal3 strap joins each pair of pads and carries the top cell's pin in the channel. RFA and LNAA leave core A on Metal5 at the left edge, and RFB and LNAB leave core B. The RF wiring of each core lies at the far side of its own core, about 250 um from the other core's. `signoff/pirf2_top.toml` holds the top to DRC and LVS and to two rows: its area within two cores' area and 10% (163700 um2), and the static current of both cores together, on Magic's extraction of the top, to the specification's 2 uA. A planted fault leaves the V2 strap to core B open (tests/cases/fault_strap_open.patch), and LVS catches it.
 
 ![top](doc/layout2.png)
 

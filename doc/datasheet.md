@@ -206,7 +206,7 @@ The following plot gives the varactors' third-order P1dB estimate, with the thre
 
 ## 7. Layout
 
-The whole on-chip filter is one drawn cell, `pirf`, 386.8 by 189.0 um (0.0731 mm2 of bounding box). The drivers lie along the bottom edge with the code and supply pads, the resistor bank, the coupling block and the varactor bank in a row above them. RFIN and LNA leave on Metal5 at the left edge and VTUNE on Metal3 at the bottom edge. The cell passes the kit's DRC and LVS, and every row of section 4 is judged on its extracted netlist.
+The whole on-chip filter is one drawn cell, `pirf`, 393.7 by 189.0 um (0.0744 mm2 of bounding box). The drivers lie along the bottom edge with the code and supply pads, the resistor bank, the coupling block and the varactor bank in a row above them. RFIN and LNA leave on Metal5 at the left edge and VTUNE on Metal3 at the bottom edge. The cell passes the kit's DRC and LVS, and every row of section 4 is judged on its extracted netlist.
 
 ![layout](layout.png)
 
