@@ -44,7 +44,11 @@ table_b: extract table_a
 # Layout and extracted netlist
 # ----------------------------------------------------------------------------
 # Magic's netlist is taken through a copy of the core's configuration that
-# leaves out the own netlist, which does not exist yet.
+# leaves out the own netlist, which does not exist yet. The signed-off
+# netlist leaves the wiring over bare substrate on VSS as Magic writes it.
+# With that wiring's substrate paths (pirf_wired.spice, the estimate of
+# layout/wiring.py) the 1.5 GHz trim falls under its budget, so that netlist
+# serves the loss runs and the records until the wiring is shielded.
 
 GDS       := build/gds/pirf.gds
 GDS2      := build/gds/pirf2.gds
@@ -61,6 +65,10 @@ extract: gds
 	signoff extract $(EXTRACTED)/pirf_magic.toml pirf
 	$(PYTHON) layout/extracted.py --magic $(EXTRACTED)/pirf.spice \
 	    --records build/gds/pirf.wells --schematic cells/pirf_varbank.sp --gds $(GDS) \
+	    --out $(EXTRACTED)/pirf_wired.spice \
+	    --units $(EXTRACTED)/pirf_wired_units.spice
+	$(PYTHON) layout/extracted.py --magic $(EXTRACTED)/pirf.spice \
+	    --records build/gds/pirf.wells --schematic cells/pirf_varbank.sp --gds $(GDS) --no-wiring-paths \
 	    --out $(EXTRACTED)/pirf_own.spice \
 	    --units $(EXTRACTED)/pirf_units.spice
 

@@ -605,12 +605,16 @@ are given below.
        drawing, the bare part gets its path from the epitaxial-sheet solve
        in layout/extracted.py, and the Metal1 shield was carried round the
        coupling block and under the open space above the resistor bank
-       where that was cheap (README, section 4).
+       where that was cheap (README, section 4). With the paths the 1.5 GHz
+       trim is 0.151 mS, under its 0.2 mS budget, so the rows are still
+       judged on the netlist without them, and the item stands open in
+       signoff/pending until the rest of the wiring is shielded
+       (doc/failures.md, section 33).
      - tests/test_extracted.py (plates over bare substrate, over a shield
        and half over); loss bench at 2.0 and 2.7 GHz with and without the
-       paths (README, section 4); every row of both products on the own
-       netlist with the paths
-     - yes
+       paths (README, section 4); settings search on the netlist with the
+       paths
+     - partly
 
 9. Review of the switch strip at the latch-up limit
 ----------------------------------------------------

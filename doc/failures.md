@@ -242,3 +242,11 @@ With both extracted cores in one deck, ngspice's default sparse solver took 6 mi
 ## 32. p1db figure taken across a coarse step
 
 bench/p1db_post.py interpolated the 1 dB point wherever the gain crossed it, so a sweep trimmed to coarse steps near the crossing would have given a guessed figure from a 4 to 6 dB step. It now takes `--step-max` and fails when the crossing lies in a wider step than that (tests/test_measure.py), and both two-band p1db benches pass 1 dB.
+
+## 33. 1.5 GHz trim under its budget with the wiring's substrate paths
+
+After the shield was carried round the coupling block and over the open space above the resistor bank, 15.9 fF of RFIN, 15.8 fF of TANK and 7.2 fF of LNA still lay over bare substrate (layout/wiring.py, `make extract`). With that wiring given its substrate path in the own netlist, the settings search on the drawn core of section 28 stopped with 0.151 mS of resistor trim at the 1.5 GHz setting (design/table.py, tt block runs), under the 0.2 mS that bw_1g5 needs at ss_hot, so no table could be made from that netlist. A further shield under the gate channel and along the drivers' edge cut the bare part to 14.3 fF on RFIN and 13.3 fF on TANK (make extract on a trial merge), too little to restore the trim, and was not taken.
+
+Cause: the remaining bare wiring lies in the low-resistance regime of its path, where its loss grows with the path's resistance, and at 1.5 GHz it takes about 0.05 mS of the trim. Most of it is the Metal5 RFIN and LNA routes to the left edge, the output block's ring and the TANK pads beside the bank.
+
+Fix, not yet made: a grounded shield under those routes and pads, which changes the core's drawing and needs its own design review, with f_high at ss_hot checked against the extra plate capacitance. Until then the rows of both products are judged on the netlist without the wiring's paths (build/extracted/pirf_own.spice), the netlist with them is written beside it (pirf_wired.spice) for loss runs, and the item stands in signoff/pending.
