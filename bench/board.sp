@@ -44,13 +44,13 @@ XPAD  RFIN  VSS   cparasitic  c={pad}
 * Band B, 1.40 to 2.70 GHz
 * ----------------------------------------------------------------------------
 * The top of the band binds. Its 50 ohm share, Rs Leff / (2 pi Ls^2), is cut
-* from 112.5 MHz (Ls 16.4 nH) to 93 MHz with Ls 18.1 nH, which still leaves
-* 12 dB of return loss there. Leff 3.83 nH holds the highest code above
+* from 112.5 MHz (Ls 16.4 nH) to 92 MHz with Ls 18.1 nH, which still leaves
+* 12 dB of return loss there. Leff 3.80 nH holds the highest code above
 * 2.80 GHz at ss_hot and the lowest below 1.40 GHz at every corner. Cx is a
 * lossless capacitor at RFB, left at 0: a 0.10 pF part of the customary
 * +/-0.05 pF moves the top setting's centre by about 65 MHz for 4 MHz of
 * bandwidth.
-.subckt board_b SRC RFIN VSS ls=18.1n lp=4.858n cx=0 fq=1.94422e9 pad=80f
+.subckt board_b SRC RFIN VSS ls=18.1n lp=4.81n cx=0 fq=1.94422e9 pad=80f
 XL1   SRC   RFIN  board_coil  l={ls}  fq={fq}
 XL2   RFIN  VSS   board_coil  l={lp}  fq={fq}
 XPAD  RFIN  VSS   cparasitic  c={pad}

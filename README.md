@@ -55,7 +55,7 @@ The coil pairs are given in the following table. Each coil is the benches' R-L-R
 |---|---|---|---|---|---|
 | single band | 22 nH | 10 nH | 6.88 nH | 1.414 GHz | 113 MHz |
 | A | 31 nH | 24.5 nH | 13.7 nH | 0.990 GHz | 113 MHz |
-| B | 18.1 nH | 4.858 nH | 3.83 nH | 1.944 GHz | 93 MHz |
+| B | 18.1 nH | 4.81 nH | 3.80 nH | 1.944 GHz | 92 MHz |
 
 ## 2. Pins
 

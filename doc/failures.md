@@ -250,3 +250,7 @@ After the shield was carried round the coupling block and over the open space ab
 Cause: the remaining bare wiring lies in the low-resistance regime of its path, where its loss grows with the path's resistance, and at 1.5 GHz it takes about 0.05 mS of the trim. Most of it is the Metal5 RFIN and LNA routes to the left edge, the output block's ring and the TANK pads beside the bank.
 
 Fix, not yet made: a grounded shield under those routes and pads, which changes the core's drawing and needs its own design review, with f_high at ss_hot checked against the extra plate capacitance. Until then the rows of both products are judged on the netlist without the wiring's paths (build/extracted/pirf_own.spice), the netlist with them is written beside it (pirf_wired.spice) for loss runs, and the item stands in signoff/pending.
+
+## 34. Band B's wiring room lost to the shields
+
+On the core with the shields of section 33 and the pair of section 27 (Ls 18.1 nH, Lp 4.858 nH), band B's highest code reached 2.797 GHz at ss_hot (signoff sim, tune2, extracted cores), under the 2.80 GHz of tune_b_high_wiring, because the shields added 3.4 fF at RFIN and 4 fF at TANK. Lp was cut to 4.81 nH (Leff 3.80 nH), which gave 2.809 GHz at ss_hot, 1.307 GHz for the lowest code at ss_cold_cmin, and 237.1 to 239.1 MHz at 12.3 to 12.5 dB at the 2.70 GHz setting over the five corners (signoff sim, tune2 and ac_b, extracted cores, table_b.sp made on that pair).
