@@ -161,11 +161,11 @@ The set-up needs ngspice, Magic, Netgen and KLayout, the IHP SG13G2 kit under `$
 Two commands do everything on a fresh machine, each making the Python environment in `build/venv` first:
 
 ```
-make all     # design tables, settings table from the extracted core, passband plot
-make test    # GDS, extraction, unit Q, pytest, then both sign-off runs, whole
+make all     # design tables, the three settings tables from the extracted core, passband plots
+make test    # GDS, extraction, unit Q, pytest, then the four sign-off runs, whole
 ```
 
-`make all` draws and extracts the core first, and rewrites `design/mos.txt`, `design/varactor.txt`, `design/table.sp` and `doc/passband.png`, which are committed. `make test` writes `build/gds/pirf.gds` and `build/extracted/pirf_own.spice` from source, then runs `signoff run signoff/pirf_core.toml` (DRC, LVS and extraction of the drawn core, its own row and the two planted faults), `signoff run signoff/pirf2_top.toml` (DRC and LVS of the two-band top, its two rows and its planted fault) and `signoff run signoff/pirf.toml` (every row of the specification on the extracted core at all five corners). `.ci/run` runs `make test` and prints `signoff/pending` and its own run time. While designing, `signoff sim signoff/pirf.toml BENCH --corner tt` runs one bench at one corner, and `make gds`, `make extract` and `make unitq` run those steps alone. `make stress`, `make crossings` and `make harmonic` run outside CI and are recorded in `doc/stress.md`, `doc/crossings.md` and `doc/harmonic.md`. `make model` runs the model bench at the five corners, `make datasheet` draws the datasheet's model plots from those runs (`doc/plot_model.py`), and `make touchstone` collects one Touchstone file per setting and corner in `build/touchstone`, which is not committed. `make gds` also writes `build/gds/pirf2.gds`, and `doc/plot_layout.py`, run with the Python that has the klayout module, redraws `doc/layout.png` and `doc/layout2.png`.
+`make all` draws and extracts the core first, and rewrites `design/mos.txt`, `design/varactor.txt`, `design/table.sp`, `design/table_a.sp`, `design/table_b.sp`, `doc/passband.png` and `doc/passband2.png`, which are committed. `make test` writes `build/gds/pirf.gds` and `build/extracted/pirf_own.spice` from source, then runs `signoff run signoff/pirf_core.toml` (DRC, LVS and extraction of the drawn core, its own row and the two planted faults), `signoff run signoff/pirf2_top.toml` (DRC and LVS of the two-band top, its two rows and its planted fault) `signoff run signoff/pirf.toml` (every row of the specification on the extracted core at all five corners) and `signoff run signoff/pirf2.toml` (every row of PIRF2, both cores as the extracted core, at all five corners). `.ci/run` runs `make test` and prints `signoff/pending` and its own run time. While designing, `signoff sim signoff/pirf.toml BENCH --corner tt` runs one bench at one corner, and `make gds`, `make extract` and `make unitq` run those steps alone. `make stress`, `make crossings` and `make harmonic` run outside CI and are recorded in `doc/stress.md`, `doc/crossings.md` and `doc/harmonic.md`. `make model` runs the model benches of both products at the five corners, `make datasheet` draws the datasheet's model plots from those runs (`doc/plot_model.py`), and `make touchstone` collects one Touchstone file per setting, band and corner in `build/touchstone`, which is not committed. `make gds` also writes `build/gds/pirf2.gds`, and `doc/plot_layout.py`, run with the Python that has the klayout module, redraws `doc/layout.png` and `doc/layout2.png`.
 
 The packages come from PyPI: numpy, scipy, scikit-rf, pytest, matplotlib and gdstk.
 
@@ -181,11 +181,23 @@ The benches are plain ngspice decks in `bench/`. Each includes the filter cell `
 | idle | transient, codes held | idd_ua |
 | main | transient, retune 2.0 to 1.5 GHz through the drivers, 10 us wait, wanted tone at -30 dBm and 0.75 GHz blocker at -15 dBm | rejection_db (bench/main_post.py), tank_settle_mv |
 | loss | AC at RFIN, every code 0 | g_off_2g0_ms |
-| model | command (`python3 -m model.run`): block runs at the corner, the model over the whole code space, and the whole filter's AC at the 1.0 GHz setting | bw_error_pct, fit_miss_pct, and the model's figures for the datasheet |
+| model | command (`python3 -m model.run`): block runs at the corner, the model over the whole code space, and the whole filter's AC at the three table settings and the lowest code, with a wide AC at the three settings for the selectivity check | bw_error_pct, bw_error_max_pct, fit_miss_pct, sel_error_max_db, and the model's figures for the datasheet |
 | unitq | AC of one varactor unit, schematic and extracted (`make unitq`) | Q at 1 and 2 GHz |
 | stress | transient at three settings, 1.32 V, 85 C, -12 dBm (`make stress`) | peak oxide, junction and off-switch voltages (bench/stress_post.py) |
 | mismatch | one of each kit device, sampled (`make crossings`) | spread of each device |
 | harmonic | transients at the 1.5 GHz setting, 0.75 GHz blocker at -15 and 0 dBm (`make harmonic`) | second harmonic at the LNA gate, referred to the input (bench/harmonic_post.py) |
+
+The benches of PIRF2 include `cells/pirf2.sp` through one rig, `bench/rig2.sp`, whose parameter `band` picks the source that drives, the LNA stand-in that is biased and the table whose settings apply. The idle core's RF pin sees its own coil pair and a 50 ohm antenna port at rest, and its LNA stand-in is unbiased (`bias=0`, gate at VSS through its feed). signoff/pirf2.toml runs them with KLU, which solves the two extracted cores about ten times faster than the default solver (doc/failures.md, section 31). They are listed in the following table.
+
+| Bench | Kind | Figures |
+|---|---|---|
+| tune2 | AC, lowest and highest code of each band | f_low_a_ghz, f_high_a_ghz, f_low_b_ghz, f_high_b_ghz |
+| ac_a, ac_b | AC at the band's first, middle and last settings | bw_*_mhz, gain_*_db, rl_*_db |
+| p1db_a, p1db_b | 22 transients at the band's first setting, 1 dB steps from -14 to +3 dBm | p1db_dbm |
+| main_a, main_b | transient, retune from the band's first to its last setting through the drivers, -30 dBm wanted tone at the last setting and -15 dBm blocker an octave below | rejection_db, tank_settle_mv |
+| idle2 | transient, codes held, whole product | idd_ua |
+| model_a, model_b | command (`python3 -m model.run --band a` or `b`): the model on the band's board against both extracted cores | bw_error_max_pct, sel_error_max_db |
+| idle_top | transient on Magic's extraction of the drawn top (signoff/pirf2_top.toml) | idd_ua |
 
 ## 8. Documents
 
@@ -193,7 +205,7 @@ The documents are listed in the following table.
 
 | Document | Contents |
 |---|---|
-| doc/datasheet.md | the filter's datasheet: pins, settings, electrical characteristics, model, curves, layout |
+| doc/datasheet.md | the datasheet of both products: pins, settings, electrical characteristics, selectivity, model, curves, layout |
 | doc/design_review.rst | review findings, their fixes and the runs that cover them |
 | doc/failures.md | design failures met, with cause and fix |
 | doc/stress.md | oxide and junction stress at three settings, P1dB at 1.5 and 2.0 GHz |
