@@ -254,3 +254,9 @@ Fix, not yet made: a grounded shield under those routes and pads, which changes 
 ## 34. Band B's wiring room lost to the shields
 
 On the core with the shields of section 33 and the pair of section 27 (Ls 18.1 nH, Lp 4.858 nH), band B's highest code reached 2.797 GHz at ss_hot (signoff sim, tune2, extracted cores), under the 2.80 GHz of tune_b_high_wiring, because the shields added 3.4 fF at RFIN and 4 fF at TANK. Lp was cut to 4.81 nH (Leff 3.80 nH), which gave 2.809 GHz at ss_hot, 1.307 GHz for the lowest code at ss_cold_cmin, and 237.1 to 239.1 MHz at 12.3 to 12.5 dB at the 2.70 GHz setting over the five corners (signoff sim, tune2 and ac_b, extracted cores, table_b.sp made on that pair).
+
+## 35. bw_2g0 over its limit with the wiring's paths on the first shield
+
+With the wiring over bare substrate first given its substrate path, the drawn core with the input block's original shield loaded RFIN with 0.443 mS at 2.0 GHz at tt and 0.469 mS at ff_hot_cmax (loss bench, extracted core), and bw_2g0 came to 267.0 MHz at tt and 266.2 MHz at ss_hot (ac bench, previous table). The plates' fringe beyond the 1 um shield edge, both gaps beside the coupling block, the RFIN line above the output block's ring and the open space round the core reached bare substrate. The grounded Metal1 shield was carried over all of these, with a 1 um slit and 0.7 um gaps to hold the Metal1 slit and wide-metal spacing rules, and bw_2g0 with the paths came to 237.4 MHz at tt and 237.2 MHz at ss_hot on the same table. The shield costs f_high: without the paths f_high at ss_hot went from 2.091 to 2.081 GHz (signoff sim, tune).
+
+The first bare-part estimate took a uniform 8 um fringe strip round each shape and disagreed with Magic on the shielded drawing. layout/wiring.py now screens each fringe by Magic's own rule, with each layer's decay length fitted to Magic's extraction of probe plates, and eleven probe cases agree with Magic within 0.01%. Magic cuts each fringe at its 8 um halo and books the rest to the substrate whatever lies beyond, which puts 28.0 fF of RFIN and 27.7 fF of TANK over the substrate (Magic on a copy whose substrate taps had lost their p+ implant), against 15.9 and 15.8 fF with each fringe carried on to 40 um. Under Magic's cut bw_2g0 with the paths would be 257.7 MHz at tt. The estimate that carries the fringe on is the one used.
