@@ -169,13 +169,18 @@ WIDE_SWEEP = "ac dec 400 0.3e9 6e9"
 FIT_RANGE = (0.4e9, blocks.SWEEP[2])
 
 
+def setting_band(params, product, setting, index, board):
+    band = network.band(params, product.sweep, setting, board)
+    if band is None:
+        raise ModelError(f"setting {index}: the model's passband leaves the sweep")
+    return band
+
+
 def selectivity_rows(params, settings, product=SINGLE, board=None):
     board = board or read_board(product.board)
     rows = []
     for index, (f0, setting) in enumerate(settings):
-        band = network.band(params, product.sweep, setting, board)
-        if band is None:
-            raise ModelError(f"setting {index}: the model's passband leaves the sweep")
+        band = setting_band(params, product, setting, index, board)
         rejection = network.model_rejection_db(params, setting, band, f0, board, FIT_RANGE)
         rows.append({"setting": index, "f0_ghz": f0 / 1e9, "f_peak_ghz": band.f_peak / 1e9,
                      **{f"{point}_db": float(value)
@@ -224,9 +229,7 @@ def setting_rows(params, settings, temp, product=SINGLE, board=None):
     board = board or read_board(product.board)
     rows = []
     for index, (f0, setting) in enumerate(settings):
-        band = network.band(params, product.sweep, setting, board)
-        if band is None:
-            raise ModelError(f"setting {index}: the model's passband leaves the sweep")
+        band = setting_band(params, product, setting, index, board)
         nf = network.noise_figure_db(params, np.array([band.f_peak]), setting, temp, board)[0]
         p1db, swing = network.p1db(params, band.f_peak, setting, board)
         rows.append({
