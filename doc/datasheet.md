@@ -168,7 +168,7 @@ The model in `model/` builds the filter from its parts as scikit-rf networks: th
 | LNA input | LNA stand-in | admittance |
 | drawn core's own loads | extracted core at RFIN, every code 0, VTUNE 0 to 1.2 V | fixed load on RFIN (pad included), TANK and LNA, TANK-to-Xk wiring and well load per unit, each zero or above |
 
-Each admittance is fitted as G(f) + jwC(f) from 0.4 to 4.5 GHz. The drawn core's loads are fitted once, from the runs with every code 0, and are then the same at every setting. The whole filter is then run on the extracted core at the three table settings and at the lowest code, whose every varactor branch is on, and the model is compared with each (`compared.csv` in the run folder). None of these states is in the fit. The 1.0 GHz comparison is the specification's row model_bw_1g0, and the project row model_bw holds the worst of the four within the same 10%. The fitted TANK-to-Xk wiring comes out at 5.9 fF per unit (184 fF for the bank), the load at Xk (well junction and its substrate path with Magic's Xk wiring) at 8.1 fF and 3.1 uS per unit at 1 GHz, and the fixed loads at 269 fF on RFIN (the 80 fF pad included) and 44 fF on TANK (typical model run of 2026-12-23, fitted from the extracted core). The schematic bank carries each switch's substrate path on a ptap1, so the varactor bank's block runs hold it. The project row model_fit holds the largest share of a node's admittance that the fitted loads leave at 5%.
+Each admittance is fitted as G(f) + jwC(f) from 0.4 to 4.5 GHz. The drawn core's loads are fitted once, from the runs with every code 0, and are then the same at every setting. The whole filter is then run on the extracted core at the three table settings and at the lowest code, whose every varactor branch is on, and the model is compared with each (`compared.csv` in the run folder). None of these states is in the fit. The 1.0 GHz comparison is the specification's row model_bw_1g0, and the project row model_bw holds the worst of the four within the same 10%. The fitted TANK-to-Xk wiring comes out at 5.9 fF per unit (184 fF for the bank), the load at Xk (well junction and its substrate path with Magic's Xk wiring) at 8.1 fF and 3.1 uS per unit at 1 GHz, and the fixed loads at 269 fF on RFIN (the 80 fF pad included) and 44 fF on TANK (typical model run of 2026-12-23, fitted from the extracted core before the switch strip and shield of this release, and not refreshed since). The schematic bank carries each switch's substrate path on a ptap1, so the varactor bank's block runs hold it. The project row model_fit holds the largest share of a node's admittance that the fitted loads leave at 5%.
 
 The model's resistor error per code is its code conductance at 1.5 GHz against the geometric bank that the table was searched for (R = 3092.3 ohm, a = 1.180). It takes the rsil value and temperature and the switch Ron. The following table gives its range at each corner (`doc/plot_model.py`, same model runs).
 

@@ -229,7 +229,7 @@ With the wiring of RFIN, LNA and TANK over bare substrate given its substrate pa
 
 Cause: the wiring lies in the low-resistance regime of its path (wCR of about 0.1 at 2.7 GHz), where its loss grows with the path's resistance and as f^2. Most of it is the fringe of the input block's plates beyond the 1 um shield edge, the output block with its guard ring, the RFIN and LNA routes on Metal5 over the resistor bank, and the TANK pads and straps beside the bank.
 
-Fix, not yet drawn: a scratch drawing with the input block's Metal1 shield extended 8 um beyond the plates on the left, right and top gave 0.498 mS at band B's top at ff_hot_cmax (0.481 to 0.528 mS over the sweep), 0.367 mS at the 2.0 GHz setting, 0.270 mS at the 1.5 GHz setting and f_high of 2.096 GHz at ss_hot (loss and AC runs, scratch extraction). The plates' lower edge (beside the tuning feed), the output block, the routes and the pads remain. These rows stay open until the wiring is shielded.
+Fix, not yet drawn: a scratch drawing with the input block's Metal1 shield extended 8 um beyond the plates on the left, right and top gave 0.498 mS at band B's top at ff_hot_cmax (0.481 to 0.528 mS over the sweep), 0.367 mS at the 2.0 GHz setting, 0.270 mS at the 1.5 GHz setting and f_high of 2.096 GHz at ss_hot (loss and AC runs, scratch extraction). The plates' lower edge (beside the tuning feed), the output block, the routes and the pads remain. The shield that was then drawn, and where the rows are judged since, are given in sections 33 and 35.
 
 ## 30. A function call inside a ternary in the two-band rig
 
