@@ -170,7 +170,8 @@ last column whether the covering test or run exists now.
        settings is recorded.
      - ``make stress`` (bench/stress.sp, bench/stress_post.py, its tests in
        tests/test_stress.py), recorded in doc/stress.md
-     - yes
+     - yes; P1dB at 2.0 GHz withdrawn, the p1db deck's 20 ps step being
+       too coarse for that tone
    * - C3
      - The main bench's blocker was at -30 dBm, so the filter was never
        shown under a large blocker.
@@ -331,8 +332,7 @@ keep. The findings and their fixes are given below.
        datasheet gives it as a third-order estimate outside its fit, with
        the transistor P1dB beside it, which is the figure that counts. No
        large-signal model was built.
-     - p1db bench at 1.0 GHz at every corner; doc/stress.md at 1.5 and
-       2.0 GHz
+     - p1db bench at 1.0 GHz at every corner; doc/stress.md at 1.5 GHz
      - yes (the model figure stays an estimate)
    * - M3
      - The fit miss was a share of each load's own largest value, so a

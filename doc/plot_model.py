@@ -17,8 +17,9 @@ STYLE = {"tt": ("k", "-"), "ss_hot": ("tab:red", "--"), "ff_cold": ("tab:blue", 
          "ss_cold_cmin": ("tab:purple", ":"), "ff_hot_cmax": ("tab:orange", ":")}
 SIZE = (6.4, 3.6)
 # P1dB of the extracted core at tt from the p1db runs recorded in
-# doc/stress.md (section 4), setting centre in GHz and dBm
-P1DB_EXTRACTED = [(1.0, -2.24), (1.5, -8.36), (2.0, -4.87)]
+# doc/stress.md (section 4), setting centre in GHz and dBm. The 2.0 GHz
+# run is withdrawn there: the deck's 20 ps step is too coarse for its tone.
+P1DB_EXTRACTED = [(1.0, -2.544), (1.5, -9.550)]
 
 
 def read(folder, corner, name):

@@ -255,7 +255,7 @@ The documents are listed in the following table.
 | doc/datasheet.md | the datasheet of both products: pins, settings, electrical characteristics, selectivity, model, curves, layout |
 | doc/design_review.rst | review findings, their fixes and the runs that cover them |
 | doc/failures.md | design failures met, with cause and fix |
-| doc/stress.md | oxide and junction stress at three settings, P1dB at 1.5 and 2.0 GHz |
+| doc/stress.md | oxide and junction stress at three settings, P1dB at 1.5 GHz (the 2.0 GHz figure withdrawn) |
 | doc/crossings.md | the shortest benches at the crossings of the ranges, and device mismatch |
 | doc/harmonic.md | second harmonic of an octave-below blocker, transistor run at tt |
 | design/mos.txt, design/varactor.txt | MOS and varactor tables made by ngspice through design/tables.py |

@@ -135,9 +135,9 @@ Input compression has two sources. The MOS varactors' C(V) detunes the tank, and
 |---|---|---|
 | 1.0 GHz | -2.54 dBm | -5.5 dBm |
 | 1.5 GHz | -9.55 dBm | -2.3 dBm |
-| 2.0 GHz | -6.10 dBm | +1.4 dBm |
+| 2.0 GHz | withdrawn | +1.4 dBm |
 
-At 1.5 and 2.0 GHz the junctions set the compression, which the model does not hold. The model's P1dB is a third-order estimate from the C(V) polynomial, which is fitted over VTUNE +/- 0.2 V, while the linear tank swing at its 1 dB point is 0.37 to 2.1 V over the settings and corners (0.44 V at 1.0 GHz, tt, `settings.csv`). Every model P1dB therefore lies outside its own fit and is an indication only. A harmonic balance of the same cubic, made in the model's review and not kept in the project, gave -7.1 dBm at 1.0 GHz against the estimate's -5.3 dBm for the bank of that time (-5.5 dBm now). The transistor figures are the ones that count, and p1db_1g0 is judged on them. Note that the two do not describe the same state. The model takes TANK's bias as restored by the tuning feed, while the p1db bench runs each level for 17 ns, far shorter than the feed's 1.6 us, so TANK keeps the charge offset of the ring-up. That offset adds -(4/3) k2^2 / C_low to the model's k3'. This was confirmed once in a single-tone ngspice run of the small tank of `tests/test_distortion.py`, made while that test was written and not kept in it.
+The extracted core's figure at 2.0 GHz is withdrawn. The p1db deck takes a largest time step of 20 ps, 25 points per cycle of the 2.0 GHz tone, which is too coarse: the run reads the small-signal gain low and finds the 1 dB point late. With a finer step the 2.0 GHz setting compresses below -6 dBm (runs not kept in the project). At 1.5 and 2.0 GHz the junctions set the compression, which the model does not hold. The model's P1dB is a third-order estimate from the C(V) polynomial, which is fitted over VTUNE +/- 0.2 V, while the linear tank swing at its 1 dB point is 0.37 to 2.1 V over the settings and corners (0.44 V at 1.0 GHz, tt, `settings.csv`). Every model P1dB therefore lies outside its own fit and is an indication only. A harmonic balance of the same cubic, made in the model's review and not kept in the project, gave -7.1 dBm at 1.0 GHz against the estimate's -5.3 dBm for the bank of that time (-5.5 dBm now). The transistor figures are the ones that count, and p1db_1g0 is judged on them. Note that the two do not describe the same state. The model takes TANK's bias as restored by the tuning feed, while the p1db bench runs each level for 17 ns, far shorter than the feed's 1.6 us, so TANK keeps the charge offset of the ring-up. That offset adds -(4/3) k2^2 / C_low to the model's k3'. This was confirmed once in a single-tone ngspice run of the small tank of `tests/test_distortion.py`, made while that test was written and not kept in it.
 
 IIP3 is given by the model alone, for two tones 1 to some tens of MHz apart at the setting's centre. Its closed forms for the intercept, with the second-order terms that return through TANK at the sum and difference frequencies, and for the second harmonic are checked against ngspice transients of a small tank with a polynomial charge in `tests/test_distortion.py`, within 0.06 dB. Its lowest figure is -7.0 dBm (s08, ss_cold_cmin). In the model's review, two-tone transients of a schematic stand-in of the core gave -3.66 and -3.94 dBm at the 1.0 GHz setting and +4.9 and +4.8 dBm at 2.0 GHz, against the model's -3.87 and +4.23 dBm on the same stand-in (tt, runs not kept in the project). Near s05 and s06 the varactors' second- and third-order terms cancel, so the model's IIP3 peaks there.
 
@@ -198,7 +198,7 @@ The following plot gives noise figure and IIP3 against setting.
 
 ![noise figure and IIP3](model_nf_iip3.png)
 
-The following plot gives the varactors' third-order P1dB estimate, with the three transistor figures of section 4.1 as squares, and the centre-frequency error against setting. The centre error is the peak's distance from the setting's f0 at each corner with the typical table, which is within +3.1% and -4.6%.
+The following plot gives the varactors' third-order P1dB estimate and the centre-frequency error against setting. Its squares are the extracted core's P1dB at tt from the record made before the varactor bank was redrawn, not the figures of section 4.1: -2.24 dBm at 1.0 GHz and -8.36 dBm at 1.5 GHz, and at 2.0 GHz a square that is withdrawn, as the 2.0 GHz figure of section 4.1 is. `doc/plot_model.py` now marks the two figures of section 4.1 alone, and the plot has not been drawn with it; the next `make datasheet` draws it. The centre error is the peak's distance from the setting's f0 at each corner with the typical table, which is within +3.1% and -4.6%.
 
 ![P1dB and centre error](model_p1db_ferror.png)
 

@@ -260,3 +260,11 @@ On the core with the shields of section 33 and the pair of section 27 (Ls 18.1 n
 With the wiring over bare substrate first given its substrate path, the drawn core with the input block's original shield loaded RFIN with 0.443 mS at 2.0 GHz at tt and 0.469 mS at ff_hot_cmax (loss bench, extracted core), and bw_2g0 came to 267.0 MHz at tt and 266.2 MHz at ss_hot (ac bench, previous table). The plates' fringe beyond the 1 um shield edge, both gaps beside the coupling block, the RFIN line above the output block's ring and the open space round the core reached bare substrate. The grounded Metal1 shield was carried over all of these, with a 1 um slit and 0.7 um gaps to hold the Metal1 slit and wide-metal spacing rules, and bw_2g0 with the paths came to 237.4 MHz at tt and 237.2 MHz at ss_hot on the same table. The shield costs f_high: without the paths f_high at ss_hot went from 2.091 to 2.081 GHz (signoff sim, tune).
 
 The first bare-part estimate took a uniform 8 um fringe strip round each shape and disagreed with Magic on the shielded drawing. layout/wiring.py now screens each fringe by Magic's own rule, with each layer's decay length fitted to Magic's extraction of probe plates, and eleven probe cases agree with Magic within 0.01%. Magic cuts each fringe at its 8 um halo and books the rest to the substrate whatever lies beyond, which puts 28.0 fF of RFIN and 27.7 fF of TANK over the substrate (Magic on a copy whose substrate taps had lost their p+ implant), against 15.9 and 15.8 fF with each fringe carried on to 40 um. Under Magic's cut bw_2g0 with the paths would be 257.7 MHz at tt. The estimate that carries the fringe on is the one used.
+
+## 36. P1dB at 2.0 GHz read on a coarse time step
+
+The P1dB run at the 2.0 GHz setting (p1db_2g0, the copy of the p1db deck that `design/configs.py` writes, extracted core, tt, doc/stress.md) gave -6.104 dBm, and the datasheet carried it. The copy keeps the deck's largest time step of 20 ps, 50 points per cycle at 1.0 GHz but 25 at 2.0 GHz. The run read 13.62 dB of gain at -30 dBm, and the gain appeared to rise by 0.43 dB with level before it fell, so the 1 dB point was found late. Reruns of the same case outside the project, not kept in it, gave 14.47 dB in AC and, at a largest step of 10 and 5 ps, 14.34 and 14.45 dB at -30 dBm and -8.16 and -8.22 dBm for P1dB.
+
+Cause: a time step chosen for the 1.0 GHz tone, copied unchanged to a tone twice as fast.
+
+Fix: the 2.0 GHz figure is withdrawn from the datasheet, the stress record and the model's P1dB plot. No row of the specification is judged on it; p1db_1g0 runs at 1.0 GHz. Not yet made: a step set from the tone in the copies, which `make stress` still runs as before.

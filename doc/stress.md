@@ -88,9 +88,11 @@ The following table gives the input 1 dB compression point at the typical corner
 |---|---|---|---|
 | 1.0 GHz (comparison) | -2.544 dBm | 9.297 dB | p1db, build/stress/p1db_1g0 |
 | 1.5 GHz | -9.550 dBm | 12.555 dB | p1db_1g5, build/stress/p1db |
-| 2.0 GHz | -6.104 dBm | 13.624 dB | p1db_2g0, build/stress/p1db |
+| 2.0 GHz | withdrawn | withdrawn | p1db_2g0, build/stress/p1db |
 
-`bench/p1db_post.py` measures the fall of 1 dB from the gain at -30 dBm. At the 2.0 GHz setting the gain first rises, by 0.43 dB to 14.06 dB at -12 dBm, before it falls. Measured from that peak instead, the same sweep falls by 1 dB near -7.2 dBm. This figure was interpolated from the per-level gains of the same run's records and was not printed by the post script. At 1.0 GHz the gain rises by 0.04 dB before it falls, and at 1.5 GHz it does not rise. The 1.0 GHz run also judged the project's rows, p1db_1g0 (at least -12 dBm) and its stretch (at least -6 dBm), and both were met.
+The 2.0 GHz figures are withdrawn. The copy keeps the deck's largest time step of 20 ps, 25 points per cycle of the 2.0 GHz tone, which is too coarse: the run reads the small-signal gain low and finds the 1 dB point late. With a finer step the 2.0 GHz setting compresses below -6 dBm (runs not kept in the project).
+
+`bench/p1db_post.py` measures the fall of 1 dB from the gain at -30 dBm. At 1.0 GHz the gain rises by 0.04 dB before it falls, and at 1.5 GHz it does not rise. The 1.0 GHz run also judged the project's rows, p1db_1g0 (at least -12 dBm) and its stretch (at least -6 dBm), and both were met.
 
 ## 5. Not run
 
