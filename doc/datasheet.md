@@ -198,7 +198,7 @@ The following plot gives noise figure and IIP3 against setting.
 
 ![noise figure and IIP3](model_nf_iip3.png)
 
-The following plot gives the varactors' third-order P1dB estimate and the centre-frequency error against setting. Its squares are the extracted core's P1dB at tt from the record made before the varactor bank was redrawn, not the figures of section 4.1: -2.24 dBm at 1.0 GHz and -8.36 dBm at 1.5 GHz, and at 2.0 GHz a square that is withdrawn, as the 2.0 GHz figure of section 4.1 is. `doc/plot_model.py` now marks the two figures of section 4.1 alone, and the plot has not been drawn with it; the next `make datasheet` draws it. The centre error is the peak's distance from the setting's f0 at each corner with the typical table, which is within +3.1% and -4.6%.
+The following plot gives the varactors' third-order P1dB estimate and the centre-frequency error against setting. Its squares are not those of section 4.1 but the extracted core's P1dB at tt from the record before the varactor bank was redrawn (-2.24 dBm at 1.0 GHz, -8.36 dBm at 1.5 GHz, and a withdrawn square at 2.0 GHz). The plot comes from an earlier `doc/plot_model.py`; `make datasheet` draws it with the two figures of section 4.1. The centre error is the peak's distance from the setting's f0 at each corner with the typical table, which is within +3.1% and -4.6%.
 
 ![P1dB and centre error](model_p1db_ferror.png)
 

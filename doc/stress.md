@@ -90,7 +90,7 @@ The following table gives the input 1 dB compression point at the typical corner
 | 1.5 GHz | -9.550 dBm | 12.555 dB | p1db_1g5, build/stress/p1db |
 | 2.0 GHz | withdrawn | withdrawn | p1db_2g0, build/stress/p1db |
 
-The 2.0 GHz figures are withdrawn. The copy keeps the deck's largest time step of 20 ps, 25 points per cycle of the 2.0 GHz tone, which is too coarse: the run reads the small-signal gain low and finds the 1 dB point late. With a finer step the 2.0 GHz setting compresses below -6 dBm (runs not kept in the project).
+The 2.0 GHz figures are withdrawn: the copy keeps the deck's 20 ps time step, too coarse for that tone (the datasheet, section 4.1).
 
 `bench/p1db_post.py` measures the fall of 1 dB from the gain at -30 dBm. At 1.0 GHz the gain rises by 0.04 dB before it falls, and at 1.5 GHz it does not rise. The 1.0 GHz run also judged the project's rows, p1db_1g0 (at least -12 dBm) and its stretch (at least -6 dBm), and both were met.
 
