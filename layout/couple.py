@@ -32,6 +32,8 @@ def draw_couple(pcell):
     shield_gap   = 1.0     # gap between shield strips
     shield_edge  = 1.0     # shield margin beyond the bottom plates
     fringe_edge  = 9.0     # shield margin beyond the plates' fringe, where there is room
+    ring_space   = 0.7     # shield to the output ring's outline: its Metal1 lies 0.03 um inside,
+                           # and Metal1 wider than 10 um keeps 0.6 um from other Metal1 (M1.f)
 
     bottom_side  = plate_side + 1.2
     block_width  = plate_x + 3 * bottom_side + 2 * plate_gap + 1.5 + tank_side
@@ -120,7 +122,7 @@ def draw_couple(pcell):
     # The plates' fringe reaches about 8 um past their edges, and over bare
     # substrate it loses through the substrate. The shield is carried that
     # far wherever the ring, the feed and the bank leave room.
-    box(top, METAL1, ring_right + 0.5, plate_y - shield_edge, shield_left,
+    box(top, METAL1, ring_right + ring_space, plate_y - shield_edge, shield_left,
         plate_y + bottom_side + fringe_edge)
     box(top, METAL1, shield_left, 3.0, feed_x_left - 1.0, plate_y - shield_edge)
     box(top, METAL1, shield_right + shield_gap, plate_y - shield_edge, block_width,
@@ -130,8 +132,8 @@ def draw_couple(pcell):
     # the left edge, in two strips joined along the top, which keeps every
     # piece of Metal1 under the slit width.
     shield_top = plate_y + bottom_side + fringe_edge
-    box(top, METAL1, 0.03, ring_top + 0.5, 22.0, shield_top)
-    box(top, METAL1, 23.0, ring_top + 0.5, ring_right - 0.5, shield_top)
+    box(top, METAL1, 0.03, ring_top + ring_space, 22.0, shield_top)
+    box(top, METAL1, 23.0, ring_top + ring_space, ring_right - 0.5, shield_top)
     box(top, METAL1, 0.03, shield_top - 1.0, shield_left, shield_top)
     SHIELD["rows"] = (plate_y - shield_edge, shield_top)
     SHIELD["rail"] = (0.03, 0.03, rail_width + 0.03)

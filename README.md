@@ -101,7 +101,7 @@ The extracted netlist that every row is judged on is the project's own, written 
 | Parasitic | Source |
 |---|---|
 | wiring capacitance of every net, plate and shield | extracted by Magic |
-| wiring over bare substrate (RFIN, TANK, LNA, Xk) | shielded where it was cheap: a grounded Metal1 shield reaches 9 um past the input block's plates, fills both gaps beside the coupling block, runs under the RFIN line above the output block's ring, and covers the empty space above the resistor bank and the coupling block and the channel under the resistor bank. The rest (15.9 fF on RFIN, 15.9 fF on TANK, 7.2 fF on LNA, none on Xk) is computed from the GDS by layout/wiring.py with the kit's Magic coefficients, taken out of Magic's capacitance to VSS and written to a node of its own, with its path from the same epitaxial-sheet solve as the junctions, in build/extracted/pirf_wired.spice. The signed-off netlist, pirf_own.spice, keeps that rest on VSS as Magic writes it, because with the paths the 1.5 GHz trim falls to 0.151 mS, under its 0.2 mS budget (doc/failures.md, section 33), and the item stands open in signoff/pending |
+| wiring over bare substrate (RFIN, TANK, LNA, Xk) | shielded where it was cheap: a grounded Metal1 shield reaches 9 um past the input block's plates, fills both gaps beside the coupling block, runs under the RFIN line above the output block's ring, and covers the empty space above the resistor bank and the coupling block and the channel under the resistor bank. The rest (16.1 fF on RFIN, 15.8 fF on TANK, 7.2 fF on LNA, none on Xk, as `make extract` prints them) is computed from the GDS by layout/wiring.py with the kit's Magic coefficients, taken out of Magic's capacitance to VSS and written to a node of its own, with its path from the same epitaxial-sheet solve as the junctions, in build/extracted/pirf_wired.spice. The signed-off netlist, pirf_own.spice, keeps that rest on VSS as Magic writes it, because with the paths the 1.5 GHz trim falls to 0.151 mS, under its 0.2 mS budget (doc/failures.md, section 33), and the item stands open in signoff/pending |
 | fingers of a drawn transistor | merged into one device, as drawn |
 | varactor unit's well and gate resistance (29.6 ohm) | computed from the drawn unit by layout/varbank.py |
 | Xk well junction | computed from the drawn well (isolation-box figures), beside Magic's wiring on Xk, which stays because the kit's extraction rules give the n-well no capacitance |

@@ -268,3 +268,11 @@ The P1dB run at the 2.0 GHz setting (p1db_2g0, the copy of the p1db deck that `d
 Cause: a time step chosen for the 1.0 GHz tone, copied unchanged to a tone twice as fast.
 
 Fix: the 2.0 GHz figure is withdrawn from the datasheet, the stress record and the model's P1dB plot. No row of the specification is judged on it; p1db_1g0 runs at 1.0 GHz. Not yet made: a step set from the tone in the copies, which `make stress` still runs as before.
+
+## 37. Shield within 0.6 um of the output block's ring
+
+The Metal1 shield above and to the right of the output block's ring lay 0.53 um from the ring's Metal1, over runs of 18 to 48 um, where rule M1.f asks 0.6 um beside Metal1 wider than 10 um. The kit's deck (run_drc.py, table metal1, run here on that drawing) reported nothing: its M1.f takes the separation between Metal1 and its own wide part, and the shield and the ring are one merged Metal1 polygon, so the gap is a notch that the check passes over (the same separation in KLayout's Python module gives one marker for two boxes 0.53 um apart and none once a third box joins them).
+
+Cause: the shield was placed 0.5 um from the ring's outline, whose Metal1 lies 0.03 um inside it.
+
+Fix: the shield starts 0.7 um from the outline (layout/couple.py, ring_space), 0.67 um from the ring's Metal1. The bare wiring on RFIN went from 15.95 to 16.07 fF, and the loss bench at tt (every code 0, extracted core) moved by 0.00001 mS with and without the wiring's paths (0.22326 and 0.30396 mS).
