@@ -130,30 +130,30 @@ The two-band filter's top cell, `pirf2` (cells/pirf2.sp), is drawn by `layout/pi
 
 ### 5.1 PIRF
 
-The following table gives each row of the single band as the whole sign-off run in `.ci/run` gave it on 2026-12-23 (`signoff run signoff/pirf.toml`, on a clean clone at commit 9c8e669, empty HOME). Every transistor figure comes from the extracted core, the project's own netlist of the drawn cell without the wiring's substrate paths (section 4). model_bw_1g0, model_bw and model_fit compare the model, built from block runs of the schematic blocks and of the extracted core, with the extracted core's whole-filter AC. The worst value over the five corners (tt, ss_hot, ff_cold, ss_cold_cmin, ff_hot_cmax) is given with the corner where it occurred, and the margin is its distance from the nearest limit. bw_sigma_1g0, idd_static and main_tt are judged at tt alone. offstate_2g0, tune_high_wiring, model_bw and model_fit are the project's own rows.
+The following table gives each row of the single band as the whole sign-off run in `.ci/run` gave it on 2026-12-25 (`signoff run signoff/pirf.toml`, on a clean clone at commit 7132d27, empty HOME). Every transistor figure comes from the extracted core, the project's own netlist of the drawn cell without the wiring's substrate paths (section 4). model_bw_1g0, model_bw and model_fit compare the model, built from block runs of the schematic blocks and of the extracted core, with the extracted core's whole-filter AC. The worst value over the five corners (tt, ss_hot, ff_cold, ss_cold_cmin, ff_hot_cmax) is given with the corner where it occurred, and the margin is its distance from the nearest limit. bw_sigma_1g0, idd_static and main_tt are judged at tt alone. offstate_2g0, tune_high_wiring, model_bw and model_fit are the project's own rows.
 
 | Row | Limit | Worst (extracted core) | Corner | Margin | Met |
 |---|---|---|---|---|---|
-| tune_low | 1 GHz or less | 0.958698 GHz | ss_cold_cmin | 0.0413 GHz | yes |
-| tune_high | 2 GHz or more | 2.08141 GHz | ss_hot | 0.0814 GHz | yes |
+| tune_low | 1 GHz or less | 0.958701 GHz | ss_cold_cmin | 0.0413 GHz | yes |
+| tune_high | 2 GHz or more | 2.08144 GHz | ss_hot | 0.0814 GHz | yes |
 | bw_1g0 | 150 to 250 MHz | 196.24 to 206.6 MHz | ff_cold | 43.4 MHz | yes |
 | bw_1g5 | 150 to 250 MHz | 198.69 to 203.52 MHz | ff_cold | 46.5 MHz | yes |
-| bw_2g0 | 150 to 250 MHz | 222.14 to 224.78 MHz | ff_hot_cmax | 25.2 MHz | yes |
-| gain_1g0 | 5 dB or more | 9.07219 dB | ff_cold | 4.07 dB | yes |
-| gain_1g5 | 5 dB or more | 12.6996 dB | ff_cold | 7.7 dB | yes |
+| bw_2g0 | 150 to 250 MHz | 222.14 to 224.79 MHz | ff_hot_cmax | 25.2 MHz | yes |
+| gain_1g0 | 5 dB or more | 9.0722 dB | ff_cold | 4.07 dB | yes |
+| gain_1g5 | 5 dB or more | 12.6997 dB | ff_cold | 7.7 dB | yes |
 | gain_2g0 | 5 dB or more | 14.3725 dB | ff_hot_cmax | 9.37 dB | yes |
-| rl_1g0 | 10 dB or more | 18.7493 dB | ss_hot | 8.75 dB | yes |
-| rl_1g5 | 10 dB or more | 17.8393 dB | ss_hot | 7.84 dB | yes |
-| rl_2g0 | 10 dB or more | 23.7015 dB | ss_cold_cmin | 13.7 dB | yes |
-| p1db_1g0 | -12 dBm or more | -4.464 dBm | ss_cold_cmin | 7.54 dBm | yes |
-| bw_sigma_1g0 | 12 MHz or less | 0.07347 MHz | tt | 11.9 MHz | yes |
+| rl_1g0 | 10 dB or more | 18.7494 dB | ss_hot | 8.75 dB | yes |
+| rl_1g5 | 10 dB or more | 17.8395 dB | ss_hot | 7.84 dB | yes |
+| rl_2g0 | 10 dB or more | 23.7041 dB | ss_cold_cmin | 13.7 dB | yes |
+| p1db_1g0 | -12 dBm or more | -4.465 dBm | ss_cold_cmin | 7.54 dBm | yes |
+| bw_sigma_1g0 | 12 MHz or less | 0.07346 MHz | tt | 11.9 MHz | yes |
 | idd_static | 2 uA or less | 0.0305582 uA | tt | 1.97 uA | yes |
 | main_tt | 10 dB or more | 15.466 dB | tt | 5.47 dB | yes |
-| main | 10 dB or more | 15.064 dB | ff_hot_cmax | 5.06 dB | yes |
-| model_bw_1g0 | 10 % or less | 0.124333 % | ff_hot_cmax | 9.88 % | yes |
+| main | 10 dB or more | 15.066 dB | ff_hot_cmax | 5.07 dB | yes |
+| model_bw_1g0 | 10 % or less | 0.12433 % | ff_hot_cmax | 9.88 % | yes |
 | offstate_2g0 | 0.08 mS or less | 0.248891 mS | ff_hot_cmax | -0.169 mS | no |
-| tune_high_wiring | 2.075 GHz or more | 2.08141 GHz | ss_hot | 0.00641 GHz | yes |
-| model_bw | 10 % or less | 0.66755 % | ss_hot | 9.33 % | yes |
+| tune_high_wiring | 2.075 GHz or more | 2.08144 GHz | ss_hot | 0.00644 GHz | yes |
+| model_bw | 10 % or less | 0.66756 % | ss_hot | 9.33 % | yes |
 | model_fit | 5 % or less | 0.233942 % | ff_hot_cmax | 4.77 % | yes |
 
 The stretch rows are tune_low_stretch (0.959 GHz at ss_cold_cmin against 0.9 GHz, missed) and p1db_1g0_stretch (-4.46 dBm against -6 dBm, met). offstate_2g0 is not met and is shown out of reach in doc/failures.md (sections 24 and 28). A planted fault in the varactor unit's schematic resistance (tests/cases/fault_well_path.patch) is caught by model_bw. The drawn core alone passes DRC, LVS, extraction, its own row (tune_high_core) and both planted faults in `signoff run signoff/pirf_core.toml` (SIGNOFF PASS in the same CI run).
@@ -164,42 +164,42 @@ The following table gives each row of PIRF2 from `signoff run signoff/pirf2.toml
 
 | Row | Limit | Worst (extracted core) | Corner | Margin | Met |
 |---|---|---|---|---|---|
-| tune_a_low | 0.7 GHz or less | 0.673179 GHz | ss_cold_cmin | 0.0268 GHz | yes |
-| tune_a_high | 1.4 GHz or more | 1.47051 GHz | ss_hot | 0.0705 GHz | yes |
-| tune_a_high_wiring | 1.452 GHz or more | 1.47051 GHz | ss_hot | 0.0185 GHz | yes |
+| tune_a_low | 0.7 GHz or less | 0.673181 GHz | ss_cold_cmin | 0.0268 GHz | yes |
+| tune_a_high | 1.4 GHz or more | 1.47053 GHz | ss_hot | 0.0705 GHz | yes |
+| tune_a_high_wiring | 1.452 GHz or more | 1.47053 GHz | ss_hot | 0.0185 GHz | yes |
 | tune_b_low | 1.4 GHz or less | 1.30651 GHz | ss_cold_cmin | 0.0935 GHz | yes |
-| tune_b_high | 2.7 GHz or more | 2.80855 GHz | ss_hot | 0.109 GHz | yes |
-| tune_b_high_wiring | 2.8 GHz or more | 2.80855 GHz | ss_hot | 0.00855 GHz | yes |
+| tune_b_high | 2.7 GHz or more | 2.80859 GHz | ss_hot | 0.109 GHz | yes |
+| tune_b_high_wiring | 2.8 GHz or more | 2.80859 GHz | ss_hot | 0.00859 GHz | yes |
 | bw_a0g70 | 150 to 250 MHz | 186.17 to 210.27 MHz | ss_hot | 36.2 MHz | yes |
 | bw_a1g05 | 150 to 250 MHz | 191.59 to 209.95 MHz | ff_cold | 40.1 MHz | yes |
 | bw_a1g40 | 150 to 250 MHz | 194.49 to 198.08 MHz | ss_hot | 44.5 MHz | yes |
 | bw_b1g40 | 150 to 250 MHz | 199.18 to 205.62 MHz | ss_cold_cmin | 44.4 MHz | yes |
-| bw_b2g05 | 150 to 250 MHz | 194.09 to 200.88 MHz | ff_cold | 44.1 MHz | yes |
-| bw_b2g70 | 150 to 250 MHz | 237.09 to 239.07 MHz | ff_hot_cmax | 10.9 MHz | yes |
-| gain_a0g70 | 5 dB or more | 9.08117 dB | ff_cold | 4.08 dB | yes |
-| gain_a1g05 | 5 dB or more | 12.5949 dB | ff_cold | 7.59 dB | yes |
+| bw_b2g05 | 150 to 250 MHz | 194.1 to 200.88 MHz | ff_cold | 44.1 MHz | yes |
+| bw_b2g70 | 150 to 250 MHz | 237.09 to 239.08 MHz | ff_hot_cmax | 10.9 MHz | yes |
+| gain_a0g70 | 5 dB or more | 9.08118 dB | ff_cold | 4.08 dB | yes |
+| gain_a1g05 | 5 dB or more | 12.595 dB | ff_cold | 7.6 dB | yes |
 | gain_a1g40 | 5 dB or more | 15.4397 dB | ff_hot_cmax | 10.4 dB | yes |
-| gain_b1g40 | 5 dB or more | 8.41126 dB | ss_hot | 3.41 dB | yes |
+| gain_b1g40 | 5 dB or more | 8.41125 dB | ss_hot | 3.41 dB | yes |
 | gain_b2g05 | 5 dB or more | 12.0724 dB | ss_hot | 7.07 dB | yes |
-| gain_b2g70 | 5 dB or more | 12.9303 dB | ss_cold_cmin | 7.93 dB | yes |
-| rl_a0g70 | 10 dB or more | 14.3708 dB | ss_hot | 4.37 dB | yes |
-| rl_a1g05 | 10 dB or more | 14.8524 dB | ss_hot | 4.85 dB | yes |
-| rl_a1g40 | 10 dB or more | 15.1946 dB | ss_hot | 5.19 dB | yes |
+| gain_b2g70 | 5 dB or more | 12.9302 dB | ss_cold_cmin | 7.93 dB | yes |
+| rl_a0g70 | 10 dB or more | 14.3709 dB | ss_hot | 4.37 dB | yes |
+| rl_a1g05 | 10 dB or more | 14.8525 dB | ss_hot | 4.85 dB | yes |
+| rl_a1g40 | 10 dB or more | 15.1952 dB | ss_hot | 5.2 dB | yes |
 | rl_b1g40 | 10 dB or more | 15.753 dB | ss_cold_cmin | 5.75 dB | yes |
-| rl_b2g05 | 10 dB or more | 18.3467 dB | ss_hot | 8.35 dB | yes |
-| rl_b2g70 | 10 dB or more | 12.2906 dB | ff_hot_cmax | 2.29 dB | yes |
+| rl_b2g05 | 10 dB or more | 18.3479 dB | ss_hot | 8.35 dB | yes |
+| rl_b2g70 | 10 dB or more | 12.2899 dB | ff_hot_cmax | 2.29 dB | yes |
 | p1db_a0g70 | -12 dBm or more | -3.042 dBm | ss_hot | 8.96 dBm | yes |
 | p1db_b1g40 | -12 dBm or more | -5.671 dBm | ss_cold_cmin | 6.33 dBm | yes |
 | main_a | 10 dB or more | 14.842 dB | tt | 4.84 dB | yes |
 | main_b | 10 dB or more | 18.68 dB | tt | 8.68 dB | yes |
-| model_bw_a | 10 % or less | 0.661503 % | ss_hot | 9.34 % | yes |
-| model_bw_b | 10 % or less | 0.791081 % | ss_hot | 9.21 % | yes |
+| model_bw_a | 10 % or less | 0.661521 % | ss_hot | 9.34 % | yes |
+| model_bw_b | 10 % or less | 0.791092 % | ss_hot | 9.21 % | yes |
 | idd_static | 2 uA or less | 0.0593363 uA | tt | 1.94 uA | yes |
-| bw_sigma_a0g70 | 12 MHz or less | 0.0470237 MHz | tt | 12 MHz | yes |
+| bw_sigma_a0g70 | 12 MHz or less | 0.046936 MHz | tt | 12 MHz | yes |
 
 Band B's 2.70 GHz setting meets its limits at 237.1 to 239.1 MHz and 12.3 to 12.5 dB, over the 230 MHz aimed at, with 11 MHz of room to 250 MHz (doc/failures.md, sections 26 to 28 and 34). The drawn top passes DRC, LVS, its area row and its static-current row in `signoff run signoff/pirf2_top.toml` (SIGNOFF PASS), and its planted open strap is caught by LVS.
 
-The whole CI run took 1162 s on 8 cores, with a model run sharing the machine, and pytest passed 213 tests. Everything not yet met or built is listed in `signoff/pending` with its reason.
+The whole CI run took 1186 s on 8 cores, and pytest passed 213 tests. Everything not yet met or built is listed in `signoff/pending` with its reason.
 
 ## 6. Use
 

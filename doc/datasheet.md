@@ -43,7 +43,7 @@ The pins are listed in the following table.
 
 A setting is a varactor code, a VTUNE voltage and a resistor code. The 31 settings are spaced 33.3 MHz apart from 1.0 to 2.0 GHz. They come from one table made at the typical corner by `design/table.py` from block runs of the extracted core and committed as `design/table.sp`, and no corner has its own table. A retune settles through the tuning feed in about 11 us to 1 mV, because TANK charges through 67 kohm into the input block and the bank. Static current is leakage alone, since no resistor carries DC.
 
-The following table gives every setting with the model's figures at the typical corner (tt, 1.2 V, 27 C). It is printed by `doc/plot_model.py` from the model runs of the five corners made on 2026-12-23 with the commands of `make model` (build/model) on the drawn core of this release (switch strip at 19.5 um, extended shield), which use the extracted core for the drawn core's own loads (section 5). NF is the noise figure from the network's loss, and IIP3 and P1dB come from the varactors' C(V) polynomial alone.
+The following table gives every setting with the model's figures at the typical corner (tt, 1.2 V, 27 C). It is printed by `doc/plot_model.py` from the model runs of the five corners made on 2026-12-23 with the commands of `make model` (build/model) on the drawn core at commit 9c8e669 (switch strip at 19.5 um, extended shield; section 4 gives its one difference from this release). The runs use the extracted core for the drawn core's own loads (section 5). NF is the noise figure from the network's loss, and IIP3 and P1dB come from the varactors' C(V) polynomial alone.
 
 | Setting | f0 (GHz) | V4..V0 | VTUNE (V) | R4..R0 | Peak (GHz) | BW (MHz) | Gain (dB) | RL (dB) | NF (dB) | IIP3 (dBm) | P1dB (dBm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -83,33 +83,33 @@ From s18 upwards no resistor branch is on, so the bandwidth grows with the filte
 
 ## 4. Electrical characteristics
 
-The following table gives every row of the specification and of the project with its limit and its worst figure over the five corners (tt, ss_hot, ff_cold, ss_cold_cmin, ff_hot_cmax). Transistor figures come from `signoff run signoff/pirf.toml` in `.ci/run` on a clean clone on 2026-12-23 at commit 9c8e669 (README, section 5), every bench on the extracted core. Model figures come from the model bench at the five corners, run on 2026-12-23 with the command of `make model` on the same core (build/model): the bandwidth, gain and return loss of rows s00, s15 and s30, and the model rows as the sign-off run gave them. Where both can give a figure, both are shown.
+The following table gives every row of the specification and of the project with its limit and its worst figure over the five corners (tt, ss_hot, ff_cold, ss_cold_cmin, ff_hot_cmax). Transistor figures come from `signoff run signoff/pirf.toml` in `.ci/run` on a clean clone on 2026-12-25 at commit 7132d27 (README, section 5), every bench on the extracted core. Model figures come from the model bench at the five corners, run on 2026-12-23 with the command of `make model` (build/model) on the core at commit 9c8e669, whose only difference from this release is the Metal1 shield beside the output block's ring, 0.2 um nearer the ring (0.02 fF more wiring at RFIN, `make extract`): the bandwidth, gain and return loss of rows s00, s15 and s30, and the model rows as the sign-off run gave them. Where both can give a figure, both are shown.
 
 | Row | Limit | Worst, extracted core | Corner | Model | Met |
 |---|---|---|---|---|---|
-| tune_low | 1 GHz or less | 0.958698 GHz | ss_cold_cmin |  | yes |
-| tune_high | 2 GHz or more | 2.08141 GHz | ss_hot |  | yes |
+| tune_low | 1 GHz or less | 0.958701 GHz | ss_cold_cmin |  | yes |
+| tune_high | 2 GHz or more | 2.08144 GHz | ss_hot |  | yes |
 | bw_1g0 | 150 to 250 MHz | 196.24 to 206.6 MHz | ff_cold | 196.4 to 206.8 MHz | yes |
 | bw_1g5 | 150 to 250 MHz | 198.69 to 203.52 MHz | ff_cold | 198.0 to 203.0 MHz | yes |
-| bw_2g0 | 150 to 250 MHz | 222.14 to 224.78 MHz | ff_hot_cmax | 220.7 to 223.5 MHz | yes |
-| gain_1g0 | 5 dB or more | 9.07219 dB | ff_cold | 9.07 dB | yes |
-| gain_1g5 | 5 dB or more | 12.6996 dB | ff_cold | 12.73 dB | yes |
+| bw_2g0 | 150 to 250 MHz | 222.14 to 224.79 MHz | ff_hot_cmax | 220.7 to 223.5 MHz | yes |
+| gain_1g0 | 5 dB or more | 9.0722 dB | ff_cold | 9.07 dB | yes |
+| gain_1g5 | 5 dB or more | 12.6997 dB | ff_cold | 12.73 dB | yes |
 | gain_2g0 | 5 dB or more | 14.3725 dB | ff_hot_cmax | 14.42 dB | yes |
-| rl_1g0 | 10 dB or more | 18.7493 dB | ss_hot | 18.8 dB | yes |
-| rl_1g5 | 10 dB or more | 17.8393 dB | ss_hot | 17.7 dB | yes |
-| rl_2g0 | 10 dB or more | 23.7015 dB | ss_cold_cmin | 23.6 dB | yes |
-| p1db_1g0 | -12 dBm or more | -4.464 dBm | ss_cold_cmin |  | yes |
-| bw_sigma_1g0 | 12 MHz or less | 0.07347 MHz | tt |  | yes |
+| rl_1g0 | 10 dB or more | 18.7494 dB | ss_hot | 18.8 dB | yes |
+| rl_1g5 | 10 dB or more | 17.8395 dB | ss_hot | 17.7 dB | yes |
+| rl_2g0 | 10 dB or more | 23.7041 dB | ss_cold_cmin | 23.6 dB | yes |
+| p1db_1g0 | -12 dBm or more | -4.465 dBm | ss_cold_cmin |  | yes |
+| bw_sigma_1g0 | 12 MHz or less | 0.07346 MHz | tt |  | yes |
 | idd_static | 2 uA or less | 0.0305582 uA | tt |  | yes |
 | main_tt | 10 dB or more | 15.466 dB | tt |  | yes |
-| main | 10 dB or more | 15.064 dB | ff_hot_cmax |  | yes |
+| main | 10 dB or more | 15.066 dB | ff_hot_cmax |  | yes |
 | model_bw_1g0 | 10 % or less |  |  | 0.12% | yes |
 | offstate_2g0 | 0.08 mS or less | 0.248891 mS | ff_hot_cmax |  | no |
-| tune_high_wiring | 2.075 GHz or more | 2.08141 GHz | ss_hot |  | yes |
+| tune_high_wiring | 2.075 GHz or more | 2.08144 GHz | ss_hot |  | yes |
 | model_bw | 10 % or less |  |  | 0.67% | yes |
 | model_fit | 5 % or less |  |  | 0.23% | yes |
-| tune_low_stretch | 0.9 GHz or less | 0.958698 GHz | ss_cold_cmin | | no (stretch) |
-| p1db_1g0_stretch | -6 dBm or more | -4.464 dBm | ss_cold_cmin | | yes (stretch) |
+| tune_low_stretch | 0.9 GHz or less | 0.958701 GHz | ss_cold_cmin | | no (stretch) |
+| p1db_1g0_stretch | -6 dBm or more | -4.465 dBm | ss_cold_cmin | | yes (stretch) |
 
 bw_sigma_1g0 and idd_static are judged at tt, as the specification sets them, and main_tt at tt alone. The model's figures for bw_1g0, bw_1g5 and bw_2g0 are the bandwidth of rows s00, s15 and s30 at the five corners. Sign-off lists the model bench's netlist as schematic, because three of the four cells that it names (pirf_rbank, pirf_varbank, pirf_couple) are run from their schematics. Its transistor figure, the whole filter's AC at the 1.0 GHz setting, runs on the extracted core.
 
@@ -361,42 +361,42 @@ The following plots give bandwidth and return loss against setting at the five c
 
 ### 9.4 Electrical characteristics
 
-The following table gives every row of PIRF2 with its limit and its worst figure over the five corners, from `signoff run signoff/pirf2.toml` in `.ci/run` on a clean clone on 2026-12-23 at commit 9c8e669, every bench with both cores as the extracted core, run with KLU. The model rows compare the model on each band's board with the extracted cores at the band's three settings and its lowest code. All rows are the project's own, and none is missed.
+The following table gives every row of PIRF2 with its limit and its worst figure over the five corners, from `signoff run signoff/pirf2.toml` in `.ci/run` on a clean clone on 2026-12-25 at commit 7132d27, every bench with both cores as the extracted core, run with KLU. The model rows compare the model on each band's board with the extracted cores at the band's three settings and its lowest code. All rows are the project's own, and none is missed.
 
 | Row | Limit | Worst (extracted core) | Corner | Margin | Met |
 |---|---|---|---|---|---|
-| tune_a_low | 0.7 GHz or less | 0.673179 GHz | ss_cold_cmin | 0.0268 GHz | yes |
-| tune_a_high | 1.4 GHz or more | 1.47051 GHz | ss_hot | 0.0705 GHz | yes |
-| tune_a_high_wiring | 1.452 GHz or more | 1.47051 GHz | ss_hot | 0.0185 GHz | yes |
+| tune_a_low | 0.7 GHz or less | 0.673181 GHz | ss_cold_cmin | 0.0268 GHz | yes |
+| tune_a_high | 1.4 GHz or more | 1.47053 GHz | ss_hot | 0.0705 GHz | yes |
+| tune_a_high_wiring | 1.452 GHz or more | 1.47053 GHz | ss_hot | 0.0185 GHz | yes |
 | tune_b_low | 1.4 GHz or less | 1.30651 GHz | ss_cold_cmin | 0.0935 GHz | yes |
-| tune_b_high | 2.7 GHz or more | 2.80855 GHz | ss_hot | 0.109 GHz | yes |
-| tune_b_high_wiring | 2.8 GHz or more | 2.80855 GHz | ss_hot | 0.00855 GHz | yes |
+| tune_b_high | 2.7 GHz or more | 2.80859 GHz | ss_hot | 0.109 GHz | yes |
+| tune_b_high_wiring | 2.8 GHz or more | 2.80859 GHz | ss_hot | 0.00859 GHz | yes |
 | bw_a0g70 | 150 to 250 MHz | 186.17 to 210.27 MHz | ss_hot | 36.2 MHz | yes |
 | bw_a1g05 | 150 to 250 MHz | 191.59 to 209.95 MHz | ff_cold | 40.1 MHz | yes |
 | bw_a1g40 | 150 to 250 MHz | 194.49 to 198.08 MHz | ss_hot | 44.5 MHz | yes |
 | bw_b1g40 | 150 to 250 MHz | 199.18 to 205.62 MHz | ss_cold_cmin | 44.4 MHz | yes |
-| bw_b2g05 | 150 to 250 MHz | 194.09 to 200.88 MHz | ff_cold | 44.1 MHz | yes |
-| bw_b2g70 | 150 to 250 MHz | 237.09 to 239.07 MHz | ff_hot_cmax | 10.9 MHz | yes |
-| gain_a0g70 | 5 dB or more | 9.08117 dB | ff_cold | 4.08 dB | yes |
-| gain_a1g05 | 5 dB or more | 12.5949 dB | ff_cold | 7.59 dB | yes |
+| bw_b2g05 | 150 to 250 MHz | 194.1 to 200.88 MHz | ff_cold | 44.1 MHz | yes |
+| bw_b2g70 | 150 to 250 MHz | 237.09 to 239.08 MHz | ff_hot_cmax | 10.9 MHz | yes |
+| gain_a0g70 | 5 dB or more | 9.08118 dB | ff_cold | 4.08 dB | yes |
+| gain_a1g05 | 5 dB or more | 12.595 dB | ff_cold | 7.6 dB | yes |
 | gain_a1g40 | 5 dB or more | 15.4397 dB | ff_hot_cmax | 10.4 dB | yes |
-| gain_b1g40 | 5 dB or more | 8.41126 dB | ss_hot | 3.41 dB | yes |
+| gain_b1g40 | 5 dB or more | 8.41125 dB | ss_hot | 3.41 dB | yes |
 | gain_b2g05 | 5 dB or more | 12.0724 dB | ss_hot | 7.07 dB | yes |
-| gain_b2g70 | 5 dB or more | 12.9303 dB | ss_cold_cmin | 7.93 dB | yes |
-| rl_a0g70 | 10 dB or more | 14.3708 dB | ss_hot | 4.37 dB | yes |
-| rl_a1g05 | 10 dB or more | 14.8524 dB | ss_hot | 4.85 dB | yes |
-| rl_a1g40 | 10 dB or more | 15.1946 dB | ss_hot | 5.19 dB | yes |
+| gain_b2g70 | 5 dB or more | 12.9302 dB | ss_cold_cmin | 7.93 dB | yes |
+| rl_a0g70 | 10 dB or more | 14.3709 dB | ss_hot | 4.37 dB | yes |
+| rl_a1g05 | 10 dB or more | 14.8525 dB | ss_hot | 4.85 dB | yes |
+| rl_a1g40 | 10 dB or more | 15.1952 dB | ss_hot | 5.2 dB | yes |
 | rl_b1g40 | 10 dB or more | 15.753 dB | ss_cold_cmin | 5.75 dB | yes |
-| rl_b2g05 | 10 dB or more | 18.3467 dB | ss_hot | 8.35 dB | yes |
-| rl_b2g70 | 10 dB or more | 12.2906 dB | ff_hot_cmax | 2.29 dB | yes |
+| rl_b2g05 | 10 dB or more | 18.3479 dB | ss_hot | 8.35 dB | yes |
+| rl_b2g70 | 10 dB or more | 12.2899 dB | ff_hot_cmax | 2.29 dB | yes |
 | p1db_a0g70 | -12 dBm or more | -3.042 dBm | ss_hot | 8.96 dBm | yes |
 | p1db_b1g40 | -12 dBm or more | -5.671 dBm | ss_cold_cmin | 6.33 dBm | yes |
 | main_a | 10 dB or more | 14.842 dB | tt | 4.84 dB | yes |
 | main_b | 10 dB or more | 18.68 dB | tt | 8.68 dB | yes |
-| model_bw_a | 10 % or less | 0.661503 % | ss_hot | 9.34 % | yes |
-| model_bw_b | 10 % or less | 0.791081 % | ss_hot | 9.21 % | yes |
+| model_bw_a | 10 % or less | 0.661521 % | ss_hot | 9.34 % | yes |
+| model_bw_b | 10 % or less | 0.791092 % | ss_hot | 9.21 % | yes |
 | idd_static | 2 uA or less | 0.0593363 uA | tt | 1.94 uA | yes |
-| bw_sigma_a0g70 | 12 MHz or less | 0.0470237 MHz | tt | 12 MHz | yes |
+| bw_sigma_a0g70 | 12 MHz or less | 0.046936 MHz | tt | 12 MHz | yes |
 
 ### 9.5 Layout
 
