@@ -111,7 +111,7 @@ The extracted netlist that every row is judged on is the project's own, written 
 
 The extracted wiring (219 fF at RFIN and 260 fF at TANK, as `make extract` prints them) is written as fixed capacitors and does not follow the cap corner, so the project row `tune_high_wiring` holds f_high at the two corners with cap wcs (ss_hot and ff_hot_cmax) 3.7% above 2.0 GHz. That was the effect of 10% more wiring when TANK carried 412 fF, and it now covers about 13%. The substrate estimate is no kit model. `make crossings` sweeps it, the wiring's paths with the junctions', from half to twice, at the resistance of most loss of each junction, and with the n-well sheet resistance (assumed 1 kohm/sq) at half and twice with an assumed +3000 ppm/K, and `doc/crossings.md` records the figures. The schematic carries each switch's substrate path on a ptap1 (a wire in LVS), and `layout/extracted.py` stops when those values or the unit's tap differ from the drawing by more than 1%. The bare part follows Magic's fringe rule within its 8 um halo and carries each fringe on past it, to 40 um, where Magic books the rest to the substrate whatever lies there. Magic's own split on the drawn core (a copy whose substrate taps had lost their p+ implant, so that the substrate was a net of its own) puts 28.0 fF of RFIN and 27.8 fF of TANK over the substrate, because the shield beyond the halo does not count there. `layout/extracted.py` also stops when the bare part of a net exceeds Magic's capacitance from that net to VSS, and `--no-wiring-paths` leaves the wiring's capacitance on VSS as Magic writes it, for loss runs with and without the paths. `make unitq` prints the varactor unit's Q at 1 and 2 GHz on the schematic and on the extracted netlist. Both carry the same computed series resistance, so they agree to 0.02% (Q of 40 at 1 GHz and 20 at 2 GHz at VTUNE 1.2 V, tt).
 
-The wiring's substrate paths load RFIN as given in the following table, from the loss bench (every code 0, VTUNE 0, extracted core, `signoff sim` at each corner) and a copy of it at 2.7 GHz, with the own netlist written with and without `--no-wiring-paths`.
+The wiring's substrate paths load RFIN as given in the following table, from the loss bench (every code 0, VTUNE 0, extracted core, `signoff sim` at each corner) and a copy of it at 2.7 GHz, with the own netlist written with and without `--no-wiring-paths`, on the drawing before the last shield. On this release's drawing the loss bench gives 0.223 mS without and 0.304 mS with the paths at 2.0 GHz at tt (2026-12-25, at 7132d27); the other rows were not rerun.
 
 | Frequency | Corner | Without the paths (mS) | With the paths (mS) |
 |---|---|---|---|
